@@ -1,0 +1,47 @@
+# hazel-sar build and test
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+PYTHON ?= python3
+SIGNOFF_CONFIG := signoff/hazel_sar.toml
+
+LEAF_CELLS := sample_switch top_switch cdac comparator trim_bank
+NETLISTS := $(LEAF_CELLS:%=build/%.spice)
+
+.PHONY: all netlists ctrl sim test cpu clean
+
+all: netlists ctrl
+
+netlists: $(NETLISTS)
+
+# leaf cells from xschem
+build/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build $(HOME)/.xschem
+	$(XSCHEM) -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# comparator needs its child in the same file
+build/comparator.spice: build/trim_bank.spice
+
+include $(wildcard mk/*.mk)
+
+clean:
+	rm -rf build
+
+SIM_RUN := build/signoff/hazel_sar.sim
+TYPICAL := tt_1p20V_27C
+
+# main job: the whole converter at typical, each input's code and error
+sim: all
+	signoff sim $(SIGNOFF_CONFIG) dc --corner $(TYPICAL)
+	@grep -h '^conversion\|^dc_post' $(SIM_RUN).dc/spec/dc/$(TYPICAL)/run.log
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(SIGNOFF_CONFIG)
+
+# CPU time of each bench at one corner
+cpu: all
+	$(PYTHON) benches/cpu_time.py $(SIGNOFF_CONFIG) $(TYPICAL)

@@ -1,0 +1,45 @@
+"""Figures of the dc bench from the records its deck wrote."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from hazel import frames, readout  # noqa: E402
+from hazel.records import RecordError, load_wrdata  # noqa: E402
+
+PROBES = ["clk", "rst_n", "en", "smpt", "topp", "topn", "fbp5", "fbn5",
+          "inp_src", "inn_src", "t4", "t3", "t2", "t1", "t0", "trim_limit"]
+
+
+def main():
+    run = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        strobes = readout.codes(os.path.join(run, "dc_record.txt"), vdd=vdd)
+        t, sig = load_wrdata(os.path.join(run, "dc_probe.txt"), PROBES)
+        result = frames.frame_figures(t, sig, strobes, vdd, expected=6)
+    except (RecordError, readout.RecordError, OSError) as error:
+        print(f"dc_post: {error}")
+        return 1
+
+    conversions = result["conversions"]
+    for k, conv in enumerate(conversions):
+        print(f"conversion {k}: vin {conv['vin']:+.4f} V code {conv['code']} "
+              f"ideal {conv['ideal']} decisions {conv['decisions']} coarse {conv['coarse']}")
+    errors = [abs(c["code"] - c["ideal"]) for c in conversions]
+    trim = sum(int(sig[f"t{b}"][-1] > vdd / 2) << b for b in range(5))
+
+    print(f"error_lsb = {max(errors)}")
+    print(f"first_code_us = {result['first_code_us']:.4f}")
+    print(f"decisions = {max(c['decisions'] for c in conversions)}")
+    print(f"coarse_decisions = {max(c['coarse'] for c in conversions)}")
+    print(f"topcm_step_mv = {abs(result['topcm_step_mv']):.3f}")
+    print(f"settle_fine_lsb = {max(c['settle_lsb'] for c in conversions):.4f}")
+    print(f"trim_code = {trim}")
+    print(f"trim_limit = {int(sig['trim_limit'][-1] > vdd / 2)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+"""Figures of the ripple bench from the records its deck wrote."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from hazel import frames, readout  # noqa: E402
+from hazel.records import RecordError, load_wrdata  # noqa: E402
+
+PROBES = ["vdd", "clk", "rst_n", "en", "smpt", "topp", "topn", "fbp5", "fbn5",
+          "inp_src", "inn_src", "t4", "t3", "t2", "t1", "t0", "trim_limit"]
+RIPPLE_PERIOD = 1 / 3e6
+
+
+def main():
+    run = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        strobes = readout.codes(os.path.join(run, "ripple_record.txt"), vdd=vdd)
+        t, sig = load_wrdata(os.path.join(run, "ripple_probe.txt"), PROBES)
+        result = frames.frame_figures(t, sig, strobes, vdd, expected=6)
+    except (RecordError, readout.RecordError, OSError) as error:
+        print(f"ripple_post: {error}")
+        return 1
+
+    codes = []
+    for k, conv in enumerate(result["conversions"]):
+        # ripple phase at the sampling instant: time since its last rising
+        # crossing, as a share of the period
+        rises = frames.crossings(t, sig["vdd"], vdd, rising=True)
+        before = rises[rises <= conv["sample_time"]]
+        phase = ((conv["sample_time"] - before[-1]) / RIPPLE_PERIOD) % 1 if len(before) else np.nan
+        codes.append(conv["code"])
+        print(f"conversion {k}: code {conv['code']} ripple phase at sampling {phase:.3f}")
+        print(f"phase{k} = {phase:.4f}")
+
+    print(f"spread_lsb = {max(codes) - min(codes)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

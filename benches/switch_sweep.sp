@@ -1,0 +1,138 @@
+sampling gate sweep: R(vin) against channel length, cell resistance and gate charge
+
+* run at ss, -40 C with --at vdd=1.055 for the tracking budget; Cu is the nominal 70 fF unit
+
+vdd vdd 0 {vdd}
+vin vin 0 0
+
+* gates of the cell's areas at other lengths, gates held on
+vs0 d0 vin 1m
+XN0 d0 vdd vin 0 sg13_lv_nmos w=36.92u l=0.13u ng=4 m=1
+XP0 vin 0 d0 vdd sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
+vs1 d1 vin 1m
+XN1 d1 vdd vin 0 sg13_lv_nmos w=24.0u l=0.2u ng=4 m=1
+XP1 vin 0 d1 vdd sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
+vs2 d2 vin 1m
+XN2 d2 vdd vin 0 sg13_lv_nmos w=16.0u l=0.3u ng=4 m=1
+XP2 vin 0 d2 vdd sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
+vs3 d3 vin 1m
+XN3 d3 vdd vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
+XP3 vin 0 d3 vdd sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
+vs4 d4 vin 1m
+XN4 d4 vdd vin 0 sg13_lv_nmos w=9.6u l=0.5u ng=4 m=1
+XP4 vin 0 d4 vdd sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
+vs5 d5 vin 1m
+XN5 d5 vdd vin 0 sg13_lv_nmos w=6.0u l=0.8u ng=4 m=1
+XP5 vin 0 d5 vdd sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
+vs6 d6 vin 1m
+XN6 d6 vdd vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
+XP6 vin 0 d6 vdd sg13_lv_pmos w=43.08u l=0.13u ng=8 m=1
+vs7 d7 vin 1m
+XN7 d7 vdd vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
+XP7 vin 0 d7 vdd sg13_lv_pmos w=18.67u l=0.3u ng=8 m=1
+vs8 d8 vin 1m
+XN8 d8 vdd vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
+XP8 vin 0 d8 vdd sg13_lv_pmos w=14.0u l=0.4u ng=8 m=1
+vs9 d9 vin 1m
+XN9 d9 vdd vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
+XP9 vin 0 d9 vdd sg13_lv_pmos w=11.2u l=0.5u ng=8 m=1
+
+* the cell, closed through a 100 ohm driver
+vdut bot vin 1m
+rsmp vdd smp 100
+Xdut vin bot smp vdd 0 sample_switch
+
+* top-plate switch, closed, read at vin = vcm
+vtop topr vin 1m
+rsmpt vdd smptr 100
+Xtopr topr vin smptr vdd 0 top_switch
+
+* both cells switched once, one conversion's gate charge
+vddq vddq 0 {vdd}
+vsq smpsrc 0 pulse(0 {vdd} 5n 0.5n 0.5n 95n 200n)
+rsq smpsrc smpq 100
+rinq vmid inq 1k
+vmid vmid 0 0.5
+XCq botq 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq inq botq smpq vddq 0 sample_switch
+vddt vddt 0 {vdd}
+vst smptsrc 0 pulse(0 {vdd} 5n 0.5n 0.5n 95n 200n)
+rst smptsrc smptq 100
+XCt topq 0 cap_cmim w=30e-6 l=30e-6 m=1
+Xt topq vmid smptq vddt 0 top_switch
+
+.control
+set num_threads=1
+let cu = 70e-15
+dc vin 0 1.0 0.01
+
+* length sweep
+let r = 1m/abs(i(vs0))
+let dr = (vecmax(r) - vecmin(r))*cu*1e9
+echo "sweep_ln0p13_lp0p20_rcu_var_ns = $&dr"
+let r = 1m/abs(i(vs1))
+let dr = (vecmax(r) - vecmin(r))*cu*1e9
+echo "sweep_ln0p20_lp0p20_rcu_var_ns = $&dr"
+let r = 1m/abs(i(vs2))
+let dr = (vecmax(r) - vecmin(r))*cu*1e9
+echo "sweep_ln0p30_lp0p20_rcu_var_ns = $&dr"
+let r = 1m/abs(i(vs3))
+let dr = (vecmax(r) - vecmin(r))*cu*1e9
+echo "sweep_ln0p40_lp0p20_rcu_var_ns = $&dr"
+let r = 1m/abs(i(vs4))
+let dr = (vecmax(r) - vecmin(r))*cu*1e9
+echo "sweep_ln0p50_lp0p20_rcu_var_ns = $&dr"
+let r = 1m/abs(i(vs5))
+let dr = (vecmax(r) - vecmin(r))*cu*1e9
+echo "sweep_ln0p80_lp0p20_rcu_var_ns = $&dr"
+let r = 1m/abs(i(vs6))
+let dr = (vecmax(r) - vecmin(r))*cu*1e9
+echo "sweep_ln0p40_lp0p13_rcu_var_ns = $&dr"
+let r = 1m/abs(i(vs7))
+let dr = (vecmax(r) - vecmin(r))*cu*1e9
+echo "sweep_ln0p40_lp0p30_rcu_var_ns = $&dr"
+let r = 1m/abs(i(vs8))
+let dr = (vecmax(r) - vecmin(r))*cu*1e9
+echo "sweep_ln0p40_lp0p40_rcu_var_ns = $&dr"
+let r = 1m/abs(i(vs9))
+let dr = (vecmax(r) - vecmin(r))*cu*1e9
+echo "sweep_ln0p40_lp0p50_rcu_var_ns = $&dr"
+
+* cell
+let r = 1m/abs(i(vdut))
+let rmax = vecmax(r)
+let rmin = vecmin(r)
+let dr = (rmax - rmin)*cu*1e9
+echo "r_max_ohm = $&rmax"
+echo "r_min_ohm = $&rmin"
+echo "rcu_var_ns = $&dr"
+let rt = 1m/abs(i(vtop))
+let rtop = rt[50]
+echo "r_top_switch_ohm = $&rtop"
+
+* gate charge
+tran 0.1n 205n
+meas tran qdd integ i(vddq) from=0 to=200n
+meas tran qin integ i(vsq) from=0 to=100n
+if (qdd > 0 or qin > 0)
+  echo "gate_cap_ff = 1e9"
+else
+  let cg = -(qdd + qin)/vecmax(v(vddq))*1e15
+  let cg32 = 32*cg/1000
+  echo "gate_cap_ff = $&cg"
+  echo "gate_cap_32_pf = $&cg32"
+end
+meas tran qddt integ i(vddt) from=0 to=200n
+meas tran qint integ i(vst) from=0 to=100n
+if (qddt > 0 or qint > 0)
+  echo "top_gate_cap_ff = 1e9"
+  echo "gate_cap_34_pf = 1e9"
+else
+  let cgt = -(qddt + qint)/vecmax(v(vddt))*1e15
+  let cg34 = (32*cg + 2*cgt)/1000
+  echo "top_gate_cap_ff = $&cgt"
+  echo "gate_cap_34_pf = $&cg34"
+end
+.endc
+
+.end

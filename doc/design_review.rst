@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only
+the requirements and the plan. Each finding below was worked as a concrete
+failing case. The table keeps the case, how bad it is, what we changed, and
+which bench or test now exercises it. Where the covering run is not built yet,
+the entry says so and the item is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - With the fine range centred on the level where the coarse search
+       stopped, an upset coarse decision could only be corrected in one
+       direction. An input of +0.240 V whose decision at +0.25 V flips to
+       "above" came out as code 640 instead of 634.
+     - After the coarse search stops, the controller switches one unit on
+       one side only, so the DAC moves half a unit towards the last
+       decision. The fine search then has 32 LSB of margin both ways.
+     - ``tests/test_ctrl.py`` flips each coarse decision both ways near the
+       coarse thresholds and checks the code. The dc bench has three inputs
+       within a third of an LSB of a coarse threshold.
+   * - R2
+     - high
+     - A capacitive trim on the latch nodes scales with the latch pair's
+       overdrive, which moves by more than 2x between the slow-cold and
+       fast-hot corners, so one set of five trim capacitors cannot give a
+       step under 1 LSB and enough range everywhere.
+     - The preamplifier's output common mode is set by a device of the latch
+       pair's type, so the overdrive tracks its threshold. The trim step
+       target is under 1 LSB at every corner with at most 2.5x spread, and
+       the controller raises ``trim_limit`` when the search ends at 0 or 31.
+     - trim bench (step and range in converter LSB, three corners); offset
+       bench over 20 mismatch samples at three corners.
+   * - R3
+     - high
+     - Reusing the bottom-plate switch for the top plate gives a device so
+       large that its charge injection at ff, 85 °C pulls both top plates
+       down by 0.2 to 0.6 V, far enough to turn the switch back on for a
+       large input.
+     - A separate ``top_switch`` cell, small and with half-size dummies,
+       budgeted at a common-mode step of 20 mV at opening.
+     - dc bench prints ``topcm_step_mv`` at the first opening at each corner.
+   * - R4
+     - medium
+     - DAC and preamplifier settling were each budgeted against the full
+       half clock. Together they left up to 0.4 LSB of lag at the latch
+       after the first fine step, which no redundancy covers.
+     - One budget for the chain: 1/4 LSB of a 32-LSB step at the latch within
+       24 ns at ss, −40 °C, 1.055 V.
+     - dc bench prints ``settle_fine_lsb``, the lag of the top plates at the
+       latch edge after the first fine step, at each corner. The lag of the
+       preamplifier output is not measured yet.
+   * - R5
+     - medium
+     - 20 clocks at 20 MHz are exactly three periods of 3 MHz, so a free
+       running ripple meets every conversion at the same phase and the six
+       codes agree by construction.
+     - The ripple bench keeps exactly 3 MHz and steps the ripple phase by a
+       sixth of its period at the start of each conversion.
+     - ripple bench prints the phase measured at each sampling instant.
+   * - R6
+     - medium
+     - The residue reaches the comparator attenuated by 16 Cu/C_top, so a
+       comparator bench that divides by the input LSB understates offset,
+       trim step and noise by about a sixth.
+     - Comparator figures are in converter LSB, with the attenuation measured
+       on the DAC netlist in the same bench.
+     - offset and trim benches print the ratio they used.
+   * - R7
+     - medium
+     - Monotonic fine switching pulls the top-plate common mode 51 mV below
+       the level where the trim was found, and at ss, −40 °C the
+       preamplifier tail leaves saturation there.
+     - The half-unit move of R1 raises the common mode by 26 mV first, so
+       the fine decisions stay within 0.5 V ± 26 mV. The preamplifier is
+       designed for 0.45 to 0.55 V.
+     - offset bench prints the trimmed offset at vcm ± 25 mV with the code
+       found at vcm.
+   * - R8
+     - medium
+     - The sampling gate's resistance changes by 5x over the input range,
+       which puts a third harmonic at −60 dBc and costs 2 dB of SNDR.
+     - The gate is sized from a sweep of R(vin) against channel length at
+       ss, −40 °C, 1.055 V, aiming at 0.1 ns of R·Cu variation.
+     - ``benches/switch_sweep.sp`` (design-time, outside CI). The model's
+       tracking term is not built yet.
+   * - R9
+     - medium
+     - 34 large switches switch 80 to 220 pF of gate a conversion, which
+       alone breaks the 250 µW limit.
+     - Every switch gate is counted in the power budget, at most 3 pF a
+       conversion.
+     - dc bench ``power_uw`` at typical.
+   * - R10
+     - medium
+     - With every bench and the planted faults, CI needed more core-minutes
+       than 30 minutes on 8 cores give.
+     - Each bench has a CPU budget, trip points use bisections of at most 10
+       steps, and faults are aimed at short benches.
+     - ``make cpu`` times each bench at one corner; the measured figures are
+       in ``doc/simulation_time.rst``.
+   * - R11
+     - medium
+     - One comparison per trim bit with 0.25 LSB rms of comparator noise
+       leaves about 2 % of parts outside ±1 LSB after trim.
+     - Each trim bit is decided by a majority of three comparisons.
+     - ``tests/test_ctrl.py`` checks the search. Transient runs are
+       noiseless, so the noisy case waits for the model, which is not built
+       yet.
+   * - R12
+     - low
+     - At ss, −40 °C the two thresholds of the StrongARM's cross-coupled
+       pairs add up to more than the supply, so a small input regenerates
+       slowly.
+     - Decision budget of 5 ns for 1 mV at ss, −40 °C, 1.055 V with the trim
+       bank attached.
+     - comparator bench at the corner supply (the row) and at 1.055 V.
+
+Two proposals were not taken: a sixth trim bit, because the specification
+asks for five and the fix of R2 keeps five, and an extra half-unit capacitor
+on each side, because the fix of R1 needs none.

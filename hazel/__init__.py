@@ -1,0 +1,1 @@
+"""hazel-sar support code."""

@@ -1,0 +1,102 @@
+"""Conversion-frame figures from a transistor run of the whole converter."""
+
+import numpy as np
+
+from hazel.records import RecordError
+
+FULL_SCALE = 2.0
+LSB = FULL_SCALE / 1024
+FINE_STEP_LSB = 32
+
+
+def crossings(t, v, level, rising):
+    above = v > level
+    idx = np.flatnonzero(above[1:] != above[:-1])
+    idx = idx[above[idx + 1]] if rising else idx[~above[idx + 1]]
+    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def ideal_code(vin):
+    return int(np.clip(np.floor(vin / LSB) + 512, 0, 1023))
+
+
+def frame_figures(t, sig, strobes, vdd, expected):
+    """Pairs each sampling instant with its code and measures the frame.
+
+    sig maps probe names (clk, rst_n, en, smpt, topp, topn, fbp5, fbn5,
+    inp_src, inn_src) to arrays on the time base t; strobes is the
+    readout's list of (time, code).
+    """
+    half = vdd / 2
+    release = crossings(t, sig["rst_n"], half, rising=True)
+    if len(release) == 0:
+        raise RecordError("reset is never released")
+    release = release[0]
+
+    samples = crossings(t, sig["smpt"], half, rising=False)
+    samples = samples[samples > release]
+    clock_rises = crossings(t, sig["clk"], half, rising=True)
+    fine_moves = np.sort(np.concatenate([
+        crossings(t, sig[name], half, rising=r)
+        for name in ("fbp5", "fbn5") for r in (True, False)]))
+
+    conversions = []
+    for instant in samples:
+        later = [(tv, code) for tv, code in strobes if tv > instant]
+        if not later:
+            break
+        strobe_time, code = later[0]
+        vin = float(np.interp(instant, t, sig["inp_src"] - sig["inn_src"]))
+
+        in_frame = clock_rises[(clock_rises > instant) & (clock_rises < strobe_time)]
+        enabled = np.interp(in_frame, t, sig["en"]) > half
+        decision_times = in_frame[enabled]
+        moves = fine_moves[(fine_moves > instant) & (fine_moves < strobe_time)]
+        if len(moves):
+            coarse = int(np.sum(decision_times < moves[0])) - 1
+        else:
+            coarse = -1
+
+        conversions.append({
+            "sample_time": instant,
+            "strobe_time": strobe_time,
+            "vin": vin,
+            "code": code,
+            "ideal": ideal_code(vin),
+            "decisions": int(len(decision_times)),
+            "coarse": coarse,
+            "settle_lsb": _fine_settling(t, sig, moves, clock_rises),
+        })
+    if len(conversions) < expected:
+        raise RecordError(f"{len(conversions)} conversions found, {expected} expected")
+
+    first = samples[0]
+    common = (sig["topp"] + sig["topn"]) / 2
+    cm_step = np.interp(first + 20e-9, t, common) - np.interp(first - 1e-9, t, common)
+
+    return {
+        "conversions": conversions[:expected],
+        "first_code_us": (strobes[0][0] - release) * 1e6,
+        "topcm_step_mv": 1e3 * cm_step,
+    }
+
+
+def _fine_settling(t, sig, moves, clock_rises):
+    # first fine step (Cu, 32 LSB): its lag at the next latch edge, in LSB
+    # of the step itself, so the attenuation of the top plate divides out
+    if len(moves) == 0:
+        return float("nan")
+    start = moves[0]
+    edge = clock_rises[clock_rises > start]
+    if len(edge) == 0:
+        return float("nan")
+    edge = edge[0]
+    diff = sig["topp"] - sig["topn"]
+    before = np.interp(start - 1e-9, t, diff)
+    at_edge = np.interp(edge, t, diff)
+    final = np.interp(edge + 24e-9, t, diff)
+    step = final - before
+    if abs(step) < 1e-6:
+        return float("nan")
+    return FINE_STEP_LSB * abs(at_edge - final) / abs(step)

@@ -1,0 +1,60 @@
+# Sampling switches and capacitor DAC: first-cut figures
+
+Each bottom plate samples through a transmission gate (NMOS 12/0.4 µm, PMOS 28/0.2 µm) whose gates are driven by two minimum-length inverters from `smp`. The top plate goes to vcm through one NMOS (2/0.3 µm) with a half-size dummy on each side, and the dummies are driven by a third inverter so that they turn on just after the switch opens. The DAC has 16 unit `cap_cmim` of 6.78 µm square, a stacked tri-state inverter per unit (PMOS 1.0 µm, NMOS 0.5 µm, all 0.13 µm) supplied from vref and vrefn, and six fine capacitors, each driven by a plain inverter.
+
+All figures below are from schematic netlists. The slow corner was run at 1.055 V unless noted, and the wiring on the top plate is an estimate of 75 fF plus 5 fF for the comparator input.
+
+## Sampling gate
+
+The gate was sized from the sweep in `benches/switch_sweep.sp`, which holds the cell's gate areas (4.8 µm² NMOS, 5.6 µm² PMOS) and varies each length. At ss, −40 °C, 1.055 V the variation of R·Cu is 0.16 ns at L = 0.13 µm, 0.082 ns at 0.3 to 0.4 µm and 0.14 ns at 0.8 µm for the NMOS. Longer channels have a lower threshold, which fills the mid-rail dead zone, until the lost W/L dominates. The PMOS is best near 0.13 to 0.2 µm.
+
+| Corner | R min (Ω) | R max (Ω) | R·Cu variation (ns) | gates per cell (fF) | 32 gates + 2 top switches (pF) |
+|---|---|---|---|---|---|
+| ss, −40 °C, 1.055 V | 104 | 1274 (at 0.57 V) | 0.082 | 56 | 1.81 |
+| tt, 27 °C, 1.2 V | 113 | 302 | 0.013 | 65 | 2.10 |
+| ff, 85 °C, 1.32 V | 129 | 201 | 0.005 | 75 | 2.44 |
+
+Cu is taken as 70 fF. The gate capacitance is the charge drawn from vdd and from `smp` over one closing and opening, divided by vdd, so it includes the inverters' short-circuit charge. At typical, 2.1 pF is about 3.0 µW at 1 MS/s.
+
+## Top-plate switch
+
+| Corner | R at vcm (Ω) | step at opening (mV) | error to vcm at the end of sampling (mV) |
+|---|---|---|---|
+| ss, −40 °C, 1.055 V | 5980 | −0.008 | < 0.001 |
+| tt, 27 °C, 1.2 V | 1550 | 0.002 | < 0.001 |
+| ff, 85 °C, 1.32 V | 1140 | 0.026 | < 0.001 |
+
+The step is measured on the cdac with its top switch in `benches/cdac_settle.sp`. Without the dummies the step at ff is −2.4 mV, so the budget of 20 mV holds with a wide margin either way. The top plate droops by less than 1 µV in 50 ns of hold at ff, 85 °C.
+
+When the sampling gates open, their PMOS turns off first and kicks all bottom plates, and with them the floating top plate, upward by about 0.4 V for under a nanosecond until the drivers take over. With a 1.0 V input the bottom plates peak at 1.33 V at ss (1.055 V supply) and 1.46 V at ff, and the top plate stays between 0.065 V and 0.89 V. No junction reaches forward conduction, and the top charge is not disturbed.
+
+## Capacitor DAC
+
+| Capacitor | w × l (µm) | value (fF) | ideal (fF) | error |
+|---|---|---|---|---|
+| Cu, fb5 | 6.78 × 6.78 | 70.04 | 70.04 | 0 |
+| Cu/2, fb4 | 4.78 × 4.78 | 35.04 | 35.02 | +0.05 % |
+| Cu/4, fb3 | 3.365 × 3.365 | 17.52 | 17.51 | +0.08 % |
+| Cu/8, fb2 | 2.36 × 2.365 | 8.750 | 8.755 | −0.05 % |
+| Cu/16, fb1 | 1.655 × 1.655 | 4.373 | 4.377 | −0.09 % |
+| Cu/32, fb0 | 1.14 × 1.17 | 2.186 | 2.189 | −0.15 % |
+
+Values are from an AC run of the kit model at the typical corner, which agrees with 1.5 fF/µm² plus 40 aF/µm.
+
+| Corner | 16 Cu / C_top | unit step τ (ns) | unit step to 1/4 LSB (ns) | fine Cu step τ (ns) |
+|---|---|---|---|---|
+| ss, −40 °C, 1.055 V | 0.838 | 1.39 | 3.5 | 0.74 |
+| ss, −40 °C, 1.08 V | 0.838 | 1.42 | 3.5 | 0.67 |
+| tt, 27 °C, 1.2 V | 0.833 | 1.05 | 2.8 | 0.32 |
+| ff, 85 °C, 1.32 V | 0.827 | 0.75 | 2.1 | 0.21 |
+
+τ is taken from the control edge to 63 % of the top-plate step, so it includes the driver's delay. The unit step is one unit from vrefn to vref (52 mV on the top plate, 32 LSB), and 1/4 LSB is 0.41 mV at the comparator. The drivers work at ss, −40 °C, 1.08 V with the gates at 0 and vdd while their sources sit at vref. The bottom plates track steps of 0.4 V and 0.6 V from a 1 kΩ source to within 1 µV by the end of sampling at every corner.
+
+## Simulation cost
+
+| Bench | Holds | CPU per run |
+|---|---|---|
+| switch_sweep | 20 transistors for the sweep, one sample_switch and one top_switch for R, one of each for gate charge | 2 to 3 s |
+| cdac_settle | cdac, top_switch, 16 sample_switch (185 transistors), 740 ns | 6 s |
+
+Transistor counts are 6 per sample_switch, 9 per top_switch and 80 per cdac, so the two sides hold 370 transistors in these cells alone.

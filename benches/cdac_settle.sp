@@ -9,13 +9,13 @@ rrefn vrefns vrefn 2
 vcms vcms 0 {vcm}
 rcm vcms vcm 10
 
-* input from a 1 kohm source: 0.9 V in the first sample, 0.6 V in the second
+* input from a 1 kohm source, 0.9 V in the first sample and 0.6 V in the second
 vins vins 0 pwl(0 0.9 480n 0.9 481n 0.6)
 rin vins vin 1k
 
 * controls with 0.3 ns edges through 200 ohm, as from the controller's bridges
-* frame: sample to 250 ns (top switch opens at 225 ns), hold with the starting
-* pattern, unit 8 to vref at 300 ns, fine Cu to vrefn at 400 ns, sample again from 500 ns
+* sampling until 250 ns with the top switch opening at 225 ns, then the starting pattern.
+* Unit 8 goes to vref at 300 ns and fine Cu to vrefn at 400 ns, and sampling restarts at 500 ns.
 vsmpt smpts 0 pwl(0 {vdd} 225n {vdd} 225.3n 0 500n 0 500.3n {vdd} 725n {vdd} 725.3n 0)
 rsmpt smpts smpt 200
 vsmp smps 0 pwl(0 {vdd} 250n {vdd} 250.3n 0 500n 0 500.3n {vdd} 750n {vdd} 750.3n 0)
@@ -31,7 +31,7 @@ rhi his hi 200
 vlo los 0 0
 rlo los lo 200
 
-* DUT: cdac, its top switch, 16 sampling gates, comparator input estimate
+* cdac with its top switch, 16 sampling gates and an estimated comparator input
 Xdac top bot0 bot1 bot2 bot3 bot4 bot5 bot6 bot7 bot8 bot9 bot10 bot11 bot12 bot13 bot14 bot15
 + lo lo lo lo lo lo lo lo ub8 hi hi hi hi hi hi hi
 + drv_en lo lo lo lo lo fb5 vref vrefn vdd 0 cdac

@@ -4,7 +4,7 @@ hazel_sar offset: start-up trim search, then the trip point with the code held
 
 * frame timing as in the dc bench
 .param tclk=50n trst=210n
-.param tframe0={trst + 40n + 44*tclk}
+.param tframe0={trst + 40n + 24*tclk}
 .param tconv=1u
 
 * bisection on the DACs' low references: 8 units of each side sit at vrefn,

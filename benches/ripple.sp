@@ -7,7 +7,7 @@ hazel_sar ripple: six conversions of one input under 3 MHz square VDD ripple
 * clk falls at k*50 ns; rst_n is released between edges and the first frame
 * starts tframe0 after it (reset synchroniser, settling wait, trim search)
 .param tclk=50n trst=210n
-.param tframe0={trst + 40n + 44*tclk}
+.param tframe0={trst + 40n + 24*tclk}
 .param tconv=1u
 
 * input 1.3 LSB above mid-scale; ripple 50 mVpp, 3 MHz, 2 ns edges
@@ -66,7 +66,7 @@ cload_d0 d0 0 5f
 
 .control
 set num_threads=1
-tran 1n $&tstop
+tran 1n $&tstop 0 5n
 let simulated = tstop*1e6
 echo "simulated_us = $&simulated"
 set wr_singlescale

@@ -66,7 +66,7 @@ C {lab_pin.sym} -220 -150 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 -90 0 1 {name=l54 sig_type=std_logic lab=en}
 C {lab_pin.sym} -260 -120 0 0 {name=l55 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -220 -120 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {as M100} -150 -130 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} -150 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 0 0 0 {name=M103 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -30 0 1 {name=l57 sig_type=std_logic lab=en}
 C {lab_pin.sym} -220 30 0 1 {name=l58 sig_type=std_logic lab=vss}
@@ -85,455 +85,277 @@ C {capa.sym} -240 410 0 0 {name=C102 m=1 value=75f footprint=1206 device="cerami
 C {lab_pin.sym} -240 380 0 1 {name=l65 sig_type=std_logic lab=top}
 C {lab_pin.sym} -240 440 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {wire estimate, top plate across 22 capacitors} -150 400 0 0 0.2 0.2 {}
+T {shared driver enable} -300 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 640 0 0 {name=M104 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 610 0 1 {name=l1001 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -220 670 0 1 {name=l1002 sig_type=std_logic lab=pu}
+C {lab_pin.sym} -260 640 0 0 {name=l1003 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -220 640 0 1 {name=l1004 sig_type=std_logic lab=vdd}
+T {one enable for all 16 pull-ups; at most two units switch at once,
+so 4x a unit's width keeps its drop out of the 1.4 ns settling} -150 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 760 0 0 {name=M105 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 730 0 1 {name=l1005 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -220 790 0 1 {name=l1006 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} -260 760 0 0 {name=l1007 sig_type=std_logic lab=en}
+C {lab_pin.sym} -220 760 0 1 {name=l1008 sig_type=std_logic lab=vss}
+T {as M104, for the pull-downs} -150 750 0 0 0.2 0.2 {}
 T {unit capacitors and tri-state drivers} 200 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -380 0 0 {name=C0 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -410 0 1 {name=l67 sig_type=std_logic lab=top}
 C {lab_pin.sym} 200 -350 0 1 {name=l68 sig_type=std_logic lab=bot0}
 T {Cu, 70 fF from 1.5 fF/um2 and 40 aF/um} 290 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -290 0 0 {name=M0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -320 0 1 {name=l69 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 280 -260 0 1 {name=l70 sig_type=std_logic lab=pu0}
-C {lab_pin.sym} 240 -290 0 0 {name=l71 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 280 -290 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {stack with M1, tau 1.4 ns at ss cold} 350 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -190 0 0 {name=M1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -220 0 1 {name=l73 sig_type=std_logic lab=pu0}
+C {lab_pin.sym} 280 -220 0 1 {name=l73 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 280 -160 0 1 {name=l74 sig_type=std_logic lab=bot0}
 C {lab_pin.sym} 240 -190 0 0 {name=l75 sig_type=std_logic lab=ub0}
 C {lab_pin.sym} 280 -190 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {as M0} 350 -200 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 350 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -90 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -120 0 1 {name=l77 sig_type=std_logic lab=bot0}
-C {lab_pin.sym} 280 -60 0 1 {name=l78 sig_type=std_logic lab=pd0}
+C {lab_pin.sym} 280 -60 0 1 {name=l78 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 240 -90 0 0 {name=l79 sig_type=std_logic lab=ub0}
 C {lab_pin.sym} 280 -90 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 350 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 10 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -20 0 1 {name=l81 sig_type=std_logic lab=pd0}
-C {lab_pin.sym} 280 40 0 1 {name=l82 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 240 10 0 0 {name=l83 sig_type=std_logic lab=en}
-C {lab_pin.sym} 280 10 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {as M2} 350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 -380 0 0 {name=C1 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -410 0 1 {name=l85 sig_type=std_logic lab=top}
 C {lab_pin.sym} 650 -350 0 1 {name=l86 sig_type=std_logic lab=bot1}
 T {Cu, 70 fF} 740 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 710 -290 0 0 {name=M4 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 -320 0 1 {name=l87 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 730 -260 0 1 {name=l88 sig_type=std_logic lab=pu1}
-C {lab_pin.sym} 690 -290 0 0 {name=l89 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 730 -290 0 1 {name=l90 sig_type=std_logic lab=vdd}
-T {stack with M5, tau 1.4 ns at ss cold} 800 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 710 -190 0 0 {name=M5 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 -220 0 1 {name=l91 sig_type=std_logic lab=pu1}
+C {lab_pin.sym} 730 -220 0 1 {name=l91 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 730 -160 0 1 {name=l92 sig_type=std_logic lab=bot1}
 C {lab_pin.sym} 690 -190 0 0 {name=l93 sig_type=std_logic lab=ub1}
 C {lab_pin.sym} 730 -190 0 1 {name=l94 sig_type=std_logic lab=vdd}
-T {as M4} 800 -200 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 800 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 710 -90 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 730 -120 0 1 {name=l95 sig_type=std_logic lab=bot1}
-C {lab_pin.sym} 730 -60 0 1 {name=l96 sig_type=std_logic lab=pd1}
+C {lab_pin.sym} 730 -60 0 1 {name=l96 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 690 -90 0 0 {name=l97 sig_type=std_logic lab=ub1}
 C {lab_pin.sym} 730 -90 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 800 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 710 10 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 730 -20 0 1 {name=l99 sig_type=std_logic lab=pd1}
-C {lab_pin.sym} 730 40 0 1 {name=l100 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 690 10 0 0 {name=l101 sig_type=std_logic lab=en}
-C {lab_pin.sym} 730 10 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {as M6} 800 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -380 0 0 {name=C2 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -410 0 1 {name=l103 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1100 -350 0 1 {name=l104 sig_type=std_logic lab=bot2}
 T {Cu, 70 fF} 1190 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -290 0 0 {name=M8 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -320 0 1 {name=l105 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1180 -260 0 1 {name=l106 sig_type=std_logic lab=pu2}
-C {lab_pin.sym} 1140 -290 0 0 {name=l107 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1180 -290 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {stack with M9, tau 1.4 ns at ss cold} 1250 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -190 0 0 {name=M9 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -220 0 1 {name=l109 sig_type=std_logic lab=pu2}
+C {lab_pin.sym} 1180 -220 0 1 {name=l109 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 1180 -160 0 1 {name=l110 sig_type=std_logic lab=bot2}
 C {lab_pin.sym} 1140 -190 0 0 {name=l111 sig_type=std_logic lab=ub2}
 C {lab_pin.sym} 1180 -190 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {as M8} 1250 -200 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 1250 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -90 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -120 0 1 {name=l113 sig_type=std_logic lab=bot2}
-C {lab_pin.sym} 1180 -60 0 1 {name=l114 sig_type=std_logic lab=pd2}
+C {lab_pin.sym} 1180 -60 0 1 {name=l114 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1140 -90 0 0 {name=l115 sig_type=std_logic lab=ub2}
 C {lab_pin.sym} 1180 -90 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 1250 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 10 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 -20 0 1 {name=l117 sig_type=std_logic lab=pd2}
-C {lab_pin.sym} 1180 40 0 1 {name=l118 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 1140 10 0 0 {name=l119 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1180 10 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {as M10} 1250 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1550 -380 0 0 {name=C3 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1550 -410 0 1 {name=l121 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1550 -350 0 1 {name=l122 sig_type=std_logic lab=bot3}
 T {Cu, 70 fF} 1640 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1610 -290 0 0 {name=M12 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1630 -320 0 1 {name=l123 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1630 -260 0 1 {name=l124 sig_type=std_logic lab=pu3}
-C {lab_pin.sym} 1590 -290 0 0 {name=l125 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1630 -290 0 1 {name=l126 sig_type=std_logic lab=vdd}
-T {stack with M13, tau 1.4 ns at ss cold} 1700 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1610 -190 0 0 {name=M13 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1630 -220 0 1 {name=l127 sig_type=std_logic lab=pu3}
+C {lab_pin.sym} 1630 -220 0 1 {name=l127 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 1630 -160 0 1 {name=l128 sig_type=std_logic lab=bot3}
 C {lab_pin.sym} 1590 -190 0 0 {name=l129 sig_type=std_logic lab=ub3}
 C {lab_pin.sym} 1630 -190 0 1 {name=l130 sig_type=std_logic lab=vdd}
-T {as M12} 1700 -200 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 1700 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1610 -90 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1630 -120 0 1 {name=l131 sig_type=std_logic lab=bot3}
-C {lab_pin.sym} 1630 -60 0 1 {name=l132 sig_type=std_logic lab=pd3}
+C {lab_pin.sym} 1630 -60 0 1 {name=l132 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1590 -90 0 0 {name=l133 sig_type=std_logic lab=ub3}
 C {lab_pin.sym} 1630 -90 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 1700 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1610 10 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1630 -20 0 1 {name=l135 sig_type=std_logic lab=pd3}
-C {lab_pin.sym} 1630 40 0 1 {name=l136 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 1590 10 0 0 {name=l137 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1630 10 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {as M14} 1700 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -380 0 0 {name=C4 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -410 0 1 {name=l139 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2000 -350 0 1 {name=l140 sig_type=std_logic lab=bot4}
 T {Cu, 70 fF} 2090 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2060 -290 0 0 {name=M16 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2080 -320 0 1 {name=l141 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2080 -260 0 1 {name=l142 sig_type=std_logic lab=pu4}
-C {lab_pin.sym} 2040 -290 0 0 {name=l143 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2080 -290 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {stack with M17, tau 1.4 ns at ss cold} 2150 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 -190 0 0 {name=M17 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2080 -220 0 1 {name=l145 sig_type=std_logic lab=pu4}
+C {lab_pin.sym} 2080 -220 0 1 {name=l145 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 2080 -160 0 1 {name=l146 sig_type=std_logic lab=bot4}
 C {lab_pin.sym} 2040 -190 0 0 {name=l147 sig_type=std_logic lab=ub4}
 C {lab_pin.sym} 2080 -190 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {as M16} 2150 -200 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 2150 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 -90 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 -120 0 1 {name=l149 sig_type=std_logic lab=bot4}
-C {lab_pin.sym} 2080 -60 0 1 {name=l150 sig_type=std_logic lab=pd4}
+C {lab_pin.sym} 2080 -60 0 1 {name=l150 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2040 -90 0 0 {name=l151 sig_type=std_logic lab=ub4}
 C {lab_pin.sym} 2080 -90 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 2150 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2060 10 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 -20 0 1 {name=l153 sig_type=std_logic lab=pd4}
-C {lab_pin.sym} 2080 40 0 1 {name=l154 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 2040 10 0 0 {name=l155 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2080 10 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {as M18} 2150 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2450 -380 0 0 {name=C5 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2450 -410 0 1 {name=l157 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2450 -350 0 1 {name=l158 sig_type=std_logic lab=bot5}
 T {Cu, 70 fF} 2540 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2510 -290 0 0 {name=M20 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2530 -320 0 1 {name=l159 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2530 -260 0 1 {name=l160 sig_type=std_logic lab=pu5}
-C {lab_pin.sym} 2490 -290 0 0 {name=l161 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2530 -290 0 1 {name=l162 sig_type=std_logic lab=vdd}
-T {stack with M21, tau 1.4 ns at ss cold} 2600 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2510 -190 0 0 {name=M21 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2530 -220 0 1 {name=l163 sig_type=std_logic lab=pu5}
+C {lab_pin.sym} 2530 -220 0 1 {name=l163 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 2530 -160 0 1 {name=l164 sig_type=std_logic lab=bot5}
 C {lab_pin.sym} 2490 -190 0 0 {name=l165 sig_type=std_logic lab=ub5}
 C {lab_pin.sym} 2530 -190 0 1 {name=l166 sig_type=std_logic lab=vdd}
-T {as M20} 2600 -200 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 2600 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2510 -90 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2530 -120 0 1 {name=l167 sig_type=std_logic lab=bot5}
-C {lab_pin.sym} 2530 -60 0 1 {name=l168 sig_type=std_logic lab=pd5}
+C {lab_pin.sym} 2530 -60 0 1 {name=l168 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2490 -90 0 0 {name=l169 sig_type=std_logic lab=ub5}
 C {lab_pin.sym} 2530 -90 0 1 {name=l170 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 2600 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2510 10 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2530 -20 0 1 {name=l171 sig_type=std_logic lab=pd5}
-C {lab_pin.sym} 2530 40 0 1 {name=l172 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 2490 10 0 0 {name=l173 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2530 10 0 1 {name=l174 sig_type=std_logic lab=vss}
-T {as M22} 2600 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 -380 0 0 {name=C6 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -410 0 1 {name=l175 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2900 -350 0 1 {name=l176 sig_type=std_logic lab=bot6}
 T {Cu, 70 fF} 2990 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -290 0 0 {name=M24 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2980 -320 0 1 {name=l177 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2980 -260 0 1 {name=l178 sig_type=std_logic lab=pu6}
-C {lab_pin.sym} 2940 -290 0 0 {name=l179 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2980 -290 0 1 {name=l180 sig_type=std_logic lab=vdd}
-T {stack with M25, tau 1.4 ns at ss cold} 3050 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -190 0 0 {name=M25 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2980 -220 0 1 {name=l181 sig_type=std_logic lab=pu6}
+C {lab_pin.sym} 2980 -220 0 1 {name=l181 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 2980 -160 0 1 {name=l182 sig_type=std_logic lab=bot6}
 C {lab_pin.sym} 2940 -190 0 0 {name=l183 sig_type=std_logic lab=ub6}
 C {lab_pin.sym} 2980 -190 0 1 {name=l184 sig_type=std_logic lab=vdd}
-T {as M24} 3050 -200 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 3050 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -90 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2980 -120 0 1 {name=l185 sig_type=std_logic lab=bot6}
-C {lab_pin.sym} 2980 -60 0 1 {name=l186 sig_type=std_logic lab=pd6}
+C {lab_pin.sym} 2980 -60 0 1 {name=l186 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2940 -90 0 0 {name=l187 sig_type=std_logic lab=ub6}
 C {lab_pin.sym} 2980 -90 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 3050 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 10 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2980 -20 0 1 {name=l189 sig_type=std_logic lab=pd6}
-C {lab_pin.sym} 2980 40 0 1 {name=l190 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 2940 10 0 0 {name=l191 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2980 10 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {as M26} 3050 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3350 -380 0 0 {name=C7 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3350 -410 0 1 {name=l193 sig_type=std_logic lab=top}
 C {lab_pin.sym} 3350 -350 0 1 {name=l194 sig_type=std_logic lab=bot7}
 T {Cu, 70 fF} 3440 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3410 -290 0 0 {name=M28 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3430 -320 0 1 {name=l195 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 3430 -260 0 1 {name=l196 sig_type=std_logic lab=pu7}
-C {lab_pin.sym} 3390 -290 0 0 {name=l197 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3430 -290 0 1 {name=l198 sig_type=std_logic lab=vdd}
-T {stack with M29, tau 1.4 ns at ss cold} 3500 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3410 -190 0 0 {name=M29 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3430 -220 0 1 {name=l199 sig_type=std_logic lab=pu7}
+C {lab_pin.sym} 3430 -220 0 1 {name=l199 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 3430 -160 0 1 {name=l200 sig_type=std_logic lab=bot7}
 C {lab_pin.sym} 3390 -190 0 0 {name=l201 sig_type=std_logic lab=ub7}
 C {lab_pin.sym} 3430 -190 0 1 {name=l202 sig_type=std_logic lab=vdd}
-T {as M28} 3500 -200 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 3500 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3410 -90 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3430 -120 0 1 {name=l203 sig_type=std_logic lab=bot7}
-C {lab_pin.sym} 3430 -60 0 1 {name=l204 sig_type=std_logic lab=pd7}
+C {lab_pin.sym} 3430 -60 0 1 {name=l204 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3390 -90 0 0 {name=l205 sig_type=std_logic lab=ub7}
 C {lab_pin.sym} 3430 -90 0 1 {name=l206 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 3500 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3410 10 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3430 -20 0 1 {name=l207 sig_type=std_logic lab=pd7}
-C {lab_pin.sym} 3430 40 0 1 {name=l208 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 3390 10 0 0 {name=l209 sig_type=std_logic lab=en}
-C {lab_pin.sym} 3430 10 0 1 {name=l210 sig_type=std_logic lab=vss}
-T {as M30} 3500 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 240 0 0 {name=C8 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 210 0 1 {name=l211 sig_type=std_logic lab=top}
 C {lab_pin.sym} 200 270 0 1 {name=l212 sig_type=std_logic lab=bot8}
 T {Cu, 70 fF} 290 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 330 0 0 {name=M32 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 300 0 1 {name=l213 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 280 360 0 1 {name=l214 sig_type=std_logic lab=pu8}
-C {lab_pin.sym} 240 330 0 0 {name=l215 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 280 330 0 1 {name=l216 sig_type=std_logic lab=vdd}
-T {stack with M33, tau 1.4 ns at ss cold} 350 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 430 0 0 {name=M33 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 400 0 1 {name=l217 sig_type=std_logic lab=pu8}
+C {lab_pin.sym} 280 400 0 1 {name=l217 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 280 460 0 1 {name=l218 sig_type=std_logic lab=bot8}
 C {lab_pin.sym} 240 430 0 0 {name=l219 sig_type=std_logic lab=ub8}
 C {lab_pin.sym} 280 430 0 1 {name=l220 sig_type=std_logic lab=vdd}
-T {as M32} 350 420 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 350 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 530 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 500 0 1 {name=l221 sig_type=std_logic lab=bot8}
-C {lab_pin.sym} 280 560 0 1 {name=l222 sig_type=std_logic lab=pd8}
+C {lab_pin.sym} 280 560 0 1 {name=l222 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 240 530 0 0 {name=l223 sig_type=std_logic lab=ub8}
 C {lab_pin.sym} 280 530 0 1 {name=l224 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 350 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 630 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 600 0 1 {name=l225 sig_type=std_logic lab=pd8}
-C {lab_pin.sym} 280 660 0 1 {name=l226 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 240 630 0 0 {name=l227 sig_type=std_logic lab=en}
-C {lab_pin.sym} 280 630 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {as M34} 350 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 240 0 0 {name=C9 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 210 0 1 {name=l229 sig_type=std_logic lab=top}
 C {lab_pin.sym} 650 270 0 1 {name=l230 sig_type=std_logic lab=bot9}
 T {Cu, 70 fF} 740 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 710 330 0 0 {name=M36 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 300 0 1 {name=l231 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 730 360 0 1 {name=l232 sig_type=std_logic lab=pu9}
-C {lab_pin.sym} 690 330 0 0 {name=l233 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 730 330 0 1 {name=l234 sig_type=std_logic lab=vdd}
-T {stack with M37, tau 1.4 ns at ss cold} 800 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 710 430 0 0 {name=M37 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 400 0 1 {name=l235 sig_type=std_logic lab=pu9}
+C {lab_pin.sym} 730 400 0 1 {name=l235 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 730 460 0 1 {name=l236 sig_type=std_logic lab=bot9}
 C {lab_pin.sym} 690 430 0 0 {name=l237 sig_type=std_logic lab=ub9}
 C {lab_pin.sym} 730 430 0 1 {name=l238 sig_type=std_logic lab=vdd}
-T {as M36} 800 420 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 800 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 710 530 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 730 500 0 1 {name=l239 sig_type=std_logic lab=bot9}
-C {lab_pin.sym} 730 560 0 1 {name=l240 sig_type=std_logic lab=pd9}
+C {lab_pin.sym} 730 560 0 1 {name=l240 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 690 530 0 0 {name=l241 sig_type=std_logic lab=ub9}
 C {lab_pin.sym} 730 530 0 1 {name=l242 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 800 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 710 630 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 730 600 0 1 {name=l243 sig_type=std_logic lab=pd9}
-C {lab_pin.sym} 730 660 0 1 {name=l244 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 690 630 0 0 {name=l245 sig_type=std_logic lab=en}
-C {lab_pin.sym} 730 630 0 1 {name=l246 sig_type=std_logic lab=vss}
-T {as M38} 800 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 240 0 0 {name=C10 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 210 0 1 {name=l247 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1100 270 0 1 {name=l248 sig_type=std_logic lab=bot10}
 T {Cu, 70 fF} 1190 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 330 0 0 {name=M40 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 300 0 1 {name=l249 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1180 360 0 1 {name=l250 sig_type=std_logic lab=pu10}
-C {lab_pin.sym} 1140 330 0 0 {name=l251 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1180 330 0 1 {name=l252 sig_type=std_logic lab=vdd}
-T {stack with M41, tau 1.4 ns at ss cold} 1250 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 430 0 0 {name=M41 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 400 0 1 {name=l253 sig_type=std_logic lab=pu10}
+C {lab_pin.sym} 1180 400 0 1 {name=l253 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 1180 460 0 1 {name=l254 sig_type=std_logic lab=bot10}
 C {lab_pin.sym} 1140 430 0 0 {name=l255 sig_type=std_logic lab=ub10}
 C {lab_pin.sym} 1180 430 0 1 {name=l256 sig_type=std_logic lab=vdd}
-T {as M40} 1250 420 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 1250 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 530 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 500 0 1 {name=l257 sig_type=std_logic lab=bot10}
-C {lab_pin.sym} 1180 560 0 1 {name=l258 sig_type=std_logic lab=pd10}
+C {lab_pin.sym} 1180 560 0 1 {name=l258 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1140 530 0 0 {name=l259 sig_type=std_logic lab=ub10}
 C {lab_pin.sym} 1180 530 0 1 {name=l260 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 1250 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 630 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 600 0 1 {name=l261 sig_type=std_logic lab=pd10}
-C {lab_pin.sym} 1180 660 0 1 {name=l262 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 1140 630 0 0 {name=l263 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1180 630 0 1 {name=l264 sig_type=std_logic lab=vss}
-T {as M42} 1250 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1550 240 0 0 {name=C11 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1550 210 0 1 {name=l265 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1550 270 0 1 {name=l266 sig_type=std_logic lab=bot11}
 T {Cu, 70 fF} 1640 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1610 330 0 0 {name=M44 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1630 300 0 1 {name=l267 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1630 360 0 1 {name=l268 sig_type=std_logic lab=pu11}
-C {lab_pin.sym} 1590 330 0 0 {name=l269 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1630 330 0 1 {name=l270 sig_type=std_logic lab=vdd}
-T {stack with M45, tau 1.4 ns at ss cold} 1700 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1610 430 0 0 {name=M45 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1630 400 0 1 {name=l271 sig_type=std_logic lab=pu11}
+C {lab_pin.sym} 1630 400 0 1 {name=l271 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 1630 460 0 1 {name=l272 sig_type=std_logic lab=bot11}
 C {lab_pin.sym} 1590 430 0 0 {name=l273 sig_type=std_logic lab=ub11}
 C {lab_pin.sym} 1630 430 0 1 {name=l274 sig_type=std_logic lab=vdd}
-T {as M44} 1700 420 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 1700 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1610 530 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1630 500 0 1 {name=l275 sig_type=std_logic lab=bot11}
-C {lab_pin.sym} 1630 560 0 1 {name=l276 sig_type=std_logic lab=pd11}
+C {lab_pin.sym} 1630 560 0 1 {name=l276 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1590 530 0 0 {name=l277 sig_type=std_logic lab=ub11}
 C {lab_pin.sym} 1630 530 0 1 {name=l278 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 1700 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1610 630 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1630 600 0 1 {name=l279 sig_type=std_logic lab=pd11}
-C {lab_pin.sym} 1630 660 0 1 {name=l280 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 1590 630 0 0 {name=l281 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1630 630 0 1 {name=l282 sig_type=std_logic lab=vss}
-T {as M46} 1700 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 240 0 0 {name=C12 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 210 0 1 {name=l283 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2000 270 0 1 {name=l284 sig_type=std_logic lab=bot12}
 T {Cu, 70 fF} 2090 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2060 330 0 0 {name=M48 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2080 300 0 1 {name=l285 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2080 360 0 1 {name=l286 sig_type=std_logic lab=pu12}
-C {lab_pin.sym} 2040 330 0 0 {name=l287 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2080 330 0 1 {name=l288 sig_type=std_logic lab=vdd}
-T {stack with M49, tau 1.4 ns at ss cold} 2150 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 430 0 0 {name=M49 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2080 400 0 1 {name=l289 sig_type=std_logic lab=pu12}
+C {lab_pin.sym} 2080 400 0 1 {name=l289 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 2080 460 0 1 {name=l290 sig_type=std_logic lab=bot12}
 C {lab_pin.sym} 2040 430 0 0 {name=l291 sig_type=std_logic lab=ub12}
 C {lab_pin.sym} 2080 430 0 1 {name=l292 sig_type=std_logic lab=vdd}
-T {as M48} 2150 420 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 2150 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 530 0 0 {name=M50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 500 0 1 {name=l293 sig_type=std_logic lab=bot12}
-C {lab_pin.sym} 2080 560 0 1 {name=l294 sig_type=std_logic lab=pd12}
+C {lab_pin.sym} 2080 560 0 1 {name=l294 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2040 530 0 0 {name=l295 sig_type=std_logic lab=ub12}
 C {lab_pin.sym} 2080 530 0 1 {name=l296 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 2150 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2060 630 0 0 {name=M51 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 600 0 1 {name=l297 sig_type=std_logic lab=pd12}
-C {lab_pin.sym} 2080 660 0 1 {name=l298 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 2040 630 0 0 {name=l299 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2080 630 0 1 {name=l300 sig_type=std_logic lab=vss}
-T {as M50} 2150 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2450 240 0 0 {name=C13 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2450 210 0 1 {name=l301 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2450 270 0 1 {name=l302 sig_type=std_logic lab=bot13}
 T {Cu, 70 fF} 2540 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2510 330 0 0 {name=M52 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2530 300 0 1 {name=l303 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2530 360 0 1 {name=l304 sig_type=std_logic lab=pu13}
-C {lab_pin.sym} 2490 330 0 0 {name=l305 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2530 330 0 1 {name=l306 sig_type=std_logic lab=vdd}
-T {stack with M53, tau 1.4 ns at ss cold} 2600 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2510 430 0 0 {name=M53 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2530 400 0 1 {name=l307 sig_type=std_logic lab=pu13}
+C {lab_pin.sym} 2530 400 0 1 {name=l307 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 2530 460 0 1 {name=l308 sig_type=std_logic lab=bot13}
 C {lab_pin.sym} 2490 430 0 0 {name=l309 sig_type=std_logic lab=ub13}
 C {lab_pin.sym} 2530 430 0 1 {name=l310 sig_type=std_logic lab=vdd}
-T {as M52} 2600 420 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 2600 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2510 530 0 0 {name=M54 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2530 500 0 1 {name=l311 sig_type=std_logic lab=bot13}
-C {lab_pin.sym} 2530 560 0 1 {name=l312 sig_type=std_logic lab=pd13}
+C {lab_pin.sym} 2530 560 0 1 {name=l312 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2490 530 0 0 {name=l313 sig_type=std_logic lab=ub13}
 C {lab_pin.sym} 2530 530 0 1 {name=l314 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 2600 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2510 630 0 0 {name=M55 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2530 600 0 1 {name=l315 sig_type=std_logic lab=pd13}
-C {lab_pin.sym} 2530 660 0 1 {name=l316 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 2490 630 0 0 {name=l317 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2530 630 0 1 {name=l318 sig_type=std_logic lab=vss}
-T {as M54} 2600 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 240 0 0 {name=C14 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 210 0 1 {name=l319 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2900 270 0 1 {name=l320 sig_type=std_logic lab=bot14}
 T {Cu, 70 fF} 2990 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 330 0 0 {name=M56 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2980 300 0 1 {name=l321 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2980 360 0 1 {name=l322 sig_type=std_logic lab=pu14}
-C {lab_pin.sym} 2940 330 0 0 {name=l323 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2980 330 0 1 {name=l324 sig_type=std_logic lab=vdd}
-T {stack with M57, tau 1.4 ns at ss cold} 3050 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2960 430 0 0 {name=M57 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2980 400 0 1 {name=l325 sig_type=std_logic lab=pu14}
+C {lab_pin.sym} 2980 400 0 1 {name=l325 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 2980 460 0 1 {name=l326 sig_type=std_logic lab=bot14}
 C {lab_pin.sym} 2940 430 0 0 {name=l327 sig_type=std_logic lab=ub14}
 C {lab_pin.sym} 2980 430 0 1 {name=l328 sig_type=std_logic lab=vdd}
-T {as M56} 3050 420 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 3050 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 530 0 0 {name=M58 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2980 500 0 1 {name=l329 sig_type=std_logic lab=bot14}
-C {lab_pin.sym} 2980 560 0 1 {name=l330 sig_type=std_logic lab=pd14}
+C {lab_pin.sym} 2980 560 0 1 {name=l330 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2940 530 0 0 {name=l331 sig_type=std_logic lab=ub14}
 C {lab_pin.sym} 2980 530 0 1 {name=l332 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 3050 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 630 0 0 {name=M59 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2980 600 0 1 {name=l333 sig_type=std_logic lab=pd14}
-C {lab_pin.sym} 2980 660 0 1 {name=l334 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 2940 630 0 0 {name=l335 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2980 630 0 1 {name=l336 sig_type=std_logic lab=vss}
-T {as M58} 3050 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3350 240 0 0 {name=C15 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3350 210 0 1 {name=l337 sig_type=std_logic lab=top}
 C {lab_pin.sym} 3350 270 0 1 {name=l338 sig_type=std_logic lab=bot15}
 T {Cu, 70 fF} 3440 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3410 330 0 0 {name=M60 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3430 300 0 1 {name=l339 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 3430 360 0 1 {name=l340 sig_type=std_logic lab=pu15}
-C {lab_pin.sym} 3390 330 0 0 {name=l341 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3430 330 0 1 {name=l342 sig_type=std_logic lab=vdd}
-T {stack with M61, tau 1.4 ns at ss cold} 3500 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3410 430 0 0 {name=M61 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3430 400 0 1 {name=l343 sig_type=std_logic lab=pu15}
+C {lab_pin.sym} 3430 400 0 1 {name=l343 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 3430 460 0 1 {name=l344 sig_type=std_logic lab=bot15}
 C {lab_pin.sym} 3390 430 0 0 {name=l345 sig_type=std_logic lab=ub15}
 C {lab_pin.sym} 3430 430 0 1 {name=l346 sig_type=std_logic lab=vdd}
-T {as M60} 3500 420 0 0 0.2 0.2 {}
+T {pull-up, shares the enable device} 3500 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3410 530 0 0 {name=M62 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3430 500 0 1 {name=l347 sig_type=std_logic lab=bot15}
-C {lab_pin.sym} 3430 560 0 1 {name=l348 sig_type=std_logic lab=pd15}
+C {lab_pin.sym} 3430 560 0 1 {name=l348 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3390 530 0 0 {name=l349 sig_type=std_logic lab=ub15}
 C {lab_pin.sym} 3430 530 0 1 {name=l350 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 3500 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3410 630 0 0 {name=M63 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3430 600 0 1 {name=l351 sig_type=std_logic lab=pd15}
-C {lab_pin.sym} 3430 660 0 1 {name=l352 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 3390 630 0 0 {name=l353 sig_type=std_logic lab=en}
-C {lab_pin.sym} 3430 630 0 1 {name=l354 sig_type=std_logic lab=vss}
-T {as M62} 3500 620 0 0 0.2 0.2 {}
 T {fine capacitors and inverters} 200 900 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 200 980 0 0 {name=C16 model=cap_cmim w=1.14e-6 l=1.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 950 0 1 {name=l355 sig_type=std_logic lab=top}

@@ -72,9 +72,9 @@ let tstop = tf0 + 200n
 stop when time > $&tstop
 tran 1n $&tend
 let n = length(time)
-let code = 16*(v(tc4)[n-1] > half) + 8*(v(tc3)[n-1] > half) + 4*(v(tc2)[n-1] > half) + 2*(v(tc1)[n-1] > half) + (v(tc0)[n-1] > half)
-let limit = v(trim_limit)[n-1] > half
-let done = v(cal_done)[n-1] > half
+let code = 16*(v(tc4)[n-1] gt half) + 8*(v(tc3)[n-1] gt half) + 4*(v(tc2)[n-1] gt half) + 2*(v(tc1)[n-1] gt half) + (v(tc0)[n-1] gt half)
+let limit = v(trim_limit)[n-1] gt half
+let done = v(cal_done)[n-1] gt half
 
 * frames 0..3: trimmed at vcm, vcm+25 mV, vcm-25 mV, then untrimmed at vcm
 let trip = vector(4)
@@ -108,7 +108,8 @@ while frame < 4
     stop when time > $&tread
     resume
     let n = length(time)
-    if v(cmp)[n-1] > half
+    let decision = v(cmp)[n-1] gt half
+    if decision
       let hi = s
       let vd_hi = vd
     else

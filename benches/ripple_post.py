@@ -28,11 +28,11 @@ def main():
 
     codes = []
     for k, conv in enumerate(result["conversions"]):
-        # ripple phase at the sampling instant: time since its last rising
-        # crossing, as a share of the period
+        # ripple phase at the sampling instant, from the next rising crossing:
+        # the phase steps at the frame start, so the last one may be stale
         rises = frames.crossings(t, sig["vdd"], vdd, rising=True)
-        before = rises[rises <= conv["sample_time"]]
-        phase = ((conv["sample_time"] - before[-1]) / RIPPLE_PERIOD) % 1 if len(before) else np.nan
+        after = rises[rises > conv["sample_time"]]
+        phase = (1 - (after[0] - conv["sample_time"]) / RIPPLE_PERIOD) % 1 if len(after) else np.nan
         codes.append(conv["code"])
         print(f"conversion {k}: code {conv['code']} ripple phase at sampling {phase:.3f}")
         print(f"phase{k} = {phase:.4f}")

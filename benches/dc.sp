@@ -72,7 +72,7 @@ cload_d0 d0 0 5f
 
 .control
 set num_threads=1
-tran 1n $&tstop 0 5n
+tran 1n $&tstop 0 5n uic
 let simulated = tstop*1e6
 echo "simulated_us = $&simulated"
 set wr_singlescale

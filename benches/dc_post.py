@@ -19,7 +19,7 @@ def main():
         strobes = readout.codes(os.path.join(run, "dc_record.txt"), vdd=vdd)
         t, sig = load_wrdata(os.path.join(run, "dc_probe.txt"), PROBES)
         result = frames.frame_figures(t, sig, strobes, vdd, expected=6)
-    except (RecordError, readout.RecordError, OSError) as error:
+    except (RecordError, OSError) as error:
         print(f"dc_post: {error}")
         return 1
 

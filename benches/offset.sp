@@ -70,7 +70,7 @@ let half = vdd_level/2
 * run to the end of the trim search
 let tstop = tf0 + 200n
 stop when time > $&tstop
-tran 1n $&tend
+tran 1n $&tend 0 5n uic
 let n = length(time)
 let code = 16*(v(tc4)[n-1] gt half) + 8*(v(tc3)[n-1] gt half) + 4*(v(tc2)[n-1] gt half) + 2*(v(tc1)[n-1] gt half) + (v(tc0)[n-1] gt half)
 let limit = v(trim_limit)[n-1] gt half

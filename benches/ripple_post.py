@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from hazel import frames, readout  # noqa: E402
-from hazel.records import RecordError, load_wrdata  # noqa: E402
+from hazel.records import RecordError, crossings, load_wrdata  # noqa: E402
 
 PROBES = ["vdd", "clk", "rst_n", "en", "smpt", "topp", "topn", "fbp5", "fbn5",
           "inp_src", "inn_src", "t4", "t3", "t2", "t1", "t0", "trim_limit"]
@@ -22,7 +22,7 @@ def main():
         strobes = readout.codes(os.path.join(run, "ripple_record.txt"), vdd=vdd)
         t, sig = load_wrdata(os.path.join(run, "ripple_probe.txt"), PROBES)
         result = frames.frame_figures(t, sig, strobes, vdd, expected=6)
-    except (RecordError, readout.RecordError, OSError) as error:
+    except (RecordError, OSError) as error:
         print(f"ripple_post: {error}")
         return 1
 
@@ -30,7 +30,7 @@ def main():
     for k, conv in enumerate(result["conversions"]):
         # ripple phase at the sampling instant, from the next rising crossing:
         # the phase steps at the frame start, so the last one may be stale
-        rises = frames.crossings(t, sig["vdd"], vdd, rising=True)
+        rises = crossings(t, sig["vdd"], vdd, rising=True)
         after = rises[rises > conv["sample_time"]]
         phase = (1 - (after[0] - conv["sample_time"]) / RIPPLE_PERIOD) % 1 if len(after) else np.nan
         codes.append(conv["code"])

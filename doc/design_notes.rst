@@ -43,3 +43,78 @@ Charge kick of the sampling gate at opening
 Settling measure caught the next edge
    A ``cross=last`` measure in the DAC settling bench picked up the next
    sampling edge. The measure is bounded with ``from`` and ``to``.
+
+Shared driver enable
+   The first DAC had a tri-state inverter of four devices per unit. The whole
+   converter then cost about 58 CPU seconds per simulated microsecond at
+   typical, most of it in devices that sit still. The enable devices of the
+   sixteen units of a side are now one PMOS (4 µm) and one NMOS (2 µm)
+   shared by all pull-ups and pull-downs, which saves 60 devices and brought
+   the same dc run to 48 s/µs with the same six codes. During sampling the
+   shared node ties together the bottom plates whose data device is on, but
+   they are all at the input then.
+
+Comparator
+----------
+
+Tail out of saturation with a PMOS input pair
+   With a 0.55 V input common mode at ss, −40 °C, 1.055 V, the source of a
+   PMOS pair sat about 40 mV below the supply. The preamplifier now has an
+   NMOS pair in weak inversion, and the latch has a clocked PMOS input pair.
+
+Slow decision at ss
+   The first latch took 5.9 ns for 1 mV at ss. A larger latch overdrive and
+   smaller trim units brought it to about 2.3 ns.
+
+Trim three times stronger at ff than at ss
+   The bias resistor was rhigh, which moves by 2.2x over the corners. It is
+   now rppd. The rest of the spread came from the latch pair's inversion
+   level, so each preamplifier load is now a PMOS diode of the latch pair's
+   own length (0.25 µm) in series with an rppd resistor. The spread fell
+   from about 3x to 2.1 to 2.4x.
+
+Latch offset followed the held decision
+   A NOR output latch loaded the two latch nodes unequally depending on its
+   state. Each latch node now drives an inverter, and the inverters set a
+   NAND latch.
+
+Upper trim bits weak at ff
+   The trim capacitors' charge drooped the bit lines through minimum-size
+   inverters, so the upper steps were not monotonic. The bit inverters are
+   sized with the bit weight.
+
+Trim step at ff still above 1 LSB
+   Not fixed. The remaining spread of about 2.4x, most of it with
+   temperature, leaves no capacitor size that gives both ±8 mV of range at
+   ss and a step under 1 LSB at ff. The trim bench measures 1.24 LSB at ff,
+   inside the specification's 2 LSB, but a plain successive search leaves up
+   to one step of residue, so the trimmed offset can exceed ±1 LSB there. A
+   bias current that falls when hot, or a trim whose strength does not
+   follow the latch's inversion level, are the candidates.
+
+Benches and simulator
+---------------------
+
+Operating point stalls with the whole converter
+   With the comparator in place, ngspice's operating point went through
+   gmin and source stepping twice and had not finished after ten minutes.
+   The converter and offset benches now start the transient with ``uic``
+   from all nodes at zero; the reset and the eight-cycle settling wait that
+   precede calibration cover the start-up.
+
+Looser tolerance stops the transient
+   With ``reltol=1e-3`` the whole converter stopped with "timestep too
+   small" at 0.83 µs. The benches keep ``reltol=1e-4`` with the gear method
+   and cap the step at 5 ns instead of 1 ns, which cut the CPU time by a
+   quarter with the same codes.
+
+Comparison read as a redirect
+   In an ngspice ``let``, ``>`` is taken as an output redirect, so the trim
+   code read by the offset bench came out empty. Comparisons in ``let`` use
+   ``gt``; an ``if`` condition takes ``>`` as expected.
+
+Ripple phase read from a stale edge
+   The ripple bench first measured the phase at each sampling instant from
+   the last rising edge of the supply, which can lie before the frame start
+   where the phase steps. It now uses the next rising edge, and the six
+   phases come out a sixth of a period apart.

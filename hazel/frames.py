@@ -2,19 +2,11 @@
 
 import numpy as np
 
-from hazel.records import RecordError
+from hazel.records import RecordError, crossings
 
 FULL_SCALE = 2.0
 LSB = FULL_SCALE / 1024
 FINE_STEP_LSB = 32
-
-
-def crossings(t, v, level, rising):
-    above = v > level
-    idx = np.flatnonzero(above[1:] != above[:-1])
-    idx = idx[above[idx + 1]] if rising else idx[~above[idx + 1]]
-    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
 def ideal_code(vin):

@@ -1,8 +1,8 @@
 # Sampling switches and capacitor DAC: first-cut figures
 
-Each bottom plate samples through a transmission gate (NMOS 12/0.4 µm, PMOS 28/0.2 µm) whose gates are driven by two minimum-length inverters from `smp`. The top plate goes to vcm through one NMOS (2/0.3 µm) with a half-size dummy on each side, and the dummies are driven by a third inverter so that they turn on just after the switch opens. The DAC has 16 unit `cap_cmim` of 6.78 µm square, a stacked tri-state inverter per unit (PMOS 1.0 µm, NMOS 0.5 µm, all 0.13 µm) supplied from vref and vrefn, and six fine capacitors, each driven by a plain inverter.
+Each bottom plate samples through a transmission gate (NMOS 12/0.4 µm, PMOS 28/0.2 µm) whose gates are driven by two minimum-length inverters from `smp`. The top plate goes to vcm through one NMOS (2/0.3 µm) with a half-size dummy on each side, and the dummies are driven by a third inverter so that they turn on just after the switch opens. The DAC has 16 unit `cap_cmim` of 6.78 µm square, a tri-state driver per unit (data PMOS 1.0 µm, data NMOS 0.5 µm, all 0.13 µm) supplied from vref and vrefn through one enable PMOS (4 µm) and one enable NMOS (2 µm) shared by the sixteen units, and six fine capacitors, each driven by a plain inverter.
 
-All figures below are from schematic netlists. The slow corner was run at 1.055 V unless noted, and the wiring on the top plate is an estimate of 75 fF plus 5 fF for the comparator input.
+All figures below are from schematic netlists, run with `benches/switch_sweep.sp` and `benches/cdac_settle.sp`. The DAC's settling figures were taken before the enable devices were shared, when each unit had its own pair; the dc bench's settling figure covers the shared version. The slow corner was run at 1.055 V unless noted, and the wiring on the top plate is an estimate of 75 fF plus 5 fF for the comparator input.
 
 ## Sampling gate
 

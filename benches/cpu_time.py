@@ -1,9 +1,11 @@
-"""Times each bench at one corner and reports CPU seconds per simulated microsecond."""
+"""Times each bench at one corner and reports CPU seconds per run and per simulated microsecond."""
 
 import re
 import resource
 import subprocess
 import sys
+import tempfile
+from pathlib import Path
 
 BENCHES = ["comparator", "trim", "offset", "dc", "ripple"]
 
@@ -16,17 +18,21 @@ def children_cpu():
 def main():
     config, corner = sys.argv[1], sys.argv[2]
     failed = False
-    print(f"{'bench':12s} {'cpu_s':>8s}  per simulated us")
+    print(f"{'bench':12s} {'runs':>4s} {'cpu_s':>8s} {'per run':>8s}  per simulated us")
     for bench in BENCHES:
-        start = children_cpu()
-        done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner],
-                              capture_output=True, text=True)
-        cpu = children_cpu() - start
-        simulated = re.search(r"simulated_us=([0-9.eE+-]+)", done.stdout)
-        per_us = f"{cpu / float(simulated.group(1)):8.1f}" if simulated else ""
-        status = "" if done.returncode == 0 else "  (failed)"
-        failed |= done.returncode != 0
-        print(f"{bench:12s} {cpu:8.1f}  {per_us}{status}")
+        with tempfile.TemporaryDirectory() as out:
+            start = children_cpu()
+            # no mismatch: one run for each temperature that the bench's rows name
+            done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner,
+                                   "--samples", "0", "--out", out],
+                                  capture_output=True, text=True)
+            cpu = children_cpu() - start
+            runs = len(list(Path(out).rglob("run.sp")))
+        simulated = re.findall(r"simulated_us=([0-9.eE+-]+)", done.stdout)
+        per_us = f"{cpu / sum(float(s) for s in simulated):8.1f}" if simulated else ""
+        status = "" if done.returncode == 0 and runs else "  (failed)"
+        failed |= done.returncode != 0 or not runs
+        print(f"{bench:12s} {runs:4d} {cpu:8.1f} {cpu / max(runs, 1):8.1f}  {per_us}{status}")
     return 1 if failed else 0
 
 

@@ -5,8 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from hazel import frames, readout  # noqa: E402
-from hazel.records import RecordError, load_wrdata  # noqa: E402
+from hazel import frames  # noqa: E402
+from hazel.records import RecordError  # noqa: E402
 
 PROBES = ["clk", "rst_n", "en", "smpt", "topp", "topn", "fbp5", "fbn5",
           "inp_src", "inn_src", "t4", "t3", "t2", "t1", "t0", "trim_limit"]
@@ -16,9 +16,7 @@ def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        strobes = readout.codes(os.path.join(run, "dc_record.txt"), vdd=vdd)
-        t, sig = load_wrdata(os.path.join(run, "dc_probe.txt"), PROBES)
-        result = frames.frame_figures(t, sig, strobes, vdd, expected=6)
+        t, sig, result = frames.converter_run(run, "dc", PROBES, vdd, expected=6)
     except (RecordError, OSError) as error:
         print(f"dc_post: {error}")
         return 1
@@ -26,7 +24,8 @@ def main():
     conversions = result["conversions"]
     for k, conv in enumerate(conversions):
         print(f"conversion {k}: vin {conv['vin']:+.4f} V code {conv['code']} "
-              f"ideal {conv['ideal']} decisions {conv['decisions']} coarse {conv['coarse']}")
+              f"ideal {conv['ideal']} error {conv['code'] - conv['ideal']:+d} "
+              f"decisions {conv['decisions']} coarse {conv['coarse']}")
     errors = [abs(c["code"] - c["ideal"]) for c in conversions]
     trim = sum(int(sig[f"t{b}"][-1] > vdd / 2) << b for b in range(5))
 

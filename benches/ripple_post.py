@@ -7,8 +7,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from hazel import frames, readout  # noqa: E402
-from hazel.records import RecordError, crossings, load_wrdata  # noqa: E402
+from hazel import frames  # noqa: E402
+from hazel.records import RecordError, crossings  # noqa: E402
 
 PROBES = ["vdd", "clk", "rst_n", "en", "smpt", "topp", "topn", "fbp5", "fbn5",
           "inp_src", "inn_src", "t4", "t3", "t2", "t1", "t0", "trim_limit"]
@@ -19,9 +19,7 @@ def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        strobes = readout.codes(os.path.join(run, "ripple_record.txt"), vdd=vdd)
-        t, sig = load_wrdata(os.path.join(run, "ripple_probe.txt"), PROBES)
-        result = frames.frame_figures(t, sig, strobes, vdd, expected=6)
+        t, sig, result = frames.converter_run(run, "ripple", PROBES, vdd, expected=6)
     except (RecordError, OSError) as error:
         print(f"ripple_post: {error}")
         return 1

@@ -107,7 +107,7 @@ while code < 32
     let vd = (lo + hi)/2
     alter vinp dc = vcm_level + vd/2
     alter vinn dc = vcm_level - vd/2
-    tran 200p 8n
+    tran 200p 8n 0 100p
     let n = length(time)
     if v(out)[n-1] > half
       let hi = vd

@@ -92,6 +92,18 @@ Trim step at ff still above 1 LSB
    bias current that falls when hot, or a trim whose strength does not
    follow the latch's inversion level, are the candidates.
 
+   A first attempt shortened every trim capacitor from 0.5 µm to 0.35 µm,
+   because the mismatch set at typical showed an untrimmed offset of only
+   −1.3 to +4.2 mV, well inside the ±17 mV range. The trim bench at ff,
+   85 °C, 1.32 V gave a largest step of 1.16 LSB instead of 1.24 LSB and a
+   range of ±18.7 mV. The trip points show why the step hardly moved: steps
+   that only turn bit 0 on measure about 0.8 mV while those that also turn
+   bit 1 over measure up to 1.8 mV, so the largest step is set by the
+   mismatch between the two lowest bits rather than by the unit size. The
+   same netlist stopped with "timestep too small" on one trial at ss,
+   −40 °C. The change was not kept. The bit-0 and bit-1 weights are the next
+   thing to mend.
+
 Benches and simulator
 ---------------------
 
@@ -118,3 +130,16 @@ Ripple phase read from a stale edge
    the last rising edge of the supply, which can lie before the frame start
    where the phase steps. It now uses the next rising edge, and the six
    phases come out a sixth of a period apart.
+
+Planted trim fault voided instead of caught
+   Under signoff the trim bench with the planted trim fault stopped with
+   "timestep too small" on one trial at typical, 1.9 ns after the latch
+   edge, so the run counted as an error and not as a catch. The same deck
+   run by hand finished. The trials sit close to the trip point, where the
+   latch regenerates from almost nothing. Each trial now caps the step at
+   100 ps; the faulted run then fails cleanly at typical and the healthy
+   trim steps moved by under 0.15 LSB (0.76, 0.42 and 1.12 LSB at tt, ss
+   and ff). A planted fault on the comparator bench's sign was added
+   beside it, and the comparator bench lists the measures that a wrong sign
+   leaves empty, so that such a run prints its failing value instead of
+   being voided.

@@ -1,8 +1,11 @@
 """Conversion-frame figures from a transistor run of the whole converter."""
 
+import os
+
 import numpy as np
 
-from hazel.records import RecordError, crossings
+from hazel import readout
+from hazel.records import RecordError, crossings, load_wrdata
 
 FULL_SCALE = 2.0
 LSB = FULL_SCALE / 1024
@@ -92,3 +95,10 @@ def _fine_settling(t, sig, moves, clock_rises):
     if abs(step) < 1e-6:
         return float("nan")
     return FINE_STEP_LSB * abs(at_edge - final) / abs(step)
+
+
+def converter_run(folder, stem, probes, vdd, expected):
+    """Reads a converter bench's two records and measures its frames."""
+    strobes = readout.codes(os.path.join(folder, f"{stem}_record.txt"), vdd=vdd)
+    t, sig = load_wrdata(os.path.join(folder, f"{stem}_probe.txt"), probes)
+    return t, sig, frame_figures(t, sig, strobes, vdd, expected)

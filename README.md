@@ -29,7 +29,40 @@ past the coarse step on both sides, so a coarse decision upset by up to 32 LSB
 
 ## Results
 
-RESULTS_TABLE
+All figures are from transistor-level schematic netlists (no layout is drawn
+yet) in ngspice with the kit's corner models, from the `signoff run` of this
+revision unless a row says otherwise. Corners: tt is tt, 1.2 V, 27 °C; ss is
+ss, 1.08 V, −40 °C with worst-case passives; ff is ff, 1.32 V, 85 °C with
+best-case passives. One LSB is 1.953 mV at the input.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Largest code error, six DC inputs after calibration | ±2 LSB | 1 | 1 | 1 | dc bench, schematic |
+| First valid code after reset release | 5 µs | 2.24 µs | 2.24 µs | 2.24 µs | dc bench, schematic |
+| Coarse decisions in a conversion, largest | 8 | 8 | 8 | 8 | dc bench, schematic |
+| Decisions in a conversion, largest | 15 | 15 | 15 | 15 | dc bench, schematic |
+| Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 14.5 µW | 11.4 µW | 18.6 µW | dc bench, schematic |
+| Trimmed offset, 20 mismatch runs a corner | ±1 LSB | −0.82 to −0.02 | −0.44 to +0.02 | −0.87 to +0.03 | offset bench, schematic |
+| Trimmed offset at vcm ± 25 mV, same runs | (R7, reported) | −0.82 to −0.02 | −0.50 to +0.02 | −0.87 to +0.03 | offset bench, schematic |
+| Untrimmed offset at the comparator, same runs | reported | −1.30 to +4.16 mV | −1.22 to +3.87 mV | −1.54 to +4.50 mV | offset bench, schematic |
+| Largest trim step | 2 LSB | 0.76 LSB | 0.42 LSB | 1.12 LSB | trim bench, schematic |
+| Trim range at the comparator | (±8 mV, plan) | ±17.1 mV | ±9.7 mV | ±23.7 mV | trim bench, schematic |
+| Decision for ±1 mV, −40 / 85 °C | 10 ns (ss, 1.08 V) | | 2.33 / 2.27 ns | | comparator bench, schematic |
+| Decision for ±1 mV at 1.055 V, −40 / 85 °C | (5 ns, plan) | | 2.38 / 2.31 ns | | comparator bench, schematic |
+| Code spread under 50 mVpp, 3 MHz supply ripple, −40 / 85 °C | 2 LSB (stretch 1) | | 0 / 0 LSB | | ripple bench, schematic |
+| Top-plate common-mode step at the first opening | (20 mV, plan) | 0.04 mV | 0.01 mV | 0.09 mV | dc bench, schematic |
+| Lag of the first fine step at the latch edge | (0.25 LSB, plan) | 0.0004 LSB | 0.0010 LSB | 0.0005 LSB | dc bench, schematic, top plates |
+| Model SNDR, near-Nyquist sine | 54 dB (stretch 57) | not built | | | |
+| Model against transistors, six DC inputs | ±1 LSB | not built | | | |
+
+The trimmed offset always comes out at or below zero because a successive
+search leaves its residue on one side, up to one trim step. The attenuation
+from the DAC to the comparator, which turns comparator millivolts into
+converter LSB, is measured in each bench on the DAC netlist: 0.73 to 0.76 in
+the offset bench and 0.79 to 0.81 in the trim bench, whose step drives all
+sixteen units at once. The settling figure is measured on the top plates, not
+yet at the preamplifier output. CPU time and CI time are in
+`doc/simulation_time.rst`.
 
 ## Using it
 

@@ -86,16 +86,18 @@ Upper trim bits weak at ff
 Trim step at ff still above 1 LSB
    Not fixed. The remaining spread of about 2.4x, most of it with
    temperature, leaves no capacitor size that gives both ±8 mV of range at
-   ss and a step under 1 LSB at ff. The trim bench measures 1.24 LSB at ff,
+   ss and a step under 1 LSB at ff. The trim bench measures 1.12 LSB at ff,
    inside the specification's 2 LSB, but a plain successive search leaves up
-   to one step of residue, so the trimmed offset can exceed ±1 LSB there. A
+   to one step of residue, so the trimmed offset can exceed ±1 LSB there
+   (the 20-run mismatch set at ff reached −0.87 LSB). A
    bias current that falls when hot, or a trim whose strength does not
    follow the latch's inversion level, are the candidates.
 
    A first attempt shortened every trim capacitor from 0.5 µm to 0.35 µm,
    because the mismatch set at typical showed an untrimmed offset of only
    −1.3 to +4.2 mV, well inside the ±17 mV range. The trim bench at ff,
-   85 °C, 1.32 V gave a largest step of 1.16 LSB instead of 1.24 LSB and a
+   85 °C, 1.32 V gave a largest step of 1.16 LSB instead of 1.24 LSB (both
+   with the earlier 200 ps step limit of the trim bench) and a
    range of ±18.7 mV. The trip points show why the step hardly moved: steps
    that only turn bit 0 on measure about 0.8 mV while those that also turn
    bit 1 over measure up to 1.8 mV, so the largest step is set by the

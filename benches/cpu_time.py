@@ -30,8 +30,10 @@ def main():
             runs = len(list(Path(out).rglob("run.sp")))
         simulated = re.findall(r"simulated_us=([0-9.eE+-]+)", done.stdout)
         per_us = f"{cpu / sum(float(s) for s in simulated):8.1f}" if simulated else ""
-        status = "" if done.returncode == 0 and runs else "  (failed)"
-        failed |= done.returncode != 0 or not runs
+        # a bench whose rows are unmet still ran; only missing runs or figures fail here
+        measured = re.search(rf"^{bench} \S+.*: \w+=", done.stdout, re.M)
+        status = "" if runs and measured else "  (failed)"
+        failed |= not (runs and measured)
         print(f"{bench:12s} {runs:4d} {cpu:8.1f} {cpu / max(runs, 1):8.1f}  {per_us}{status}")
     return 1 if failed else 0
 

@@ -66,13 +66,13 @@ runs are the largest share of CI.
 CI time
 -------
 
-The last ``signoff run`` before the final CI run, on 8 cores, took 1314 s
-for the specification rows (every bench at every corner its rows name,
-with the 60 offset runs) and 242 s for the planted trim fault, which reruns
-the trim bench at three corners; the comparator fault adds two runs of
-about 20 s. Build and pytest take about a minute, so ``.ci/run`` comes to
-about 27 minutes against the specification's aim of 30. The bench table of
-the plan summed to about 160 core-minutes; the measured sum is about 165,
-two thirds of it in the offset bench. On a 2-core machine the same work
-would take roughly four times as long, inside CI's two hours but well past
-the aim, and the offset bench is the first place to cut.
+The final ``bash .ci/run`` in a fresh clone on 8 cores took 1636 s
+(27.3 minutes) against the specification's aim of 30. Of that, ``signoff
+run`` spent 1361 s on the specification rows (every bench at every corner
+its rows name, with the 60 offset runs) and 250 s on the two planted
+faults, which rerun the trim bench at three corners and the comparator
+bench at two; build and pytest took the rest. The bench table of the plan
+summed to about 160 core-minutes; the measured sum is about 165, two thirds
+of it in the offset bench. On a 2-core machine the same work would take
+roughly four times as long, inside CI's two hours but well past the aim,
+and the offset bench is the first place to cut.

@@ -145,3 +145,32 @@ Planted trim fault voided instead of caught
    beside it, and the comparator bench lists the measures that a wrong sign
    leaves empty, so that such a run prints its failing value instead of
    being voided.
+
+First frame one frame late in the benches
+   The benches first placed the first conversion 44 clock cycles after
+   reset release, while the controller starts it after 24 (two cycles of
+   reset synchroniser, eight of settling and fifteen comparisons). The dc
+   bench then converted the first input twice and never the last. The
+   frame start is now the release edge plus 24 cycles, and the dc bench
+   reads the input it pairs with each code at the sampling instant, so a
+   misplaced frame shows as a wrong input rather than a wrong code.
+
+Rows over every corner need the schematic view
+   The first whole ``signoff run`` stopped every row without its own corner
+   list with "sample_switch has no schematic", because kind models looks up
+   a cell's schematic for rows that must hold after extraction. The
+   library names the xschem netlists as both its netlist and its
+   schematic.
+
+``make sim`` stopped on an unmet row
+   ``signoff sim`` exits non-zero while any row of the bench is unmet, and
+   the dc bench's model_lsb row has no model yet, so the main job stopped
+   before printing the codes. The target now ignores that status and fails
+   only when the bench printed no conversion or no ``error_lsb``.
+
+A frame without a fine move passed quietly
+   The frame measurements returned a coarse count of −1 and an empty
+   settling figure for a conversion with no fine move, which a largest-value
+   figure could hide. Such a record, or a fine move with no latch edge after
+   it or no step on the top plates, now raises an error, and the bench run
+   fails.

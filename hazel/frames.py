@@ -48,10 +48,9 @@ def frame_figures(t, sig, strobes, vdd, expected):
         enabled = np.interp(in_frame, t, sig["en"]) > half
         decision_times = in_frame[enabled]
         moves = fine_moves[(fine_moves > instant) & (fine_moves < strobe_time)]
-        if len(moves):
-            coarse = int(np.sum(decision_times < moves[0])) - 1
-        else:
-            coarse = -1
+        if len(moves) == 0:
+            raise RecordError(f"the conversion sampled at {instant:.4g} s has no fine move")
+        coarse = int(np.sum(decision_times < moves[0])) - 1
 
         conversions.append({
             "sample_time": instant,
@@ -80,12 +79,10 @@ def frame_figures(t, sig, strobes, vdd, expected):
 def _fine_settling(t, sig, moves, clock_rises):
     # first fine step (Cu, 32 LSB): its lag at the next latch edge, in LSB
     # of the step itself, so the attenuation of the top plate divides out
-    if len(moves) == 0:
-        return float("nan")
     start = moves[0]
     edge = clock_rises[clock_rises > start]
     if len(edge) == 0:
-        return float("nan")
+        raise RecordError(f"no latch edge after the fine move at {start:.4g} s")
     edge = edge[0]
     diff = sig["topp"] - sig["topn"]
     before = np.interp(start - 1e-9, t, diff)
@@ -93,7 +90,7 @@ def _fine_settling(t, sig, moves, clock_rises):
     final = np.interp(edge + 24e-9, t, diff)
     step = final - before
     if abs(step) < 1e-6:
-        return float("nan")
+        raise RecordError(f"the fine move at {start:.4g} s does not move the top plates")
     return FINE_STEP_LSB * abs(at_edge - final) / abs(step)
 
 

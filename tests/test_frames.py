@@ -123,6 +123,13 @@ def test_missing_conversion_fails():
         frames.frame_figures(t, sig, strobes, VDD, expected=2)
 
 
+def test_frame_without_fine_move_fails():
+    t, sig, strobes = synthetic_run([(0.1, 563, 10, 3)])
+    sig["fbp5"] = np.full_like(t, VDD)
+    with pytest.raises(RecordError):
+        frames.frame_figures(t, sig, strobes, VDD, expected=1)
+
+
 def test_reset_never_released_fails():
     t, sig, strobes = synthetic_run([(0.1, 563, 10, 3)])
     sig["rst_n"] = np.zeros_like(t)

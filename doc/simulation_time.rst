@@ -66,9 +66,10 @@ runs are the largest share of CI.
 CI time
 -------
 
-The final ``bash .ci/run`` in a fresh clone on 8 cores took 1636 s
-(27.3 minutes) against the specification's aim of 30. Of that, ``signoff
-run`` spent 1361 s on the specification rows (every bench at every corner
+``bash .ci/run`` in a fresh clone on 8 cores took 1636 s (27.3 minutes)
+for one revision and 1524 s (25.4 minutes) for the next, against the
+specification's aim of 30. In the first, ``signoff run`` spent 1361 s on
+the specification rows (every bench at every corner
 its rows name, with the 60 offset runs) and 250 s on the two planted
 faults, which rerun the trim bench at three corners and the comparator
 bench at two; build and pytest took the rest. The bench table of the plan

@@ -6,6 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/hazel_sar.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAF_CELLS := sample_switch top_switch cdac comparator trim_bank
 NETLISTS := $(LEAF_CELLS:%=build/%.spice)
@@ -41,9 +42,12 @@ sim: all
 	@grep -h '^conversion\|^dc_post' $(SIM_RUN).dc/spec/dc/$(TYPICAL)/post.log
 	@grep -q '^error_lsb = ' $(SIM_RUN).dc/spec/dc/$(TYPICAL)/post.log
 
+# every configuration runs even when an earlier one fails
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(SIGNOFF_CONFIG)
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 # CPU time of each bench at one corner
 cpu: all

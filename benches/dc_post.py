@@ -9,7 +9,8 @@ from hazel import frames  # noqa: E402
 from hazel.records import RecordError  # noqa: E402
 
 PROBES = ["clk", "rst_n", "en", "smpt", "topp", "topn", "fbp5", "fbn5",
-          "inp_src", "inn_src", "t4", "t3", "t2", "t1", "t0", "trim_limit"]
+          "inp_src", "inn_src", "t4", "t3", "t2", "t1", "t0", "trim_limit",
+          "op", "on"]
 
 
 def main():
@@ -35,6 +36,7 @@ def main():
     print(f"coarse_decisions = {max(c['coarse'] for c in conversions)}")
     print(f"topcm_step_mv = {abs(result['topcm_step_mv']):.3f}")
     print(f"settle_fine_lsb = {max(c['settle_lsb'] for c in conversions):.4f}")
+    print(f"settle_preamp_lsb = {max(c['settle_preamp_lsb'] for c in conversions):.4f}")
     print(f"trim_code = {trim}")
     print(f"trim_limit = {int(sig['trim_limit'][-1] > vdd / 2)}")
     return 0

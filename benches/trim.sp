@@ -32,7 +32,7 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-xdut top_p top_n clk en t4 t3 t2 t1 t0 out vref vdd 0 comparator
+xdut top_p top_n clk en t4 t3 t2 t1 t0 vdd out vref vdd 0 comparator
 * wire to the controller, estimate
 cout out 0 5f
 
@@ -131,6 +131,7 @@ print trip_mv
 * figures in converter LSB at the comparator
 let delta = trip[1,31] - trip[0,30]
 let step_lsb = vecmax(abs(delta))/lsb_cmp
+let step_min_lsb = vecmin(abs(delta))/lsb_cmp
 let range_neg = 1e3*trip[0]
 let range_pos = 1e3*trip[31]
 let range_lsb = -trip[0]/lsb_cmp
@@ -144,6 +145,7 @@ if edge = 1 | trip[31] < trip[0]
 end
 echo "ratio = $&ratio"
 echo "step_lsb = $&step_lsb"
+echo "step_min_lsb = $&step_min_lsb"
 echo "range_neg_mv = $&range_neg"
 echo "range_pos_mv = $&range_pos"
 echo "range_lsb = $&range_lsb"

@@ -13,6 +13,7 @@ C {ipin.sym} -1200 -250 0 0 {name=p6 lab=t3}
 C {ipin.sym} -1200 -220 0 0 {name=p7 lab=t2}
 C {ipin.sym} -1200 -190 0 0 {name=p8 lab=t1}
 C {ipin.sym} -1200 -160 0 0 {name=p9 lab=t0}
+C {ipin.sym} -1200 -145 0 0 {name=p14 lab=cal_done}
 C {opin.sym} -1200 -130 0 0 {name=p10 lab=out}
 C {iopin.sym} -1200 -100 0 0 {name=p11 lab=vref}
 C {iopin.sym} -1200 -70 0 0 {name=p12 lab=vdd}
@@ -187,6 +188,7 @@ C {lab_pin.sym} 420 600 0 0 {name=l110 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 420 620 0 0 {name=l111 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 420 640 0 0 {name=l112 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 420 660 0 0 {name=l113 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 420 680 0 0 {name=l400 sig_type=std_logic lab=cal_done}
 C {lab_pin.sym} 580 660 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 680 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {output latch} 1200 -480 0 0 0.3 0.3 {}

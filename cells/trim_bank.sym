@@ -29,6 +29,9 @@ T {t1} -55 -6 0 0 0.2 0.2 {}
 L 4 -60 20 -80 20 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=t0 dir=in}
 T {t0} -55 14 0 0 0.2 0.2 {}
+L 4 -60 40 -80 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=cal_done dir=in}
+T {cal_done} -55 34 0 0 0.2 0.2 {}
 L 4 60 20 80 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
 T {vdd} 55 14 0 1 0.2 0.2 {}

@@ -60,8 +60,11 @@ def frame_figures(t, sig, strobes, vdd, expected):
             "ideal": ideal_code(vin),
             "decisions": int(len(decision_times)),
             "coarse": coarse,
-            "settle_lsb": _fine_settling(t, sig, moves, clock_rises),
+            "settle_lsb": _fine_settling(t, sig["topp"] - sig["topn"], moves, clock_rises),
         })
+        if "op" in sig:
+            conversions[-1]["settle_preamp_lsb"] = _fine_settling(
+                t, sig["op"] - sig["on"], moves, clock_rises)
     if len(conversions) < expected:
         raise RecordError(f"{len(conversions)} conversions found, {expected} expected")
 
@@ -76,21 +79,21 @@ def frame_figures(t, sig, strobes, vdd, expected):
     }
 
 
-def _fine_settling(t, sig, moves, clock_rises):
+def _fine_settling(t, diff, moves, clock_rises):
     # first fine step (Cu, 32 LSB): its lag at the next latch edge, in LSB
-    # of the step itself, so the attenuation of the top plate divides out
+    # of the step itself, so the attenuation and the preamplifier's gain
+    # divide out
     start = moves[0]
     edge = clock_rises[clock_rises > start]
     if len(edge) == 0:
         raise RecordError(f"no latch edge after the fine move at {start:.4g} s")
     edge = edge[0]
-    diff = sig["topp"] - sig["topn"]
     before = np.interp(start - 1e-9, t, diff)
     at_edge = np.interp(edge, t, diff)
     final = np.interp(edge + 24e-9, t, diff)
     step = final - before
     if abs(step) < 1e-6:
-        raise RecordError(f"the fine move at {start:.4g} s does not move the top plates")
+        raise RecordError(f"the fine move at {start:.4g} s does not move the measured pair")
     return FINE_STEP_LSB * abs(at_edge - final) / abs(step)
 
 

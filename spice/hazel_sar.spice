@@ -56,7 +56,7 @@ xdacn topn botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7
 + drv_en fbn0 fbn1 fbn2 fbn3 fbn4 fbn5 vref vrefn vdd vss cdac
 
 * comparator with its trim bank
-xcmp topp topn clk en t4 t3 t2 t1 t0 cmp vref vdd vss comparator
+xcmp topp topn clk en t4 t3 t2 t1 t0 cal_done cmp vref vdd vss comparator
 
 * controller
 xctrl clk rst_n cmp smp smpt drv_en en

@@ -103,8 +103,38 @@ Trim step at ff still above 1 LSB
    bit 1 over measure up to 1.8 mV, so the largest step is set by the
    mismatch between the two lowest bits rather than by the unit size. The
    same netlist stopped with "timestep too small" on one trial at ss,
-   −40 °C. The change was not kept. The bit-0 and bit-1 weights are the next
-   thing to mend.
+   −40 °C. The change was not kept.
+
+   The bit-0 and bit-1 pattern belongs to those shortened capacitors only.
+   With the kept 0.5 µm units the trim bench at ff (schematic, no mismatch)
+   gives steps between 1.42 and 1.72 mV over all 31 transitions, the
+   largest at the two ends of the code range where one latch node carries
+   most of the capacitance, and the bench now prints the smallest step
+   beside the largest. The residue, not the step, is what we mended (next
+   two entries).
+
+Trim residue on one side
+   Over the 60 offset runs the trimmed offset lay between −0.87 and
+   +0.03 LSB, with means of −0.2 to −0.4 LSB, and every code error in the
+   dc and ripple benches was 0 or −1. A successive search keeps the last
+   code whose trip point lies below zero, so it leaves a residue of up to
+   one step, always on the same side. The search now runs half a step low:
+   while ``cal_done`` is low, one extra trim unit sits on latch node b
+   (half a step, because a code step moves one unit off one node and one
+   onto the other), and after calibration that unit is off like its twin on
+   node a. The search then ends within half a step of zero both ways. The
+   20-run set at ff (offset bench, schematic) moved from −0.87 … +0.03 to
+   −0.54 … +0.42 LSB.
+
+Trim units sharing one mismatch draw
+   In the first runs of the centred search one ff sample came out at
+   −0.66 LSB (−0.95 mV) on code 15 while its untrimmed offset at code 16
+   was +1.02 mV, a step of 2.0 mV where the trim bench gives 1.45 mV. Each
+   trim bit was one instance with m = 16, 8, 4 or 2, and copies made with m
+   share one mismatch draw, so the whole of bit 4 moved with the spread of
+   a single 0.15 × 0.5 µm device and the code 15 to 16 carry took all of
+   it. Every unit is now its own instance (xschem instance arrays), as the
+   drawn units are, and that sample's step fell to 1.5 mV.
 
 Benches and simulator
 ---------------------

@@ -136,6 +136,62 @@ Trim units sharing one mismatch draw
    it. Every unit is now its own instance (xschem instance arrays), as the
    drawn units are, and that sample's step fell to 1.5 mV.
 
+Layout
+------
+
+Device pins read from a missing label
+   ``goto`` on a label that a generated device does not have raises no
+   error and leaves the box where it was, so the script wired to false pin
+   positions. The script sets a sentinel box first and queries only the
+   labels that exist.
+
+Flipped devices off by one width
+   ``getcell`` with a horizontal flip anchors the child's corner before the
+   flip. The script passes the left edge plus the width for flipped
+   devices.
+
+Generated small devices fail the kit's deck
+   The kit's Magic generator puts the gate and diffusion pads of
+   0.13 µm devices of 0.6 µm width or less too close together (M1.b,
+   M2.b, V1.b), and narrow diffusion pads fall under the Metal1 area
+   (M1.d). The script passes ``gate_to_polycont 0.37`` and grows the
+   diffusion pads away from the gate.
+
+Via end caps and metal areas
+   Stacked vias gave M2.d, M3.d, M2.c1, M3.c1, V1.c1 and V3.c1 errors.
+   PMOS gates and resistor ends now reach Metal4 through a short Metal2
+   stub with pads 0.05 µm past each via, and every track is at least
+   0.8 µm long.
+
+EXTBlock spacing
+   EXTBlock drawn over each resistor segment broke EXTB.b. The build adds
+   one shape over each resistor array.
+
+Latch clock coupled to one latch node
+   The first extraction resolved 1 mV in 9.9 ns at ss, −40 °C and failed
+   at 1.055 V, and a rearranged one decided with the wrong sign. Long
+   parallel Metal3 tracks coupled the latch clock ``lclkb`` to one latch
+   node only (7.7 fF to ``da``, none to ``db``), and ``xa``/``xb`` ran
+   60 µm to the output latch. The ``xa``/``xb`` inverters now sit beside
+   the latch, ``da`` and ``db`` share one mirrored track row with a vdd
+   row below as a shield, a bare vss row shields ``xa``/``xb``, the b-side
+   trunks mirror the a side, and the clocks get their tracks last, away
+   from the latch nodes. The extracted comparator resolved in 4.9 ns.
+
+Wires over the resistors
+   A net whose only NMOS-side pin was a resistor end got its trunk beside
+   the resistors, and its track ran over them. Trunks now prefer
+   transistor pins.
+
+Trim diluted by the latch wiring
+   With the comparator extracted, the trim bench gave a largest step of
+   0.49 LSB at ff and a range of only −5.0 to +4.4 mV at ss, against
+   1.12 LSB and ±9.7 mV on the schematic. The wiring adds about 22 fF to
+   each of ``da`` and ``db``, as much again as the whole trim bank, so
+   every trim unit moves the trip point half as far. The trim units are
+   now 1 µm long instead of 0.5 µm. A first step to 0.8 µm gave −6.9 to
+   +6.3 mV at ss, short of the ±8 mV that the untrimmed spread wants.
+
 Benches and simulator
 ---------------------
 

@@ -2,14 +2,16 @@ hazel_sar offset: start-up trim search, then the trip point with the code held
 
 .include $ROOT/spice/hazel_sar_ctrl.spice
 
-* frame timing as in the dc bench
+* timing: the trim search ends at the falling edge tframe0, as in the dc bench
 .param tclk=50n trst=210n
 .param tframe0={trst + 40n + 24*tclk}
-.param tconv=1u
 
 * bisection on the DACs' low references: 8 units of each side sit at vrefn,
-* so a step s moves the top plates apart by s*8Cu/Ctop
-.param sspan=60m
+* so a step s moves the top plates apart by s*8Cu/Ctop, and a step on both
+* moves them together
+.param trimmed_span=8m untrimmed_span=28m widest_span=60m
+* 8Cu/Ctop, only to set the common-mode steps
+.param plate_gain_estimate=0.375
 
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
@@ -35,10 +37,10 @@ xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15
 + ub_on ub_on ub_on ub_on ub_on ub_on ub_on ub_on
 + ub_off ub_off ub_off ub_off ub_off ub_off ub_off ub_off
 + drv ub_on ub_on ub_on ub_on ub_on ub_on vref vrefnn vdd 0 cdac
-xtp topp vcm smpt vdd 0 top_switch
-xtn topn vcm smpt vdd 0 top_switch
+xtp topp vcm smpt_top vdd 0 top_switch
+xtn topn vcm smpt_top vdd 0 top_switch
 
-xcmp topp topn clk en t4 t3 t2 t1 t0 cmp vref vdd 0 comparator
+xcmp topp topn clk en_cmp t4 t3 t2 t1 t0 cal_done cmp vref vdd 0 comparator
 cw_cmp cmp 0 5f
 
 xctrl clk rst_n cmp smp smpt drv_en en
@@ -57,97 +59,197 @@ bt2 t2 0 v = v(sel) > 0.5 ? 0 : v(tc2)
 bt1 t1 0 v = v(sel) > 0.5 ? 0 : v(tc1)
 bt0 t0 0 v = v(sel) > 0.5 ? 0 : v(tc0)
 
+* Once calibration is done the bench, not the controller's conversion frames,
+* drives the top switches and the comparator enable, so that the plates are
+* sampled once and the comparator decides on every cycle. The bench levels
+* change between edges and reach the gates through 1 kohm.
+vsmpt_bench smpt_bench_src 0 {vdd}
+rsmpt_bench smpt_bench_src smpt_bench 1k
+csmpt_bench smpt_bench 0 100f
+ven_bench en_bench_src 0 0
+ren_bench en_bench_src en_bench 1k
+cen_bench en_bench 0 100f
+bsmpt smpt_top 0 v = v(cal_done) > {vdd/2} ? v(smpt_bench) : v(smpt)
+ben en_cmp 0 v = v(cal_done) > {vdd/2} ? v(en_bench) : v(en)
+
 .save v(topp) v(topn) v(cmp) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(trim_limit) v(cal_done)
 
-.csparam tf0={tframe0} tc={tclk} tend={tframe0 + 4*tconv}
-.csparam vdd_level={vdd} vcm_level={vcm} span={sspan}
+.csparam tf0={tframe0} tc={tclk}
+.csparam vdd_level={vdd}
+.csparam span_trimmed={trimmed_span} span_untrimmed={untrimmed_span}
+.csparam span_widest={widest_span} plate_gain={plate_gain_estimate}
 
 .control
 set num_threads=1
 let lsb_in = 2/1024
 let half = vdd_level/2
 
-* run to the end of the trim search
-let tstop = tf0 + 200n
-stop when time > $&tstop
-tran 1n $&tend 0 5n uic
+* reset and trim search, up to the falling edge that ends it
+let tnext = tf0 + 1n
+stop when time > $&tnext
+tran 1n 20u 0 5n uic
 let n = length(time)
-let code = 16*(v(tc4)[n-1] gt half) + 8*(v(tc3)[n-1] gt half) + 4*(v(tc2)[n-1] gt half) + 2*(v(tc1)[n-1] gt half) + (v(tc0)[n-1] gt half)
-let limit = v(trim_limit)[n-1] gt half
-let done = v(cal_done)[n-1] gt half
 
-* frames 0..3: trimmed at vcm, vcm+25 mV, vcm-25 mV, then untrimmed at vcm
-let trip = vector(4)
+* frames: trimmed at vcm, untrimmed (code 16) on the same sample, then
+* trimmed at a top-plate common mode 25 mV above and below
+let code = 16*(v(tc4)[n-1] gt half) + 8*(v(tc3)[n-1] gt half) + 4*(v(tc2)[n-1] gt half) + 2*(v(tc1)[n-1] gt half) + (v(tc0)[n-1] gt half)
+let t_lo = vector(4)
+let t_hi = vector(4)
+let s_lo = vector(4)
+let s_hi = vector(4)
+let bracketed = vector(4)
+let shift = 0
+let t_edge = tf0
 let frame = 0
 while frame < 4
-  let lo = -span
-  let hi = span
-  let vd_lo = -1
-  let vd_hi = 1
+  let center = 0
+  let span = span_trimmed
+  let steps_needed = 7
+  let search = 1
+  if frame eq 0
+    * the plates have sat at vcm through the trim search; the top switch
+    * opens at the rising edge half a cycle before the first trial, as in
+    * the controller's frames
+    let tnext = t_edge + 0.5*tc + 1n
+    delete all
+    stop when time > $&tnext
+    resume
+    alter vsmpt_bench dc = 0
+    let t_edge = t_edge + tc
+  end
+  if frame eq 1
+    let span = span_untrimmed
+    let steps_needed = 9
+    if code eq 16
+      * the trimmed search already ran at code 16
+      let search = 0
+      let t_lo[1] = t_lo[0]
+      let t_hi[1] = t_hi[0]
+      let bracketed[1] = bracketed[0]
+    else
+      alter vsel dc = vdd_level
+    end
+  end
+  if frame eq 2
+    alter vsel dc = 0
+  end
+  if frame ge 2
+    * the plates move together by the common-mode shift on both low
+    * references; the search repeats frame 0's window, so a trip point that
+    * does not move with the common mode sees the same trials
+    let shift = 0.025/plate_gain
+    if frame eq 3
+      let shift = -shift
+    end
+  end
+
+  let lo = center - span
+  let hi = center + span
+  if frame ge 1 & search
+    * after a change of trim code or common mode the comparator idles for
+    * two cycles at the first trial's input before it decides again, because
+    * the first decision straight after such a step can come out wrong
+    alter ven_bench dc = 0
+    alter vstimp dc = shift + (lo + hi)/4
+    alter vstimn dc = shift - (lo + hi)/4
+    let t_edge = t_edge + 2*tc
+    let tnext = t_edge + 1n
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+  let seen_lo = 0
+  let seen_hi = 0
   let step = 0
-  while step < 9
-    let tfr = tf0 + frame*1u
-    * apply the trial just after the falling edge that opens decision cycle 5+step
-    let tapply = tfr + (5 + step)*tc + 1n
-    delete all
-    stop when time > $&tapply
-    resume
+  let last = 1 - search
+  while last eq 0
+    * trial just after the falling edge, decided at the next rising edge and
+    * read once the following falling edge has reset the latch
     let s = (lo + hi)/2
-    alter vstimp dc = s/2
-    alter vstimn dc = -s/2
-    * input just before the latch edge
-    let tlook = tapply + 23n
+    alter vstimp dc = shift + s/2
+    alter vstimn dc = shift - s/2
+    alter ven_bench dc = vdd_level
+    let tlook = t_edge + 0.5*tc - 1n
+    let t_edge = t_edge + tc
+    let tnext = t_edge + 1n
     delete all
-    stop when time > $&tlook
-    resume
-    let n = length(time)
-    let vd = v(topp)[n-1] - v(topn)[n-1]
-    * decision, held by the output latch after the falling edge
-    let tread = tapply + tc
-    delete all
-    stop when time > $&tread
+    stop when time > $&tnext
     resume
     let n = length(time)
     let decision = v(cmp)[n-1] gt half
     if decision
       let hi = s
-      let vd_hi = vd
+      let seen_hi = 1
+      let t_hi[frame] = tlook
+      let s_hi[frame] = s
     else
       let lo = s
-      let vd_lo = vd
+      let seen_lo = 1
+      let t_lo[frame] = tlook
+      let s_lo[frame] = s
     end
     let step = step + 1
-  end
-  let trip[frame] = (vd_lo + vd_hi)/2
 
-  * return the stimulus and set up the next frame while its decisions idle
-  if frame eq 3
-    * attenuation: a known step on the low references, plates still floating
-    let n = length(time)
-    let vd0 = v(topp)[n-1] - v(topn)[n-1]
-    let s0 = s
-    alter vstimp dc = span/2
-    alter vstimn dc = -span/2
-    let tgain = time[n-1] + 40n
-    delete all
-    stop when time > $&tgain
-    resume
-    let n = length(time)
-    let gain = (v(topp)[n-1] - v(topn)[n-1] - vd0)/(span - s0)
-  else
-    alter vstimp dc = 0
-    alter vstimn dc = 0
+    * a trip point outside the window moves the window out on that side
+    * and starts the count again
+    if step ge steps_needed
+      let last = 1
+      if seen_hi eq 0
+        let lo = hi
+        let hi = hi + 2*span
+      end
+      if seen_lo eq 0
+        let hi = lo
+        let lo = lo - 2*span
+      end
+      if seen_lo eq 0 | seen_hi eq 0
+        let last = 0
+        let step = 0
+      end
+      if hi gt span_widest | lo lt -span_widest
+        let last = 1
+      end
+    end
   end
-  if frame eq 0
-    alter vcm dc = vcm_level + 0.025
+  if search
+    let bracketed[frame] = seen_lo & seen_hi
   end
-  if frame eq 1
-    alter vcm dc = vcm_level - 0.025
-  end
-  if frame eq 2
-    alter vcm dc = vcm_level
-    alter vsel dc = vdd_level
-  end
+  let frame = frame + 1
+end
+
+* attenuation: a known step on the low references, the comparator idle,
+* against the plates before the last latch edge
+alter ven_bench dc = 0
+let s_step = s + span_widest
+alter vstimp dc = shift + s_step/2
+alter vstimn dc = shift - s_step/2
+let tnext = t_edge + tc - 5n
+delete all
+stop when time > $&tnext
+resume
+let n = length(time)
+let vdiff = v(topp) - v(topn)
+let k = vecmax((time le tlook)*vector(n))
+let vd_before = vdiff[k] + (tlook - time[k])/(time[k+1] - time[k])*(vdiff[k+1] - vdiff[k])
+let gain = (vdiff[n-1] - vd_before)/span_widest
+
+* flags as the controller holds them
+let limit = v(trim_limit)[n-1] gt half
+let done = v(cal_done)[n-1] gt half
+
+* top-plate difference just before the latch edges that bracket each trip
+let vdiff = v(topp) - v(topn)
+let index = vector(length(time))
+let trip = vector(4)
+let frame = 0
+while frame < 4
+  let tl = t_lo[frame]
+  let k = vecmax((time le tl)*index)
+  let vd_lo = vdiff[k] + (tl - time[k])/(time[k+1] - time[k])*(vdiff[k+1] - vdiff[k])
+  let th = t_hi[frame]
+  let k = vecmax((time le th)*index)
+  let vd_hi = vdiff[k] + (th - time[k])/(time[k+1] - time[k])*(vdiff[k+1] - vdiff[k])
+  let trip[frame] = (vd_lo + vd_hi)/2
   let frame = frame + 1
 end
 
@@ -155,12 +257,22 @@ end
 let ratio = 2*gain
 let lsb_cmp = lsb_in*ratio
 let trimmed = trip[0]/lsb_cmp
-let trimmed_hi = trip[1]/lsb_cmp
-let trimmed_lo = trip[2]/lsb_cmp
-let untrimmed = 1e3*trip[3]
+let untrimmed = 1e3*trip[1]
+let trimmed_hi = trip[2]/lsb_cmp
+let trimmed_lo = trip[3]/lsb_cmp
 
-if done = 0
-  echo "offset: the trim search did not finish"
+* a trip point outside the widest window prints 1000
+if bracketed[1] = 0
+  let untrimmed = 1000
+end
+if bracketed[2] = 0
+  let trimmed_hi = 1000
+end
+if bracketed[3] = 0
+  let trimmed_lo = 1000
+end
+if done = 0 | bracketed[0] = 0
+  echo "offset: the trim search did not finish or the trimmed trip point lies outside the widest window"
   let trimmed = 1000
 end
 echo "trim_code = $&code"

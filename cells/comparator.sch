@@ -36,12 +36,12 @@ where a PMOS pair leaves its tail no headroom at ss, -40 C, 1.055 V.
 Each load is a PMOS diode of the latch input geometry (L 0.25) in series with a resistor.
 The latch pair then sees the diode Vgs plus the resistor drop (0.14 to 0.23 V over the corners),
 so its overdrive and the trim strength follow the PMOS threshold.} -300 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -280 220 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 220 0 0 {name=M2 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -260 190 0 1 {name=l7 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -260 250 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -300 220 0 0 {name=l9 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -260 220 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {equal to M1, weak inversion for 60 mV of headroom} -190 210 0 0 0.2 0.2 {}
+T {four times M1 at the same density, weak inversion for 60 mV of headroom} -190 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 80 0 0 {name=M3 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -360 50 0 1 {name=l11 sig_type=std_logic lab=on}
 C {lab_pin.sym} -360 110 0 1 {name=l12 sig_type=std_logic lab=ptail}
@@ -54,22 +54,23 @@ C {lab_pin.sym} -160 50 0 1 {name=l15 sig_type=std_logic lab=op}
 C {lab_pin.sym} -160 110 0 1 {name=l16 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -200 80 0 0 {name=l17 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -160 80 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -300 0 0 {name=M5 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -300 0 0 {name=M5 l=0.25u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -360 -330 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -360 -270 0 1 {name=l20 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -400 -300 0 0 {name=l21 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -360 -300 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {same length as the latch input pair} -290 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -300 0 0 {name=M6 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same length as the latch input pair, width with the current} -290 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -300 0 0 {name=M6 l=0.25u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -330 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -160 -270 0 1 {name=l24 sig_type=std_logic lab=gp}
 C {lab_pin.sym} -200 -300 0 0 {name=l25 sig_type=std_logic lab=gp}
 C {lab_pin.sym} -160 -300 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} -360 -160 0 0 {name=R2 w=0.5u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -360 -160 0 0 {name=R2 w=0.5u l=45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -360 -190 0 1 {name=l27 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -360 -130 0 1 {name=l28 sig_type=std_logic lab=on}
-T {about 90 kohm; sets the gain near 5} -290 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -160 -160 0 0 {name=R3 w=0.5u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 24 kohm; with four times the tail current the gain stays near 5,
+and the output settles against its wiring within a quarter of a clock} -290 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -160 -160 0 0 {name=R3 w=0.5u l=45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -190 0 1 {name=l29 sig_type=std_logic lab=gp}
 C {lab_pin.sym} -160 -130 0 1 {name=l30 sig_type=std_logic lab=op}
 T {latch clock gate} -900 260 0 0 0.3 0.3 {}

@@ -142,12 +142,13 @@ set x [expr {min($xpl, $xnl) - 1.0}]
 set xp [row [list [pmos M13 2 0.13] [pmos M11 0.6 0.13] [pmos M8 0.6 0.13] [pmos M7 0.6 0.13]] $x -1 100]
 set xn [row [list [nmos M14 1 0.13] [nmos M12 0.3 0.13] [nmos M10 0.6 0.13] [nmos M9 0.6 0.13]] $x -1 0]
 
-# preamplifier: input pair and loads in ABBA about their own centre, dummies at the ends
+# preamplifier: input pair and loads in ABBA about their own centre, dummies at the ends;
+# the tail M2 is drawn as two halves in parallel, M2a and M2b
 set centre [expr {min($xp, $xn) - 16.0}]
-row [list [nmos M4b 8 2] [nmos M3b 8 2] [nmos DN2 8 2] [nmos M2 4 2]] [expr {$centre + 0.3}] 1 0
-row [list [nmos M4a 8 2] [nmos M3a 8 2] [nmos DN1 8 2] [nmos M1 4 2]] [expr {$centre - 0.3}] -1 0
-row [list [pmos M6b 1 0.25] [pmos M5b 1 0.25] [pmos DP2 1 0.25]] [expr {$centre + 0.3}] 1 100
-row [list [pmos M6a 1 0.25] [pmos M5a 1 0.25] [pmos DP1 1 0.25]] [expr {$centre - 0.3}] -1 100
+row [list [nmos M4b 8 2] [nmos M3b 8 2] [nmos DN2 8 2] [nmos M2a 8 2]] [expr {$centre + 0.3}] 1 0
+row [list [nmos M4a 8 2] [nmos M3a 8 2] [nmos DN1 8 2] [nmos M1 4 2] [nmos M2b 8 2]] [expr {$centre - 0.3}] -1 0
+row [list [pmos M6b 4 0.25] [pmos M5b 4 0.25] [pmos DP2 4 0.25]] [expr {$centre + 0.3}] 1 100
+row [list [pmos M6a 4 0.25] [pmos M5a 4 0.25] [pmos DP1 4 0.25]] [expr {$centre - 0.3}] -1 100
 
 # pins of every device, as label, x, y and kind (nD, nS, nG, pD, pS, pG or r)
 proc collect_pins {} {
@@ -181,14 +182,14 @@ proc connect {net args} {
 }
 set nets {}
 connect vref R1.R1_0
-connect nbias R1.R1_11 M1.D M1.G M2.G
-connect ptail M2.D M3a.S M3b.S M4a.S M4b.S
+connect nbias R1.R1_11 M1.D M1.G M2a.G M2b.G
+connect ptail M2a.D M2b.D M3a.S M3b.S M4a.S M4b.S
 connect inp M3a.G M3b.G
 connect inn M4a.G M4b.G
 connect on M3a.D M3b.D R2.R1_0 M16.G
 connect op M4a.D M4b.D R3.R1_0 M17.G
-connect gn R2.R1_5 M5a.D M5b.D M5a.G M5b.G
-connect gp R3.R1_5 M6a.D M6b.D M6a.G M6b.G
+connect gn R2.R1_3 M5a.D M5b.D M5a.G M5b.G
+connect gp R3.R1_3 M6a.D M6b.D M6a.G M6b.G
 connect clk M7.G M9.G
 connect en M8.G M10.G
 connect clkn M7.D M8.D M9.D M11.G M12.G
@@ -209,7 +210,7 @@ connect nqb M36.S M37.D
 connect out M38.D M39.D
 connect vdd M5a.S M5b.S M6a.S M6b.S DP*.* M7.S M8.S M11.S M13.S M15.S \
     M26.S M28.S M30.S M31.S M34.S M35.S M38.S PA*.S PB*.S
-connect vss M1.S M2.S DN*.* M10.S M12.S M14.S M20.S M21.S M22.S M23.S M24.S M25.S \
+connect vss M1.S M2a.S M2b.S DN*.* M10.S M12.S M14.S M20.S M21.S M22.S M23.S M24.S M25.S \
     M27.S M29.S M33.S M37.S M39.S NA*.S NB*.S
 foreach cap $trim_caps {
     lassign $cap bit net_a net_b
@@ -259,7 +260,7 @@ foreach {name info} $devices {
 
 # rppd resistors left of the rows, in straight segments joined end to end
 set x [expr {$xmin - 3.0}]
-foreach {name segments length} {R3 6 30 R2 6 30 R1 12 27.5} {
+foreach {name segments length} {R3 4 11.25 R2 4 11.25 R1 12 27.5} {
     set width [place $name rppd $x -1 0 [list w 0.5 l $length nx $segments bar 0 guard 1 vias 0]]
     set x [expr {$x - $width - 1.0}]
 }

@@ -123,60 +123,60 @@ T {PMOS capacitors: the gate sits on the latch node, which rises from 0 V during
 and the channel is present while source and drain are high. A bit is on when its line is at vdd,
 so node a holds t units and node b 31-t units, and a higher code slows node a.
 MOS rather than MIM because a unit is about 0.7 fF, under half the smallest MIM capacitor.} 300 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -160 0 0 {name=MA4[15:0] l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -160 0 0 {name=MA4[15:0] l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -190 0 1 {name=l81 sig_type=std_logic lab=ta4}
 C {lab_pin.sym} 360 -130 0 1 {name=l82 sig_type=std_logic lab=ta4}
 C {lab_pin.sym} 320 -160 0 0 {name=l83 sig_type=std_logic lab=a}
 C {lab_pin.sym} 360 -160 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {16 units, each its own instance so that each
 draws its own mismatch, as the drawn devices do} 430 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -160 0 0 {name=MB4[15:0] l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -160 0 0 {name=MB4[15:0] l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -190 0 1 {name=l85 sig_type=std_logic lab=tb4}
 C {lab_pin.sym} 820 -130 0 1 {name=l86 sig_type=std_logic lab=tb4}
 C {lab_pin.sym} 780 -160 0 0 {name=l87 sig_type=std_logic lab=b}
 C {lab_pin.sym} 820 -160 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -40 0 0 {name=MA3[7:0] l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -40 0 0 {name=MA3[7:0] l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -70 0 1 {name=l89 sig_type=std_logic lab=ta3}
 C {lab_pin.sym} 360 -10 0 1 {name=l90 sig_type=std_logic lab=ta3}
 C {lab_pin.sym} 320 -40 0 0 {name=l91 sig_type=std_logic lab=a}
 C {lab_pin.sym} 360 -40 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {8 units} 430 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -40 0 0 {name=MB3[7:0] l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -40 0 0 {name=MB3[7:0] l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -70 0 1 {name=l93 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 820 -10 0 1 {name=l94 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 780 -40 0 0 {name=l95 sig_type=std_logic lab=b}
 C {lab_pin.sym} 820 -40 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 80 0 0 {name=MA2[3:0] l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 80 0 0 {name=MA2[3:0] l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 50 0 1 {name=l97 sig_type=std_logic lab=ta2}
 C {lab_pin.sym} 360 110 0 1 {name=l98 sig_type=std_logic lab=ta2}
 C {lab_pin.sym} 320 80 0 0 {name=l99 sig_type=std_logic lab=a}
 C {lab_pin.sym} 360 80 0 1 {name=l100 sig_type=std_logic lab=vdd}
 T {4 units} 430 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 80 0 0 {name=MB2[3:0] l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 80 0 0 {name=MB2[3:0] l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 50 0 1 {name=l101 sig_type=std_logic lab=tb2}
 C {lab_pin.sym} 820 110 0 1 {name=l102 sig_type=std_logic lab=tb2}
 C {lab_pin.sym} 780 80 0 0 {name=l103 sig_type=std_logic lab=b}
 C {lab_pin.sym} 820 80 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 200 0 0 {name=MA1[1:0] l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 200 0 0 {name=MA1[1:0] l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 170 0 1 {name=l105 sig_type=std_logic lab=ta1}
 C {lab_pin.sym} 360 230 0 1 {name=l106 sig_type=std_logic lab=ta1}
 C {lab_pin.sym} 320 200 0 0 {name=l107 sig_type=std_logic lab=a}
 C {lab_pin.sym} 360 200 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {2 units} 430 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MB1[1:0] l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MB1[1:0] l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l109 sig_type=std_logic lab=tb1}
 C {lab_pin.sym} 820 230 0 1 {name=l110 sig_type=std_logic lab=tb1}
 C {lab_pin.sym} 780 200 0 0 {name=l111 sig_type=std_logic lab=b}
 C {lab_pin.sym} 820 200 0 1 {name=l112 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 320 0 0 {name=MA0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 320 0 0 {name=MA0 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 290 0 1 {name=l113 sig_type=std_logic lab=ta0}
 C {lab_pin.sym} 360 350 0 1 {name=l114 sig_type=std_logic lab=ta0}
 C {lab_pin.sym} 320 320 0 0 {name=l115 sig_type=std_logic lab=a}
 C {lab_pin.sym} 360 320 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {one unit: 0.7 fF with the channel present, 0.1 fF without.
-L 1 for a lower threshold, so the channel stays while the node
+L 0.8 for a lower threshold, so the channel stays while the node
 rises to the cross-coupled PMOS threshold at ss} 430 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=MB0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=MB0 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 290 0 1 {name=l117 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} 820 350 0 1 {name=l118 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} 780 320 0 0 {name=l119 sig_type=std_logic lab=b}
@@ -198,13 +198,13 @@ lower codes. A successive search ends on the last code whose trip point lies
 below zero, so the residue was one-sided; with the search done half a step low
 it ends within half a step of zero both ways. After calibration the unit is off,
 like its twin on node a.} 300 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 480 0 0 {name=MAH l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 480 0 0 {name=MAH l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 450 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 510 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 480 0 0 {name=l131 sig_type=std_logic lab=a}
 C {lab_pin.sym} 360 480 0 1 {name=l132 sig_type=std_logic lab=vdd}
 T {twin, always off} 430 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=MBH l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=MBH l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 450 0 1 {name=l133 sig_type=std_logic lab=tcal}
 C {lab_pin.sym} 820 510 0 1 {name=l134 sig_type=std_logic lab=tcal}
 C {lab_pin.sym} 780 480 0 0 {name=l135 sig_type=std_logic lab=b}

@@ -260,3 +260,25 @@ A frame without a fine move passed quietly
    figure could hide. Such a record, or a fine move with no latch edge after
    it or no step on the top plates, now raises an error, and the bench run
    fails.
+
+Offset bench too slow for 60 runs
+   The offset bench ran the controller's conversion frames after
+   calibration and spent most of each frame idle, about 106 CPU s a run on
+   the schematic and 150 to 210 s on the extracted comparator. After
+   ``cal_done`` the bench now drives the top switches and the comparator
+   enable itself, through 1 kΩ with real edges, samples once and decides on
+   every cycle, with windows sized to the figure (±2 LSB trimmed, ±10 mV
+   untrimmed) that widen if a trip point falls outside. The trim search is
+   still the controller's own from reset. On five extracted samples the
+   figures stayed within 0.02 LSB and the cost fell by 12 to 33 %, short
+   of the hoped-for half: the reset and the search are a third of the
+   cost, and each decision costs about 200 time points at the latch edges.
+
+Steps the offset bench could not take
+   A looser time-step control (``xtrtol=7``) flipped one trim code and
+   moved trip points by up to 0.12 LSB, so the default stays. Resampling
+   the plates for the ±25 mV common-mode figures left them 0.7 to 1.1 mV
+   off, so the common mode now moves by an equal step on both low
+   references. With the extracted comparator the first decision after a
+   25 mV common-mode step or a trim code change came out wrong, so the
+   bench idles two cycles before deciding again.

@@ -5,12 +5,12 @@ set ports {inp inn clk en t4 t3 t2 t1 t0 cal_done out vref vdd vss}
 # trim capacitors: name, source/drain net on latch node a, on node b, width, length, fingers;
 # the last pair is the fixed offset of half a step, switched on node b until calibration is done
 set trim_caps {
-    {4 ta4 tb4 0.15 1.0 16}
-    {3 ta3 tb3 0.15 1.0 8}
-    {2 ta2 tb2 0.15 1.0 4}
-    {1 ta1 tb1 0.15 1.0 2}
-    {0 ta0 tb0 0.15 1.0 1}
-    {h vss tcal 0.15 1.0 1}
+    {4 ta4 tb4 0.15 0.8 16}
+    {3 ta3 tb3 0.15 0.8 8}
+    {2 ta2 tb2 0.15 0.8 4}
+    {1 ta1 tb1 0.15 0.8 2}
+    {0 ta0 tb0 0.15 0.8 1}
+    {h vss tcal 0.15 0.8 1}
 }
 
 # trim drivers: name, b side input and output, a side input and output ("-" for none),

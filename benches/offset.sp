@@ -69,8 +69,11 @@ csmpt_bench smpt_bench 0 100f
 ven_bench en_bench_src 0 0
 ren_bench en_bench_src en_bench 1k
 cen_bench en_bench 0 100f
-bsmpt smpt_top 0 v = v(cal_done) > {vdd/2} ? v(smpt_bench) : v(smpt)
-ben en_cmp 0 v = v(cal_done) > {vdd/2} ? v(en_bench) : v(en)
+* The hand-over follows the 100 ps edge of cal_done instead of jumping at its
+* midpoint, because a step in en_cmp there stopped two runs in 60 with
+* "timestep too small".
+bsmpt smpt_top 0 v = v(smpt_bench)*min(max(v(cal_done)/{vdd}, 0), 1) + v(smpt)*(1 - min(max(v(cal_done)/{vdd}, 0), 1))
+ben en_cmp 0 v = v(en_bench)*min(max(v(cal_done)/{vdd}, 0), 1) + v(en)*(1 - min(max(v(cal_done)/{vdd}, 0), 1))
 
 .save v(topp) v(topn) v(cmp) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(trim_limit) v(cal_done)
 

@@ -192,6 +192,29 @@ Trim diluted by the latch wiring
    now 1 µm long instead of 0.5 µm. A first step to 0.8 µm gave −6.9 to
    +6.3 mV at ss, short of the ±8 mV that the untrimmed spread wants.
 
+Preamplifier too slow against its extracted wiring
+   On the extracted comparator the lag of the first fine step at the
+   preamplifier output reached 2.2, 2.9 and 1.8 LSB at tt, ss and ff (dc
+   bench), against 0.05 LSB on the schematic, and the recovery bench at
+   ss, −40 °C, 1.055 V decided two of its four quarter-LSB residues wrong
+   after a full-scale run of coarse decisions. The outputs ``op`` and
+   ``on`` carry 38 and 45 fF of wiring on the way to the latch, and with
+   loads of about 115 kΩ they settled with a time constant of 6 to 8 ns,
+   unequally on the two sides. The tail now carries four times the current
+   (M2 four times M1), the load resistors are a quarter as long and the
+   load diodes four times as wide, so the gain and the output common mode
+   stay where they were while the outputs settle four times faster. The
+   lag fell to 0.011 to 0.015 LSB, the recovery bench decides all four
+   cases right with 0.035 LSB of memory, and the converter's power at tt
+   rose from 17 to 35 µW.
+
+Trim retuned twice
+   The faster preamplifier has a little less gain, so the trim grew
+   stronger against the input: with 1 µm units the largest step at ff
+   became 1.07 LSB and the range at ss ±10.4 mV. The units are now 0.8 µm
+   long, which gives 0.96 LSB at ff and −9.7 to +9.1 mV at ss (trim bench,
+   extracted).
+
 Benches and simulator
 ---------------------
 
@@ -282,3 +305,22 @@ Steps the offset bench could not take
    references. With the extracted comparator the first decision after a
    25 mV common-mode step or a trim code change came out wrong, so the
    bench idles two cycles before deciding again.
+
+Timestep too small at the hand-over of the offset bench
+   In the first whole run with the reworked offset bench, two of the 60
+   runs (tt sample 10, ff sample 19) stopped with "timestep too small" at
+   1.4504 µs, the end of the trim search. The bench's own enable and top
+   switch drive took over from the controller's through a behavioural
+   source that jumped at the midpoint of ``cal_done``, a step of the full
+   supply in zero time on the comparator enable. The hand-over now follows
+   the 100 ps edge of ``cal_done``, and both samples ran through when their
+   decks were rerun by hand (trimmed −0.09 and −0.07 LSB).
+
+Comparator bench held half a step off balance
+   The comparator bench holds trim code 16, where node a carries 16 units
+   and node b 15. At the fast crossings on the schematic that half step
+   put the trip point at +1.03 mV (ff, 1.08 V, 85 °C) and +1.28 mV (ff,
+   wcs, 1.32 V, 85 °C), so a 1 mV input never changed the decision and
+   the bench printed 1000. The bench now holds ``cal_done`` low, so the
+   search unit balances code 16 with 16 units on each node, and the
+   figure is the decision time about the comparator's own trip point.

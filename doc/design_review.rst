@@ -57,8 +57,8 @@ the entry says so and the item is listed in ``signoff/pending``.
      - One budget for the chain: 1/4 LSB of a 32-LSB step at the latch within
        24 ns at ss, −40 °C, 1.055 V.
      - dc bench prints ``settle_fine_lsb``, the lag of the top plates at the
-       latch edge after the first fine step, at each corner. The lag of the
-       preamplifier output is not measured yet.
+       latch edge after the first fine step, and ``settle_preamp_lsb``, the
+       lag at the preamplifier output, at each corner (R15).
    * - R5
      - medium
      - 20 clocks at 20 MHz are exactly three periods of 3 MHz, so a free
@@ -124,6 +124,46 @@ the entry says so and the item is listed in ``signoff/pending``.
      - Decision budget of 5 ns for 1 mV at ss, −40 °C, 1.055 V with the trim
        bank attached.
      - comparator bench at the corner supply (the row) and at 1.055 V.
+   * - R13
+     - high
+     - Review of the first cut: a successive trim search keeps the last
+       code whose trip point lies below zero, so the residue is one-sided.
+       The 60 offset runs gave −0.87 to +0.03 LSB, every dc and ripple
+       error was 0 or −1, and with a 1.12 LSB step at ff one sample could
+       reach −1.12 LSB.
+     - The search runs half a step low: one trim unit on latch node b while
+       ``cal_done`` is low, off afterwards like its twin on node a, so the
+       search ends within half a step both ways. Trim units are separate
+       instances so that each draws its own mismatch. The bit-0/bit-1
+       mismatch belonged to a discarded capacitor size; the trim bench
+       prints the smallest step beside the largest.
+     - offset bench, 20 mismatch samples at each corner
+       (``offset_trimmed``); trim bench ``step_lsb`` and ``step_min_lsb``.
+   * - R14
+     - medium
+     - Review of the first cut: the offset bench was two thirds of CI
+       (60 runs of about 106 CPU s) before any extraction.
+     - After calibration the bench drives the top switches and comparator
+       enable itself and decides on every cycle, with windows sized to each
+       figure. The controller's own search from reset is kept, and no
+       sample, corner or figure was dropped.
+     - ``doc/simulation_time.rst`` (CPU and CI time).
+   * - R15
+     - medium
+     - Review of the first cut: the settling figure stopped at the top
+       plates, while R4's budget is at the latch input.
+     - The dc bench measures the lag at the preamplifier output too. On the
+       extracted comparator it showed 1.8 to 2.9 LSB, and the preamplifier
+       now runs at four times the current with a quarter of the load.
+     - dc bench ``settle_preamp_lsb`` at each corner.
+   * - R16
+     - medium
+     - Review of the first cut: the preamplifier's recovery after a
+       full-scale run of coarse decisions was never run.
+     - A recovery bench at ss, −40 °C, 1.055 V: eight full-scale decisions
+       of one sign, then ±¼ LSB. It failed on the first extracted
+       comparator and passes after the fix of R15.
+     - ``make recovery`` (outside CI).
 
 Two proposals were not taken: a sixth trim bit, because the specification
 asks for five and the fix of R2 keeps five, and an extra half-unit capacitor

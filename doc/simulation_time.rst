@@ -9,71 +9,63 @@ too, while wall time scales with the cores.
 CPU time of each bench
 ----------------------
 
-``make cpu`` runs each bench once at the typical corner without mismatch
-and reports the CPU time of its ngspice runs and post-processing. The run
-recorded here went alongside a second dc run on the same machine, which
-inflates CPU time a little; an earlier dc run on a quieter machine took
-48 s/µs.
+The table gives the CPU time of each ngspice run in the whole
+``signoff run signoff/hazel_sar.toml`` that produced the README's figures,
+read from the process table every 5 s (so each figure may be up to 5 s
+short). That run shared the machine with three runs of the mismatch sweep,
+which loads the caches and memory but does not add CPU time of its own. All
+runs simulate the extracted comparator.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs at one corner
-     - CPU s a run
-     - Plan's budget a run
      - Runs in CI
+     - CPU s a run
+     - CPU s in all
+     - First cut, schematic, s a run
    * - comparator
-     - 2 (−40 and 85 °C)
+     - 2
+     - 64
+     - 129
      - 17.6
-     - 60
-     - 2
    * - trim
-     - 1
+     - 3
+     - 295 to 392
+     - 993
      - 211
-     - 300
-     - 3
    * - offset
-     - 1
+     - 60
+     - 108 to 180, mean about 142
+     - 8336
      - 106
-     - 60
-     - 60
    * - dc
-     - 1
-     - 426
-     - 720
      - 3
+     - 613 to 660
+     - 1891
+     - 426
    * - ripple
-     - 2 (−40 and 85 °C)
-     - 418
-     - 720
      - 2
+     - 564 to 581
+     - 1145
+     - 418
 
-The whole converter costs 56 CPU seconds per simulated microsecond at
-typical (dc bench, 7.6 µs from reset through six conversions; the ripple
-bench gives 55), against the plan's 90 s. It is about 370 transistors and 44 MIM capacitors, and every
-device is evaluated at every time point, so the count of devices sets the
-cost as much as the switching activity does. Two changes brought it down
-from about 90 s/µs in the first integrated run: sharing the DAC's enable
-devices (60 fewer devices) and capping the time step at 5 ns instead of
-1 ns. Both are in the design notes.
+The sum is about 12,500 CPU s, 26 minutes of the 8 cores before build,
+extraction and post-processing. The drawn comparator's own configuration
+(DRC, LVS, extraction, its row at two temperatures and the three planted
+faults) took 71 s of wall time on its own.
 
-The offset bench is the one over its budget. It carries both DACs as the
-comparator's real load and runs five microseconds (calibration and four
-bisection frames), so a run costs about 106 s instead of 60 s, and its 60
-runs are the largest share of CI.
+Three changes of this revision move the cost. The extracted comparator
+carries about 600 wiring capacitors and every trim unit as a device of its
+own, and the whole converter went from about 56 to about 81 CPU s per
+simulated microsecond (dc bench at tt, 7.6 µs). The preamplifier now runs at
+four times the current with shorter loads, which does not change the device
+count. The offset bench was reworked (design notes) and simulates about
+3.3 µs instead of 5.6 µs, but on the extracted comparator a run still costs
+about 140 CPU s, because the reset and the trim search are a third of it and
+each decision costs about 200 time points at the latch edges.
 
 CI time
 -------
 
-``bash .ci/run`` in a fresh clone on 8 cores took 1636 s (27.3 minutes)
-for one revision and 1524 s (25.4 minutes) for the next, against the
-specification's aim of 30. In the first, ``signoff run`` spent 1361 s on
-the specification rows (every bench at every corner
-its rows name, with the 60 offset runs) and 250 s on the two planted
-faults, which rerun the trim bench at three corners and the comparator
-bench at two; build and pytest took the rest. The bench table of the plan
-summed to about 160 core-minutes; the measured sum is about 165, two thirds
-of it in the offset bench. On a 2-core machine the same work would take
-roughly four times as long, inside CI's two hours but well past the aim,
-and the offset bench is the first place to cut.
+CI_TIME_TEXT

@@ -29,40 +29,55 @@ past the coarse step on both sides, so a coarse decision upset by up to 32 LSB
 
 ## Results
 
-All figures are from transistor-level schematic netlists (no layout is drawn
-yet) in ngspice with the kit's corner models, from the `signoff run` of this
-revision unless a row says otherwise. Corners: tt is tt, 1.2 V, 27 °C; ss is
-ss, 1.08 V, −40 °C with worst-case passives; ff is ff, 1.32 V, 85 °C with
-best-case passives. One LSB is 1.953 mV at the input.
+Every figure below comes from ngspice with the kit's corner models. The
+comparator, with its trim bank, is simulated from the capacitance-only
+extraction of its drawn layout, and the sampling switches, top switches and
+DAC from their xschem schematics. The figures are from one `signoff run` of
+the sign-off configuration on this machine, the run that precedes this
+revision's CI run (the offset rows are from the rerun of the offset bench
+noted below the table). Corners: tt is tt, 1.2 V, 27 °C; ss is ss, 1.08 V,
+−40 °C with worst-case passives; ff is ff, 1.32 V, 85 °C with best-case
+passives. One LSB is 1.953 mV at the input.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Largest code error, six DC inputs after calibration | ±2 LSB | 1 | 1 | 1 | dc bench, schematic |
-| First valid code after reset release | 5 µs | 2.24 µs | 2.24 µs | 2.24 µs | dc bench, schematic |
-| Coarse decisions in a conversion, largest | 8 | 8 | 8 | 8 | dc bench, schematic |
-| Decisions in a conversion, largest | 15 | 15 | 15 | 15 | dc bench, schematic |
-| Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 14.5 µW | 11.4 µW | 18.6 µW | dc bench, schematic |
-| Trimmed offset, 20 mismatch runs a corner | ±1 LSB | −0.82 to −0.02 | −0.44 to +0.02 | −0.87 to +0.03 | offset bench, schematic |
-| Trimmed offset at vcm ± 25 mV, same runs | (R7, reported) | −0.82 to −0.02 | −0.50 to +0.02 | −0.87 to +0.03 | offset bench, schematic |
-| Untrimmed offset at the comparator, same runs | reported | −1.30 to +4.16 mV | −1.22 to +3.87 mV | −1.54 to +4.50 mV | offset bench, schematic |
-| Largest trim step | 2 LSB | 0.76 LSB | 0.42 LSB | 1.12 LSB | trim bench, schematic |
-| Trim range at the comparator | (±8 mV, plan) | ±17.1 mV | ±9.7 mV | ±23.7 mV | trim bench, schematic |
-| Decision for ±1 mV, −40 / 85 °C | 10 ns (ss, 1.08 V) | | 2.33 / 2.27 ns | | comparator bench, schematic |
-| Decision for ±1 mV at 1.055 V, −40 / 85 °C | (5 ns, plan) | | 2.38 / 2.31 ns | | comparator bench, schematic |
-| Code spread under 50 mVpp, 3 MHz supply ripple, −40 / 85 °C | 2 LSB (stretch 1) | | 0 / 0 LSB | | ripple bench, schematic |
-| Top-plate common-mode step at the first opening | (20 mV, plan) | 0.04 mV | 0.01 mV | 0.09 mV | dc bench, schematic |
-| Lag of the first fine step at the latch edge | (0.25 LSB, plan) | 0.0004 LSB | 0.0010 LSB | 0.0005 LSB | dc bench, schematic, top plates |
+| Largest code error, six DC inputs after calibration | ±2 LSB | 0 | 0 | 0 | dc bench, extracted comparator |
+| First valid code after reset release | 5 µs | 2.24 µs | 2.24 µs | 2.24 µs | dc bench, extracted comparator |
+| Coarse decisions in a conversion, largest | 8 | 8 | 8 | 8 | dc bench, extracted comparator |
+| Decisions in a conversion, largest | 15 | 15 | 15 | 15 | dc bench, extracted comparator |
+| Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 34.6 µW | 26.9 µW | 44.4 µW | dc bench, extracted comparator |
+| Trimmed offset, 20 mismatch runs a corner | ±1 LSB | OFFSET_TT | OFFSET_SS | OFFSET_FF | offset bench, extracted comparator |
+| Trimmed offset at vcm ± 25 mV, same runs | (R7, reported) | CM_TT | CM_SS | CM_FF | offset bench, extracted comparator |
+| Untrimmed offset at the comparator, same runs | reported | UN_TT | UN_SS | UN_FF | offset bench, extracted comparator |
+| Largest trim step (smallest) | 2 LSB | 0.69 (0.58) LSB | 0.42 (0.36) LSB | 0.96 (0.81) LSB | trim bench, extracted comparator |
+| Trim range at the comparator | (±8 mV, plan) | −15.7 to +15.0 mV | −9.7 to +9.1 mV | −21.4 to +20.6 mV | trim bench, extracted comparator |
+| Decision for ±1 mV, −40 / 85 °C | 10 ns (ss, 1.08 V) | | 4.33 / 4.58 ns | | comparator bench, extracted comparator, `signoff run signoff/comparator.toml` |
+| Decision for ±1 mV at 1.055 V, −40 / 85 °C | (5 ns, plan) | | 4.53 / 4.72 ns | | comparator bench, extracted comparator, same run |
+| Code spread under 50 mVpp, 3 MHz supply ripple, −40 / 85 °C | 2 LSB (stretch 1) | | 0 / 0 LSB | | ripple bench, extracted comparator |
+| Top-plate common-mode step at the first opening | (20 mV, plan) | 0.05 mV | 0.02 mV | 0.10 mV | dc bench, extracted comparator |
+| Lag of the first fine step at the latch edge, top plates | (0.25 LSB, plan) | 0.004 LSB | 0.006 LSB | 0.004 LSB | dc bench, extracted comparator |
+| Lag of the first fine step at the latch edge, preamplifier output | (0.25 LSB, plan) | 0.014 LSB | 0.015 LSB | 0.011 LSB | dc bench, extracted comparator |
 | Model SNDR, near-Nyquist sine | 54 dB (stretch 57) | not built | | | |
 | Model against transistors, six DC inputs | ±1 LSB | not built | | | |
 
-The trimmed offset always comes out at or below zero because a successive
-search leaves its residue on one side, up to one trim step. The attenuation
-from the DAC to the comparator, which turns comparator millivolts into
-converter LSB, is measured in each bench on the DAC netlist: 0.73 to 0.76 in
-the offset bench and 0.79 to 0.81 in the trim bench, whose step drives all
-sixteen units at once. The settling figure is measured on the top plates, not
-yet at the preamplifier output. CPU time and CI time are in
+OFFSET_NOTE
+
+The trim search runs half a step low, so it ends within half a trim step of
+zero on either side. The attenuation from the DAC to the comparator, which
+turns comparator millivolts into converter LSB, is measured in each bench on
+the DAC netlist: 0.70 to 0.73 in the offset bench and 0.78 to 0.80 in the
+trim bench, whose step drives all sixteen units at once. The first fine
+decision after eight full-scale coarse decisions resolves ±¼ LSB correctly
+at ss, −40 °C, 1.055 V (`make recovery`, extracted comparator, 0.035 LSB of
+memory). The corner crossings and the converter's mismatch sweep, both run
+outside CI, are in `doc/corners.rst`. CPU time and CI time are in
 `doc/simulation_time.rst`.
+
+The drawn comparator (`layout/comparator.tcl`) measures 221.3 × 36.2 µm,
+8005 µm² (reported, not bound), and passes the kit's DRC deck and LVS in
+`signoff run signoff/comparator.toml`.
+
+![drawn comparator](doc/comparator_layout.png)
 
 ## Using it
 
@@ -73,20 +88,29 @@ input's code and error:
     make sim
 
 The tests, as CI runs them (pytest, then `signoff run` on every configuration
-in `signoff/`):
+in `signoff/`: the drawn comparator alone, then the converter):
 
     make test
 
-`make cpu` times every bench at the typical corner. `bash .ci/run` installs
-what the project needs, builds from source and runs `make test`.
+`make all` netlists the leaf cells, builds the controller library and draws
+the comparator (`make gds`, into `build/gds/`). `make cpu` times every bench
+at the typical corner. Three longer runs stay outside CI and print a table:
+`make crossings` runs the block benches at the corner crossings, `make
+mismatch` runs the whole converter over eight mismatch samples at ss and at
+ff, and `make recovery` checks the preamplifier's recovery after a full-scale
+run of coarse decisions. `make layout-png` redraws the picture of the drawn
+comparator. `bash .ci/run` installs what the project needs, builds from
+source and runs `make test`.
 
 ### Tools
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off. `signoff run signoff/hazel_sar.toml` ends in one verdict line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
+| signoff | the project's sign-off, with the kit's KLayout DRC deck, Magic extraction and Netgen LVS for the drawn comparator. Each `signoff run signoff/NAME.toml` ends in one verdict line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 with the IHP SG13G2 models | every bench |
 | xschem | leaf-cell netlists |
+| Magic with the kit's device generators | the drawn comparator |
+| KLayout (Python module) | EXTBlock over the resistors, the layout picture |
 | Verilator (through `ngspice vlnggen`) | the controller inside ngspice |
 | Icarus Verilog | the controller test |
 | Python 3 with numpy and pytest | readout, bench post-processing, tests |
@@ -110,14 +134,16 @@ what the project needs, builds from source and runs `make test`.
 | Path | Contents |
 |---|---|
 | `cells/` | leaf cells, xschem: `sample_switch`, `top_switch`, `cdac`, `comparator`, `trim_bank` |
+| `layout/` | the drawn comparator with its trim bank, a Magic Tcl script |
 | `spice/` | top level `hazel_sar.spice` and the controller's d_cosim netlist `hazel_sar_ctrl.spice` |
 | `rtl/` | controller `sar_ctrl.sv` and its d_cosim wrapper |
-| `benches/` | ngspice benches and their post-processing |
+| `benches/` | ngspice benches, their post-processing, and the configurations of the runs kept outside CI |
 | `hazel/` | code readout and frame measurements |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (converter and drawn comparator), the locked limits and the pending list |
+| `mk/` | make rules for the controller, the layout and the runs outside CI |
 | `tests/` | pytest tests, the controller test bench, test records and planted faults |
-| `doc/` | design review, design notes, simulation time |
+| `doc/` | design review, design notes, corners and mismatch, simulation time, layout picture |
 
-Not built yet: the drawn comparator, the Python model, the controller's
-reference-model bench, reset test and flow, and the datasheet. Each is listed
-in `signoff/pending`, which CI prints.
+Not built yet: the Python model, the controller's reference-model bench,
+reset test and flow, and the datasheet. Each is listed in `signoff/pending`,
+which CI prints.

@@ -68,4 +68,17 @@ each decision costs about 200 time points at the latch edges.
 CI time
 -------
 
-CI_TIME_TEXT
+The whole ``signoff run signoff/hazel_sar.toml`` behind the README's
+figures spent 2754 s on the specification rows, with three runs of the
+mismatch sweep on the same machine throughout, so it is not a CI time.
+From the CPU table above, the rows need about 26 minutes of the 8 cores on
+their own, and the drawn comparator's configuration, the build and pytest
+add about 3 minutes, so a CI run on an idle machine cannot meet the
+22-minute aim of this revision and sits near the specification's
+30 minutes. The offset bench is still the largest share (two thirds of the
+CPU time), and the next places to cut are the reset and trim search that
+each of its 60 runs repeats, and the DAC drivers that it carries only to
+hold the bottom plates.
+
+The earlier revision with the schematic comparator took 1636 s and 1524 s
+in CI on this machine.

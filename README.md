@@ -32,10 +32,12 @@ past the coarse step on both sides, so a coarse decision upset by up to 32 LSB
 Every figure below comes from ngspice with the kit's corner models. The
 comparator, with its trim bank, is simulated from the capacitance-only
 extraction of its drawn layout, and the sampling switches, top switches and
-DAC from their xschem schematics. The figures are from one `signoff run` of
-the sign-off configuration on this machine, the run that precedes this
-revision's CI run (the offset rows are from the rerun of the offset bench
-noted below the table). Corners: tt is tt, 1.2 V, 27 °C; ss is ss, 1.08 V,
+DAC from their xschem schematics. The figures are from one whole
+`signoff run signoff/hazel_sar.toml` on this machine, made before the last
+mends of the offset and comparator benches. The offset rows are from the
+rerun of the mended offset bench noted below the table, and the decision
+times from `signoff run signoff/comparator.toml` with the mended comparator
+bench. Corners: tt is tt, 1.2 V, 27 °C; ss is ss, 1.08 V,
 −40 °C with worst-case passives; ff is ff, 1.32 V, 85 °C with best-case
 passives. One LSB is 1.953 mV at the input.
 
@@ -46,9 +48,9 @@ passives. One LSB is 1.953 mV at the input.
 | Coarse decisions in a conversion, largest | 8 | 8 | 8 | 8 | dc bench, extracted comparator |
 | Decisions in a conversion, largest | 15 | 15 | 15 | 15 | dc bench, extracted comparator |
 | Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 34.6 µW | 26.9 µW | 44.4 µW | dc bench, extracted comparator |
-| Trimmed offset, 20 mismatch runs a corner | ±1 LSB | OFFSET_TT | OFFSET_SS | OFFSET_FF | offset bench, extracted comparator |
-| Trimmed offset at vcm ± 25 mV, same runs | (R7, reported) | CM_TT | CM_SS | CM_FF | offset bench, extracted comparator |
-| Untrimmed offset at the comparator, same runs | reported | UN_TT | UN_SS | UN_FF | offset bench, extracted comparator |
+| Trimmed offset, 20 mismatch runs a corner | ±1 LSB | −0.31 to +0.34 | −0.20 to +0.19 | −0.46 to +0.47 | offset bench, extracted comparator |
+| Trimmed offset at vcm ± 25 mV, same runs | (R7, reported) | −0.34 to +0.34 | −0.22 to +0.22 | −0.48 to +0.46 | offset bench, extracted comparator |
+| Untrimmed offset at the comparator, same runs | reported | −2.30 to +2.48 mV | −1.86 to +2.01 mV | −2.82 to +2.85 mV | offset bench, extracted comparator |
 | Largest trim step (smallest) | 2 LSB | 0.69 (0.58) LSB | 0.42 (0.36) LSB | 0.96 (0.81) LSB | trim bench, extracted comparator |
 | Trim range at the comparator | (±8 mV, plan) | −15.7 to +15.0 mV | −9.7 to +9.1 mV | −21.4 to +20.6 mV | trim bench, extracted comparator |
 | Decision for ±1 mV, −40 / 85 °C | 10 ns (ss, 1.08 V) | | 4.33 / 4.58 ns | | comparator bench, extracted comparator, `signoff run signoff/comparator.toml` |
@@ -60,7 +62,11 @@ passives. One LSB is 1.953 mV at the input.
 | Model SNDR, near-Nyquist sine | 54 dB (stretch 57) | not built | | | |
 | Model against transistors, six DC inputs | ±1 LSB | not built | | | |
 
-OFFSET_NOTE
+In that whole run two of the 60 offset runs stopped with "timestep too
+small" where the bench takes over the comparator enable (design notes). The
+offset rows above are from the rerun of the mended offset bench alone,
+`signoff sim signoff/hazel_sar.toml offset`, all 60 runs on the same
+extraction, with no trim search ending at code 0 or 31.
 
 The trim search runs half a step low, so it ends within half a trim step of
 zero on either side. The attenuation from the DAC to the comparator, which

@@ -324,3 +324,9 @@ Comparator bench held half a step off balance
    the bench printed 1000. The bench now holds ``cal_done`` low, so the
    search unit balances code 16 with 16 units on each node, and the
    figure is the decision time about the comparator's own trip point.
+
+Two sweeps started together lost the GDS
+   ``make crossings`` and ``make mismatch`` started five seconds apart
+   both redrew the comparator, and the second deleted the GDS while the
+   first read it, so the first stopped. The targets are run one after the
+   other, as the page on corner crossings and mismatch says.

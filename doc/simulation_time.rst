@@ -83,8 +83,8 @@ hold the bottom plates.
 ``bash .ci/run`` in a fresh clone of commit 9f52b94, with HOME unset, took
 2954 s (49 minutes): 2822 s for the converter's rows, 77 s for the drawn
 comparator's row and 9 s for its three planted faults, the rest for build
-and pytest. For its first 45 minutes the mismatch sweep and then the
-crossings ran beside it on four of the eight cores, so this is not the time
+and pytest. For its first 45 minutes the mismatch sweep ran beside it
+on four of the eight cores, so this is not the time
 on an idle machine, which the CPU table puts near 29 minutes. Both are
 above the 22-minute aim of this revision, and the idle figure sits at the
 specification's 30 minutes.

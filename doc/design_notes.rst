@@ -330,3 +330,16 @@ Two sweeps started together lost the GDS
    both redrew the comparator, and the second deleted the GDS while the
    first read it, so the first stopped. The targets are run one after the
    other, as the page on corner crossings and mismatch says.
+
+Sweeps mixed two circuits
+   The first mismatch sweeps ran while the trim bank and the preamplifier
+   were being changed, and each run read the netlists as it started, so
+   one sweep held samples of three circuits. Those sweeps were discarded,
+   and both targets now copy the netlists at their start and simulate the
+   copy.
+
+Sweep summary read figures from aborted runs
+   ngspice prints the deck's figures even after a "timestep too small" in
+   one of its trials, and the first summary took them as valid. signoff
+   voids such runs, and the summary now marks them ``RUN FAILED`` while
+   still printing the rest of the table.

@@ -8,10 +8,11 @@ PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/hazel_sar.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-LEAF_CELLS := sample_switch top_switch cdac comparator trim_bank
+LEAF_CELLS := sample_switch sample_driver top_switch cdac cdac_array comparator trim_bank
 NETLISTS := $(LEAF_CELLS:%=build/%.spice)
 
 .PHONY: all netlists ctrl sim test cpu clean
+.DELETE_ON_ERROR:
 
 all: netlists ctrl
 
@@ -23,8 +24,9 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# comparator needs its child in the same file
+# comparator and cdac carry their children in the same file
 build/comparator.spice: build/trim_bank.spice
+build/cdac.spice: build/cdac_array.spice
 
 include $(wildcard mk/*.mk)
 

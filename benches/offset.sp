@@ -25,25 +25,27 @@ rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
 rrst rst_src rst_n 1k
 
-* top plates: both DACs held at the starting pattern, as during the trim search
-vub_on ub_on 0 0
-vub_off ub_off 0 {vdd}
-vdrv drv 0 {vdd}
-xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15
-+ ub_on ub_on ub_on ub_on ub_on ub_on ub_on ub_on
-+ ub_off ub_off ub_off ub_off ub_off ub_off ub_off ub_off
-+ drv ub_on ub_on ub_on ub_on ub_on ub_on vref vrefnp vdd 0 cdac
-xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15
-+ ub_on ub_on ub_on ub_on ub_on ub_on ub_on ub_on
-+ ub_off ub_off ub_off ub_off ub_off ub_off ub_off ub_off
-+ drv ub_on ub_on ub_on ub_on ub_on ub_on vref vrefnn vdd 0 cdac
+* top plates: both capacitor arrays at the starting pattern, as during the
+* trim search, with the bottom plates held through 1 kohm. The DAC drivers
+* only hold these levels here, so the bench leaves them out.
+rhi_p vref hip 1k
+rlo_p vrefnp lop 1k
+rhi_n vref hin 1k
+rlo_n vrefnn lon 1k
+xdacp topp hip hip hip hip hip hip hip hip lop lop lop lop lop lop lop lop
++ hip hip hip hip hip hip 0 cdac_array
+xdacn topn hin hin hin hin hin hin hin hin lon lon lon lon lon lon lon lon
++ hin hin hin hin hin hin 0 cdac_array
 xtp topp vcm smpt_top vdd 0 top_switch
 xtn topn vcm smpt_top vdd 0 top_switch
 
 xcmp topp topn clk en_cmp t4 t3 t2 t1 t0 cal_done cmp vref vdd 0 comparator
 cw_cmp cmp 0 5f
 
-xctrl clk rst_n cmp smp smpt drv_en en
+* The controller's clock stops once calibration is done: its conversion
+* frames after that drive nothing here and cost a fifth of the run.
+bclk_ctrl clk_ctrl 0 v = v(clk)*(1 - min(max(v(cal_done)/{vdd}, 0), 1))
+xctrl clk_ctrl rst_n cmp smp smpt drv_en en
 + up15 up14 up13 up12 up11 up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
 + un15 un14 un13 un12 un11 un10 un9 un8 un7 un6 un5 un4 un3 un2 un1 un0
 + fp5 fp4 fp3 fp2 fp1 fp0 fn5 fn4 fn3 fn2 fn1 fn0

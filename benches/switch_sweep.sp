@@ -37,24 +37,59 @@ vs9 d9 vin 1m
 XN9 d9 vdd vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
 XP9 vin 0 d9 vdd sg13_lv_pmos w=11.2u l=0.5u ng=8 m=1
 
-* the cell, closed through a 100 ohm driver
+* the cell, gates held on through 100 ohm
 vdut bot vin 1m
-rsmp vdd smp 100
-Xdut vin bot smp vdd 0 sample_switch
+rng vdd ngd 100
+rpg 0 pgd 100
+Xdut vin bot ngd pgd vdd 0 sample_switch
 
 * top-plate switch, closed, read at vin = vcm
 vtop topr vin 1m
 rsmpt vdd smptr 100
 Xtopr topr vin smptr vdd 0 top_switch
 
-* both cells switched once, one conversion's gate charge
+* one side's driver and 16 cells, and a top switch, switched once: one
+* conversion's gate charge
 vddq vddq 0 {vdd}
 vsq smpsrc 0 pulse(0 {vdd} 5n 0.5n 0.5n 95n 200n)
 rsq smpsrc smpq 100
 rinq vmid inq 1k
 vmid vmid 0 0.5
-XCq botq 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
-Xq inq botq smpq vddq 0 sample_switch
+Xdq smpq ngq pgq vddq 0 sample_driver
+cwq_n ngq 0 16f
+cwq_p pgq 0 16f
+XCq0 botq0 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq0 inq botq0 ngq pgq vddq 0 sample_switch
+XCq1 botq1 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq1 inq botq1 ngq pgq vddq 0 sample_switch
+XCq2 botq2 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq2 inq botq2 ngq pgq vddq 0 sample_switch
+XCq3 botq3 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq3 inq botq3 ngq pgq vddq 0 sample_switch
+XCq4 botq4 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq4 inq botq4 ngq pgq vddq 0 sample_switch
+XCq5 botq5 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq5 inq botq5 ngq pgq vddq 0 sample_switch
+XCq6 botq6 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq6 inq botq6 ngq pgq vddq 0 sample_switch
+XCq7 botq7 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq7 inq botq7 ngq pgq vddq 0 sample_switch
+XCq8 botq8 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq8 inq botq8 ngq pgq vddq 0 sample_switch
+XCq9 botq9 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq9 inq botq9 ngq pgq vddq 0 sample_switch
+XCq10 botq10 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq10 inq botq10 ngq pgq vddq 0 sample_switch
+XCq11 botq11 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq11 inq botq11 ngq pgq vddq 0 sample_switch
+XCq12 botq12 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq12 inq botq12 ngq pgq vddq 0 sample_switch
+XCq13 botq13 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq13 inq botq13 ngq pgq vddq 0 sample_switch
+XCq14 botq14 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq14 inq botq14 ngq pgq vddq 0 sample_switch
+XCq15 botq15 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
+Xq15 inq botq15 ngq pgq vddq 0 sample_switch
 vddt vddt 0 {vdd}
 vst smptsrc 0 pulse(0 {vdd} 5n 0.5n 0.5n 95n 200n)
 rst smptsrc smptq 100
@@ -117,7 +152,8 @@ meas tran qin integ i(vsq) from=0 to=100n
 if (qdd > 0 or qin > 0)
   echo "gate_cap_ff = 1e9"
 else
-  let cg = -(qdd + qin)/vecmax(v(vddq))*1e15
+  * per cell, with a sixteenth of the driver and its lines
+  let cg = -(qdd + qin)/vecmax(v(vddq))*1e15/16
   let cg32 = 32*cg/1000
   echo "gate_cap_ff = $&cg"
   echo "gate_cap_32_pf = $&cg32"

@@ -2,7 +2,6 @@ comparator trim bank: step and range in converter LSB
 
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-vrefn vrefn 0 0
 
 * comparator inputs, held through a bias resistor far slower than one decision
 vinp srcp 0 {vcm}
@@ -10,16 +9,17 @@ vinn srcn 0 {vcm}
 rbp srcp top_p 10meg
 rbn srcn top_n 10meg
 
-* DACs as the comparator's input load; side P steps all 16 units at 30 ns for the attenuation
-vubp ubp 0 pwl(0 0 30n 0 30.2n {vdd})
-vubn ubn 0 0
-vdrv drv 0 {vdd}
-xdacp top_p bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15
-+ ubp ubp ubp ubp ubp ubp ubp ubp ubp ubp ubp ubp ubp ubp ubp ubp
-+ drv 0 0 0 0 0 0 vref vrefn vdd 0 cdac
-xdacn top_n bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15
-+ ubn ubn ubn ubn ubn ubn ubn ubn ubn ubn ubn ubn ubn ubn ubn ubn
-+ drv 0 0 0 0 0 0 vref vrefn vdd 0 cdac
+* capacitor arrays as the comparator's input load, bottom plates at vref through
+* a source impedance; side P steps its 16 units to 0 V (vrefn) at 30 ns for the
+* attenuation. The DAC drivers only hold these levels, so the bench leaves them out.
+vbp bp_src 0 pwl(0 {vref} 30n {vref} 30.2n 0)
+rbp0 bp_src bp0 200
+rfp vref fp 1k
+rhn vref hn 1k
+xdacp top_p bp0 bp0 bp0 bp0 bp0 bp0 bp0 bp0 bp0 bp0 bp0 bp0 bp0 bp0 bp0 bp0
++ fp fp fp fp fp fp 0 cdac_array
+xdacn top_n hn hn hn hn hn hn hn hn hn hn hn hn hn hn hn hn
++ hn hn hn hn hn hn 0 cdac_array
 
 * one decision: latch clock edge at 0.5 ns, read 7.5 ns later
 vclk clksrc 0 pulse(0 {vdd} 0.5n 200p 200p 20n 50n)

@@ -81,10 +81,6 @@ C {capa.sym} -240 280 0 0 {name=C101 m=1 value=10f footprint=1206 device="cerami
 C {lab_pin.sym} -240 250 0 1 {name=l63 sig_type=std_logic lab=en}
 C {lab_pin.sym} -240 310 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {wire estimate, enable line} -150 270 0 0 0.2 0.2 {}
-C {capa.sym} -240 410 0 0 {name=C102 m=1 value=75f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -240 380 0 1 {name=l65 sig_type=std_logic lab=top}
-C {lab_pin.sym} -240 440 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {wire estimate, top plate across 22 capacitors} -150 400 0 0 0.2 0.2 {}
 T {shared driver enable} -300 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 640 0 0 {name=M104 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 610 0 1 {name=l1001 sig_type=std_logic lab=vref}
@@ -99,11 +95,6 @@ C {lab_pin.sym} -220 790 0 1 {name=l1006 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} -260 760 0 0 {name=l1007 sig_type=std_logic lab=en}
 C {lab_pin.sym} -220 760 0 1 {name=l1008 sig_type=std_logic lab=vss}
 T {as M104, for the pull-downs} -150 750 0 0 0.2 0.2 {}
-T {unit capacitors and tri-state drivers} 200 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -380 0 0 {name=C0 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -410 0 1 {name=l67 sig_type=std_logic lab=top}
-C {lab_pin.sym} 200 -350 0 1 {name=l68 sig_type=std_logic lab=bot0}
-T {Cu, 70 fF from 1.5 fF/um2 and 40 aF/um} 290 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -190 0 0 {name=M1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -220 0 1 {name=l73 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 280 -160 0 1 {name=l74 sig_type=std_logic lab=bot0}
@@ -116,10 +107,6 @@ C {lab_pin.sym} 280 -60 0 1 {name=l78 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 240 -90 0 0 {name=l79 sig_type=std_logic lab=ub0}
 C {lab_pin.sym} 280 -90 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 350 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 -380 0 0 {name=C1 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 650 -410 0 1 {name=l85 sig_type=std_logic lab=top}
-C {lab_pin.sym} 650 -350 0 1 {name=l86 sig_type=std_logic lab=bot1}
-T {Cu, 70 fF} 740 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 710 -190 0 0 {name=M5 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 730 -220 0 1 {name=l91 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 730 -160 0 1 {name=l92 sig_type=std_logic lab=bot1}
@@ -132,10 +119,6 @@ C {lab_pin.sym} 730 -60 0 1 {name=l96 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 690 -90 0 0 {name=l97 sig_type=std_logic lab=ub1}
 C {lab_pin.sym} 730 -90 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 800 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -380 0 0 {name=C2 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -410 0 1 {name=l103 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1100 -350 0 1 {name=l104 sig_type=std_logic lab=bot2}
-T {Cu, 70 fF} 1190 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -190 0 0 {name=M9 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -220 0 1 {name=l109 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 1180 -160 0 1 {name=l110 sig_type=std_logic lab=bot2}
@@ -148,10 +131,6 @@ C {lab_pin.sym} 1180 -60 0 1 {name=l114 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1140 -90 0 0 {name=l115 sig_type=std_logic lab=ub2}
 C {lab_pin.sym} 1180 -90 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 1250 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1550 -380 0 0 {name=C3 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1550 -410 0 1 {name=l121 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1550 -350 0 1 {name=l122 sig_type=std_logic lab=bot3}
-T {Cu, 70 fF} 1640 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1610 -190 0 0 {name=M13 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1630 -220 0 1 {name=l127 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 1630 -160 0 1 {name=l128 sig_type=std_logic lab=bot3}
@@ -164,10 +143,6 @@ C {lab_pin.sym} 1630 -60 0 1 {name=l132 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1590 -90 0 0 {name=l133 sig_type=std_logic lab=ub3}
 C {lab_pin.sym} 1630 -90 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 1700 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 -380 0 0 {name=C4 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 -410 0 1 {name=l139 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2000 -350 0 1 {name=l140 sig_type=std_logic lab=bot4}
-T {Cu, 70 fF} 2090 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 -190 0 0 {name=M17 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -220 0 1 {name=l145 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 2080 -160 0 1 {name=l146 sig_type=std_logic lab=bot4}
@@ -180,10 +155,6 @@ C {lab_pin.sym} 2080 -60 0 1 {name=l150 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2040 -90 0 0 {name=l151 sig_type=std_logic lab=ub4}
 C {lab_pin.sym} 2080 -90 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 2150 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2450 -380 0 0 {name=C5 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2450 -410 0 1 {name=l157 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2450 -350 0 1 {name=l158 sig_type=std_logic lab=bot5}
-T {Cu, 70 fF} 2540 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2510 -190 0 0 {name=M21 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2530 -220 0 1 {name=l163 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 2530 -160 0 1 {name=l164 sig_type=std_logic lab=bot5}
@@ -196,10 +167,6 @@ C {lab_pin.sym} 2530 -60 0 1 {name=l168 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2490 -90 0 0 {name=l169 sig_type=std_logic lab=ub5}
 C {lab_pin.sym} 2530 -90 0 1 {name=l170 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 2600 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 -380 0 0 {name=C6 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 -410 0 1 {name=l175 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2900 -350 0 1 {name=l176 sig_type=std_logic lab=bot6}
-T {Cu, 70 fF} 2990 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -190 0 0 {name=M25 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 -220 0 1 {name=l181 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 2980 -160 0 1 {name=l182 sig_type=std_logic lab=bot6}
@@ -212,10 +179,6 @@ C {lab_pin.sym} 2980 -60 0 1 {name=l186 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2940 -90 0 0 {name=l187 sig_type=std_logic lab=ub6}
 C {lab_pin.sym} 2980 -90 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 3050 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3350 -380 0 0 {name=C7 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3350 -410 0 1 {name=l193 sig_type=std_logic lab=top}
-C {lab_pin.sym} 3350 -350 0 1 {name=l194 sig_type=std_logic lab=bot7}
-T {Cu, 70 fF} 3440 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3410 -190 0 0 {name=M29 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3430 -220 0 1 {name=l199 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 3430 -160 0 1 {name=l200 sig_type=std_logic lab=bot7}
@@ -228,10 +191,6 @@ C {lab_pin.sym} 3430 -60 0 1 {name=l204 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3390 -90 0 0 {name=l205 sig_type=std_logic lab=ub7}
 C {lab_pin.sym} 3430 -90 0 1 {name=l206 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 3500 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 240 0 0 {name=C8 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 210 0 1 {name=l211 sig_type=std_logic lab=top}
-C {lab_pin.sym} 200 270 0 1 {name=l212 sig_type=std_logic lab=bot8}
-T {Cu, 70 fF} 290 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 430 0 0 {name=M33 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 400 0 1 {name=l217 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 280 460 0 1 {name=l218 sig_type=std_logic lab=bot8}
@@ -244,10 +203,6 @@ C {lab_pin.sym} 280 560 0 1 {name=l222 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 240 530 0 0 {name=l223 sig_type=std_logic lab=ub8}
 C {lab_pin.sym} 280 530 0 1 {name=l224 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 350 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 240 0 0 {name=C9 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 650 210 0 1 {name=l229 sig_type=std_logic lab=top}
-C {lab_pin.sym} 650 270 0 1 {name=l230 sig_type=std_logic lab=bot9}
-T {Cu, 70 fF} 740 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 710 430 0 0 {name=M37 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 730 400 0 1 {name=l235 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 730 460 0 1 {name=l236 sig_type=std_logic lab=bot9}
@@ -260,10 +215,6 @@ C {lab_pin.sym} 730 560 0 1 {name=l240 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 690 530 0 0 {name=l241 sig_type=std_logic lab=ub9}
 C {lab_pin.sym} 730 530 0 1 {name=l242 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 800 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 240 0 0 {name=C10 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 210 0 1 {name=l247 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1100 270 0 1 {name=l248 sig_type=std_logic lab=bot10}
-T {Cu, 70 fF} 1190 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 430 0 0 {name=M41 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 400 0 1 {name=l253 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 1180 460 0 1 {name=l254 sig_type=std_logic lab=bot10}
@@ -276,10 +227,6 @@ C {lab_pin.sym} 1180 560 0 1 {name=l258 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1140 530 0 0 {name=l259 sig_type=std_logic lab=ub10}
 C {lab_pin.sym} 1180 530 0 1 {name=l260 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 1250 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1550 240 0 0 {name=C11 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1550 210 0 1 {name=l265 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1550 270 0 1 {name=l266 sig_type=std_logic lab=bot11}
-T {Cu, 70 fF} 1640 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1610 430 0 0 {name=M45 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1630 400 0 1 {name=l271 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 1630 460 0 1 {name=l272 sig_type=std_logic lab=bot11}
@@ -292,10 +239,6 @@ C {lab_pin.sym} 1630 560 0 1 {name=l276 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1590 530 0 0 {name=l277 sig_type=std_logic lab=ub11}
 C {lab_pin.sym} 1630 530 0 1 {name=l278 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 1700 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 240 0 0 {name=C12 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 210 0 1 {name=l283 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2000 270 0 1 {name=l284 sig_type=std_logic lab=bot12}
-T {Cu, 70 fF} 2090 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 430 0 0 {name=M49 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 400 0 1 {name=l289 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 2080 460 0 1 {name=l290 sig_type=std_logic lab=bot12}
@@ -308,10 +251,6 @@ C {lab_pin.sym} 2080 560 0 1 {name=l294 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2040 530 0 0 {name=l295 sig_type=std_logic lab=ub12}
 C {lab_pin.sym} 2080 530 0 1 {name=l296 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 2150 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2450 240 0 0 {name=C13 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2450 210 0 1 {name=l301 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2450 270 0 1 {name=l302 sig_type=std_logic lab=bot13}
-T {Cu, 70 fF} 2540 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2510 430 0 0 {name=M53 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2530 400 0 1 {name=l307 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 2530 460 0 1 {name=l308 sig_type=std_logic lab=bot13}
@@ -324,10 +263,6 @@ C {lab_pin.sym} 2530 560 0 1 {name=l312 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2490 530 0 0 {name=l313 sig_type=std_logic lab=ub13}
 C {lab_pin.sym} 2530 530 0 1 {name=l314 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 2600 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 240 0 0 {name=C14 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 210 0 1 {name=l319 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2900 270 0 1 {name=l320 sig_type=std_logic lab=bot14}
-T {Cu, 70 fF} 2990 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2960 430 0 0 {name=M57 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 400 0 1 {name=l325 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 2980 460 0 1 {name=l326 sig_type=std_logic lab=bot14}
@@ -340,10 +275,6 @@ C {lab_pin.sym} 2980 560 0 1 {name=l330 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2940 530 0 0 {name=l331 sig_type=std_logic lab=ub14}
 C {lab_pin.sym} 2980 530 0 1 {name=l332 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 3050 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3350 240 0 0 {name=C15 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3350 210 0 1 {name=l337 sig_type=std_logic lab=top}
-C {lab_pin.sym} 3350 270 0 1 {name=l338 sig_type=std_logic lab=bot15}
-T {Cu, 70 fF} 3440 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3410 430 0 0 {name=M61 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3430 400 0 1 {name=l343 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 3430 460 0 1 {name=l344 sig_type=std_logic lab=bot15}
@@ -356,11 +287,7 @@ C {lab_pin.sym} 3430 560 0 1 {name=l348 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3390 530 0 0 {name=l349 sig_type=std_logic lab=ub15}
 C {lab_pin.sym} 3430 530 0 1 {name=l350 sig_type=std_logic lab=vss}
 T {half the PMOS width, matches its pull} 3500 520 0 0 0.2 0.2 {}
-T {fine capacitors and inverters} 200 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 200 980 0 0 {name=C16 model=cap_cmim w=1.14e-6 l=1.17e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 950 0 1 {name=l355 sig_type=std_logic lab=top}
-C {lab_pin.sym} 200 1010 0 1 {name=l356 sig_type=std_logic lab=fp0}
-T {Cu/32, 2.19 fF, minimum width} 290 970 0 0 0.2 0.2 {}
+T {fine drivers} 200 900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1070 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1040 0 1 {name=l357 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 280 1100 0 1 {name=l358 sig_type=std_logic lab=fp0}
@@ -373,10 +300,6 @@ C {lab_pin.sym} 280 1200 0 1 {name=l362 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 240 1170 0 0 {name=l363 sig_type=std_logic lab=fb0}
 C {lab_pin.sym} 280 1170 0 1 {name=l364 sig_type=std_logic lab=vss}
 T {minimum size} 350 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 980 0 0 {name=C17 model=cap_cmim w=1.655e-6 l=1.655e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 650 950 0 1 {name=l365 sig_type=std_logic lab=top}
-C {lab_pin.sym} 650 1010 0 1 {name=l366 sig_type=std_logic lab=fp1}
-T {Cu/16, 4.37 fF} 740 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 710 1070 0 0 {name=M66 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 730 1040 0 1 {name=l367 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 730 1100 0 1 {name=l368 sig_type=std_logic lab=fp1}
@@ -389,10 +312,6 @@ C {lab_pin.sym} 730 1200 0 1 {name=l372 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 690 1170 0 0 {name=l373 sig_type=std_logic lab=fb1}
 C {lab_pin.sym} 730 1170 0 1 {name=l374 sig_type=std_logic lab=vss}
 T {minimum size} 800 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 980 0 0 {name=C18 model=cap_cmim w=2.36e-6 l=2.365e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 950 0 1 {name=l375 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1100 1010 0 1 {name=l376 sig_type=std_logic lab=fp2}
-T {Cu/8, 8.75 fF} 1190 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1070 0 0 {name=M68 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1040 0 1 {name=l377 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1180 1100 0 1 {name=l378 sig_type=std_logic lab=fp2}
@@ -405,10 +324,6 @@ C {lab_pin.sym} 1180 1200 0 1 {name=l382 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 1140 1170 0 0 {name=l383 sig_type=std_logic lab=fb2}
 C {lab_pin.sym} 1180 1170 0 1 {name=l384 sig_type=std_logic lab=vss}
 T {minimum size} 1250 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1550 980 0 0 {name=C19 model=cap_cmim w=3.365e-6 l=3.365e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1550 950 0 1 {name=l385 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1550 1010 0 1 {name=l386 sig_type=std_logic lab=fp3}
-T {Cu/4, 17.52 fF} 1640 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1610 1070 0 0 {name=M70 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1630 1040 0 1 {name=l387 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1630 1100 0 1 {name=l388 sig_type=std_logic lab=fp3}
@@ -421,10 +336,6 @@ C {lab_pin.sym} 1630 1200 0 1 {name=l392 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 1590 1170 0 0 {name=l393 sig_type=std_logic lab=fb3}
 C {lab_pin.sym} 1630 1170 0 1 {name=l394 sig_type=std_logic lab=vss}
 T {minimum size} 1700 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 980 0 0 {name=C20 model=cap_cmim w=4.78e-6 l=4.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 950 0 1 {name=l395 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2000 1010 0 1 {name=l396 sig_type=std_logic lab=fp4}
-T {Cu/2, 35.04 fF} 2090 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 1070 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 1040 0 1 {name=l397 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 2080 1100 0 1 {name=l398 sig_type=std_logic lab=fp4}
@@ -437,10 +348,6 @@ C {lab_pin.sym} 2080 1200 0 1 {name=l402 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 2040 1170 0 0 {name=l403 sig_type=std_logic lab=fb4}
 C {lab_pin.sym} 2080 1170 0 1 {name=l404 sig_type=std_logic lab=vss}
 T {minimum size} 2150 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2450 980 0 0 {name=C21 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2450 950 0 1 {name=l405 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2450 1010 0 1 {name=l406 sig_type=std_logic lab=fp5}
-T {Cu, 70.04 fF} 2540 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2510 1070 0 0 {name=M74 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2530 1040 0 1 {name=l407 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 2530 1100 0 1 {name=l408 sig_type=std_logic lab=fp5}
@@ -453,3 +360,30 @@ C {lab_pin.sym} 2530 1200 0 1 {name=l412 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 2490 1170 0 0 {name=l413 sig_type=std_logic lab=fb5}
 C {lab_pin.sym} 2530 1170 0 1 {name=l414 sig_type=std_logic lab=vss}
 T {as strong as a unit driver} 2600 1160 0 0 0.2 0.2 {}
+T {capacitor array} -1260 80 0 0 0.3 0.3 {}
+C {cells/cdac_array.sym} -1200 400 0 0 {name=x1}
+C {lab_pin.sym} -1120 160 0 1 {name=l900 sig_type=std_logic lab=top}
+C {lab_pin.sym} -1280 180 0 0 {name=l901 sig_type=std_logic lab=bot0}
+C {lab_pin.sym} -1280 200 0 0 {name=l902 sig_type=std_logic lab=bot1}
+C {lab_pin.sym} -1280 220 0 0 {name=l903 sig_type=std_logic lab=bot2}
+C {lab_pin.sym} -1280 240 0 0 {name=l904 sig_type=std_logic lab=bot3}
+C {lab_pin.sym} -1280 260 0 0 {name=l905 sig_type=std_logic lab=bot4}
+C {lab_pin.sym} -1280 280 0 0 {name=l906 sig_type=std_logic lab=bot5}
+C {lab_pin.sym} -1280 300 0 0 {name=l907 sig_type=std_logic lab=bot6}
+C {lab_pin.sym} -1280 320 0 0 {name=l908 sig_type=std_logic lab=bot7}
+C {lab_pin.sym} -1280 340 0 0 {name=l909 sig_type=std_logic lab=bot8}
+C {lab_pin.sym} -1280 360 0 0 {name=l910 sig_type=std_logic lab=bot9}
+C {lab_pin.sym} -1280 380 0 0 {name=l911 sig_type=std_logic lab=bot10}
+C {lab_pin.sym} -1280 400 0 0 {name=l912 sig_type=std_logic lab=bot11}
+C {lab_pin.sym} -1280 420 0 0 {name=l913 sig_type=std_logic lab=bot12}
+C {lab_pin.sym} -1280 440 0 0 {name=l914 sig_type=std_logic lab=bot13}
+C {lab_pin.sym} -1280 460 0 0 {name=l915 sig_type=std_logic lab=bot14}
+C {lab_pin.sym} -1280 480 0 0 {name=l916 sig_type=std_logic lab=bot15}
+C {lab_pin.sym} -1280 500 0 0 {name=l917 sig_type=std_logic lab=fp0}
+C {lab_pin.sym} -1280 520 0 0 {name=l918 sig_type=std_logic lab=fp1}
+C {lab_pin.sym} -1280 540 0 0 {name=l919 sig_type=std_logic lab=fp2}
+C {lab_pin.sym} -1280 560 0 0 {name=l920 sig_type=std_logic lab=fp3}
+C {lab_pin.sym} -1280 580 0 0 {name=l921 sig_type=std_logic lab=fp4}
+C {lab_pin.sym} -1280 600 0 0 {name=l922 sig_type=std_logic lab=fp5}
+C {lab_pin.sym} -1280 620 0 0 {name=l923 sig_type=std_logic lab=vss}
+T {unit drivers} 200 -460 0 0 0.3 0.3 {}

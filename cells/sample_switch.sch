@@ -6,36 +6,11 @@ S {}
 E {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vin}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=bot}
-C {ipin.sym} -400 -140 0 0 {name=p3 lab=smp}
-C {iopin.sym} -400 -110 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 -80 0 0 {name=p5 lab=vss}
-T {gate drive} -160 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -150 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 -180 0 1 {name=l6 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -80 -120 0 1 {name=l7 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} -120 -150 0 0 {name=l8 sig_type=std_logic lab=smp}
-C {lab_pin.sym} -80 -150 0 1 {name=l9 sig_type=std_logic lab=vdd}
-T {about 2 ns into the 36 fF PMOS gate at ss cold} -10 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -30 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 -60 0 1 {name=l10 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} -80 0 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -120 -30 0 0 {name=l12 sig_type=std_logic lab=smp}
-C {lab_pin.sym} -80 -30 0 1 {name=l13 sig_type=std_logic lab=vss}
-T {half of M1, the edge is not critical
-because the top plate opens first} -10 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 110 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 80 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -80 140 0 1 {name=l15 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} -120 110 0 0 {name=l16 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} -80 110 0 1 {name=l17 sig_type=std_logic lab=vdd}
-T {as M1, into the 31 fF NMOS gate} -10 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 230 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 200 0 1 {name=l18 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} -80 260 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -120 230 0 0 {name=l20 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} -80 230 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {as M2} -10 220 0 0 0.2 0.2 {}
-T {transmission gate} 400 -260 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -140 0 0 {name=p3 lab=ngate}
+C {ipin.sym} -400 -110 0 0 {name=p6 lab=pgate}
+C {iopin.sym} -400 -80 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -50 0 0 {name=p5 lab=vss}
+T {transmission gate, gates from the shared sample_driver} 400 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -150 0 0 {name=M5 l=0.4u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -180 0 1 {name=l22 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 480 -120 0 1 {name=l23 sig_type=std_logic lab=vin}

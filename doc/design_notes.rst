@@ -54,6 +54,19 @@ Shared driver enable
    shared node ties together the bottom plates whose data device is on, but
    they are all at the input then.
 
+One gate driver a side
+   Each sampling switch carried its own pair of inverters, 128 devices in
+   the whole converter that all switch together from ``smp``. After the
+   comparator was drawn the dc bench cost 560 CPU s at typical, and the
+   converter benches no longer fitted the CI time. The sixteen switches of
+   a side now share one ``sample_driver`` of sixteen times the width, with
+   16 fF of estimated wiring on each gate line. With the same dc deck at
+   typical the run fell to 420 CPU s with the same six codes, the same
+   settling figures and 0.1 µW more power, and the gate charge per cell
+   fell from 65 to 63 fF. Along a drawn line the switches of a side would
+   open up to a few tens of picoseconds apart, which does not matter
+   because the top plate opens first.
+
 Comparator
 ----------
 
@@ -298,8 +311,10 @@ Offset bench too slow for 60 runs
    cost, and each decision costs about 200 time points at the latch edges.
 
 Steps the offset bench could not take
-   A looser time-step control (``xtrtol=7``) flipped one trim code and
-   moved trip points by up to 0.12 LSB, so the default stays. Resampling
+   On that version of the bench a looser time-step control (``xtrtol=7``)
+   flipped one trim code and moved trip points by up to 0.12 LSB, so the
+   default stayed (the entry on the controller's time-step control below
+   says why it changed). Resampling
    the plates for the ±25 mV common-mode figures left them 0.7 to 1.1 mV
    off, so the common mode now moves by an equal step on both low
    references. With the extracted comparator the first decision after a
@@ -329,7 +344,8 @@ Two sweeps started together lost the GDS
    ``make crossings`` and ``make mismatch`` started five seconds apart
    both redrew the comparator, and the second deleted the GDS while the
    first read it, so the first stopped. The targets are run one after the
-   other, as the page on corner crossings and mismatch says.
+   other, as the page on corner crossings and mismatch says, and the GDS
+   is now redrawn only when its script changes.
 
 Sweeps mixed two circuits
    The first mismatch sweeps ran while the trim bank and the preamplifier
@@ -343,3 +359,32 @@ Sweep summary read figures from aborted runs
    one of its trials, and the first summary took them as valid. signoff
    voids such runs, and the summary now marks them ``RUN FAILED`` while
    still printing the rest of the table.
+
+Offset bench still two thirds of CI
+   With the extracted comparator the 60 offset runs still cost about
+   140 CPU s each, and CI took 40 minutes on an idle machine. A run with
+   ``rusage`` showed 142 of its 160 s in device evaluation, a third of it
+   in the two DACs' 100 drivers, which only hold the bottom plates in this
+   bench. The DAC's capacitors are now their own cell, ``cdac_array``, and
+   the offset and trim benches load the comparator with the two arrays,
+   their bottom plates held through 1 kΩ. The controller's clock also stops
+   once ``cal_done`` is high, because its conversion frames drive nothing in
+   this bench and cost a fifth of the run. One run at typical fell from 161
+   to 66 CPU s and the trim bench from 308 to 190 s. The mismatch draws of
+   the comparator changed with the netlist, so the 60 samples are a new
+   set.
+
+Controller devices cut the time-step control
+   ngspice lowers the truncation-error tolerance ``trtol`` from 7 to 1 as
+   soon as a deck holds XSPICE devices, which here are the controller and
+   its bridges, so the dc, ripple and offset benches took about 1.7 times
+   the time points of a plain analog deck. The comparator and trim benches,
+   which have no controller, always ran at 7. Sign-off now sets
+   ``xtrtol=7``. Against ``xtrtol=1`` on the same netlists, the dc bench at
+   typical gave the same six codes with settling figures within 0.003 LSB,
+   the ripple bench at ss, −40 °C the same six codes, and eight offset
+   samples at ff the same trim code in seven with every trip point within
+   0.033 LSB, which is one step of the bench's bisection. In the eighth the
+   search sat on a tie between codes 16 and 17 and ended one code apart
+   (−0.52 against +0.47 LSB). The runs took 32 to 40 % less time.
+

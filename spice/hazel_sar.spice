@@ -4,40 +4,44 @@
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid t4 t3 t2 t1 t0 cal_done trim_limit
 
 * bottom-plate sampling, P side
-xsp0 vinp botp0 smp vdd vss sample_switch
-xsp1 vinp botp1 smp vdd vss sample_switch
-xsp2 vinp botp2 smp vdd vss sample_switch
-xsp3 vinp botp3 smp vdd vss sample_switch
-xsp4 vinp botp4 smp vdd vss sample_switch
-xsp5 vinp botp5 smp vdd vss sample_switch
-xsp6 vinp botp6 smp vdd vss sample_switch
-xsp7 vinp botp7 smp vdd vss sample_switch
-xsp8 vinp botp8 smp vdd vss sample_switch
-xsp9 vinp botp9 smp vdd vss sample_switch
-xsp10 vinp botp10 smp vdd vss sample_switch
-xsp11 vinp botp11 smp vdd vss sample_switch
-xsp12 vinp botp12 smp vdd vss sample_switch
-xsp13 vinp botp13 smp vdd vss sample_switch
-xsp14 vinp botp14 smp vdd vss sample_switch
-xsp15 vinp botp15 smp vdd vss sample_switch
+xsp0 vinp botp0 ngp pgp vdd vss sample_switch
+xsp1 vinp botp1 ngp pgp vdd vss sample_switch
+xsp2 vinp botp2 ngp pgp vdd vss sample_switch
+xsp3 vinp botp3 ngp pgp vdd vss sample_switch
+xsp4 vinp botp4 ngp pgp vdd vss sample_switch
+xsp5 vinp botp5 ngp pgp vdd vss sample_switch
+xsp6 vinp botp6 ngp pgp vdd vss sample_switch
+xsp7 vinp botp7 ngp pgp vdd vss sample_switch
+xsp8 vinp botp8 ngp pgp vdd vss sample_switch
+xsp9 vinp botp9 ngp pgp vdd vss sample_switch
+xsp10 vinp botp10 ngp pgp vdd vss sample_switch
+xsp11 vinp botp11 ngp pgp vdd vss sample_switch
+xsp12 vinp botp12 ngp pgp vdd vss sample_switch
+xsp13 vinp botp13 ngp pgp vdd vss sample_switch
+xsp14 vinp botp14 ngp pgp vdd vss sample_switch
+xsp15 vinp botp15 ngp pgp vdd vss sample_switch
 
 * bottom-plate sampling, N side
-xsn0 vinn botn0 smp vdd vss sample_switch
-xsn1 vinn botn1 smp vdd vss sample_switch
-xsn2 vinn botn2 smp vdd vss sample_switch
-xsn3 vinn botn3 smp vdd vss sample_switch
-xsn4 vinn botn4 smp vdd vss sample_switch
-xsn5 vinn botn5 smp vdd vss sample_switch
-xsn6 vinn botn6 smp vdd vss sample_switch
-xsn7 vinn botn7 smp vdd vss sample_switch
-xsn8 vinn botn8 smp vdd vss sample_switch
-xsn9 vinn botn9 smp vdd vss sample_switch
-xsn10 vinn botn10 smp vdd vss sample_switch
-xsn11 vinn botn11 smp vdd vss sample_switch
-xsn12 vinn botn12 smp vdd vss sample_switch
-xsn13 vinn botn13 smp vdd vss sample_switch
-xsn14 vinn botn14 smp vdd vss sample_switch
-xsn15 vinn botn15 smp vdd vss sample_switch
+xsn0 vinn botn0 ngn pgn vdd vss sample_switch
+xsn1 vinn botn1 ngn pgn vdd vss sample_switch
+xsn2 vinn botn2 ngn pgn vdd vss sample_switch
+xsn3 vinn botn3 ngn pgn vdd vss sample_switch
+xsn4 vinn botn4 ngn pgn vdd vss sample_switch
+xsn5 vinn botn5 ngn pgn vdd vss sample_switch
+xsn6 vinn botn6 ngn pgn vdd vss sample_switch
+xsn7 vinn botn7 ngn pgn vdd vss sample_switch
+xsn8 vinn botn8 ngn pgn vdd vss sample_switch
+xsn9 vinn botn9 ngn pgn vdd vss sample_switch
+xsn10 vinn botn10 ngn pgn vdd vss sample_switch
+xsn11 vinn botn11 ngn pgn vdd vss sample_switch
+xsn12 vinn botn12 ngn pgn vdd vss sample_switch
+xsn13 vinn botn13 ngn pgn vdd vss sample_switch
+xsn14 vinn botn14 ngn pgn vdd vss sample_switch
+xsn15 vinn botn15 ngn pgn vdd vss sample_switch
+
+* sampling gate drivers, one a side
+xsdp smp ngp pgp vdd vss sample_driver
+xsdn smp ngn pgn vdd vss sample_driver
 
 * top plates to vcm
 xtp topp vcm smpt vdd vss top_switch
@@ -67,8 +71,13 @@ xctrl clk rst_n cmp smp smpt drv_en en
 + hazel_sar_ctrl
 
 * wire load estimates: control lines running the length of both arrays
-* (about 400 um of Metal2 at 0.08 fF/um), the clock to the comparator
+* (about 400 um of Metal2 at 0.08 fF/um), the gate lines along one array
+* (about 200 um), the clock to the comparator
 cw_smp smp vss 32f
+cw_ngp ngp vss 16f
+cw_pgp pgp vss 16f
+cw_ngn ngn vss 16f
+cw_pgn pgn vss 16f
 cw_drv drv_en vss 32f
 cw_clk clk vss 10f
 cw_cmp cmp vss 5f

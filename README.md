@@ -8,11 +8,14 @@ supply ripple is its headline figure, and it trims its own comparator offset
 every time it leaves reset.
 
 ```
+           sample_driver
+                 ▼
  vinp ─▶ sample_switch ×16 ─▶ cdac (P) ── top plate P ─┐
                                   ▲      top_switch ─ vcm ├─▶ comparator ─▶ sar_ctrl ─▶ data[9:0], valid
  vinn ─▶ sample_switch ×16 ─▶ cdac (N) ── top plate N ─┘    (preamplifier,   (SystemVerilog,
-                                  ▲                          StrongARM,       d_cosim in ngspice)
-                      unit and fine drivers                  trim_bank)           │
+                 ▲                ▲                          StrongARM,       d_cosim in ngspice)
+           sample_driver   unit and fine drivers,            trim_bank)           │
+                           cdac_array                                             │
                                   └──────────────── control ◀─────────────────────┘
 ```
 
@@ -139,7 +142,7 @@ source and runs `make test`.
 
 | Path | Contents |
 |---|---|
-| `cells/` | leaf cells, xschem: `sample_switch`, `top_switch`, `cdac`, `comparator`, `trim_bank` |
+| `cells/` | leaf cells, xschem: `sample_switch`, `sample_driver`, `top_switch`, `cdac` with its `cdac_array`, `comparator` with its `trim_bank` |
 | `layout/` | the drawn comparator with its trim bank, a Magic Tcl script |
 | `spice/` | top level `hazel_sar.spice` and the controller's d_cosim netlist `hazel_sar_ctrl.spice` |
 | `rtl/` | controller `sar_ctrl.sv` and its d_cosim wrapper |

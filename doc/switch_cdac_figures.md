@@ -1,8 +1,8 @@
-# Sampling switches and capacitor DAC: first-cut figures
+# Sampling switches and capacitor DAC
 
-Each bottom plate samples through a transmission gate (NMOS 12/0.4 µm, PMOS 28/0.2 µm) whose gates are driven by two minimum-length inverters from `smp`. The top plate goes to vcm through one NMOS (2/0.3 µm) with a half-size dummy on each side, and the dummies are driven by a third inverter so that they turn on just after the switch opens. The DAC has 16 unit `cap_cmim` of 6.78 µm square, a tri-state driver per unit (data PMOS 1.0 µm, data NMOS 0.5 µm, all 0.13 µm) supplied from vref and vrefn through one enable PMOS (4 µm) and one enable NMOS (2 µm) shared by the sixteen units, and six fine capacitors, each driven by a plain inverter.
+Each bottom plate samples through a transmission gate (NMOS 12/0.4 µm, PMOS 28/0.2 µm). The sixteen gates of a side are driven from `smp` by one `sample_driver`, two inverters of 9.6/4.8 µm, which is sixteen times the pair that each switch had in the first cut. The top plate goes to vcm through one NMOS (2/0.3 µm) with a half-size dummy on each side, and the dummies are driven by a third inverter so that they turn on just after the switch opens. The DAC has 16 unit `cap_cmim` of 6.78 µm square, a tri-state driver per unit (data PMOS 1.0 µm, data NMOS 0.5 µm, all 0.13 µm) supplied from vref and vrefn through one enable PMOS (4 µm) and one enable NMOS (2 µm) shared by the sixteen units, and six fine capacitors, each driven by a plain inverter.
 
-All figures below are from schematic netlists, run with `benches/switch_sweep.sp` and `benches/cdac_settle.sp`. The DAC's settling figures were taken before the enable devices were shared, when each unit had its own pair; the dc bench's settling figure covers the shared version. The slow corner was run at 1.055 V unless noted, and the wiring on the top plate is an estimate of 75 fF plus 5 fF for the comparator input.
+All figures below are from schematic netlists, run with `benches/switch_sweep.sp` and `benches/cdac_settle.sp` through `signoff sim` at the three corners and at ss, −40 °C, 1.055 V, on the circuit with the shared gate drivers and the shared enable devices. The slow corner was run at 1.055 V unless noted, and the wiring on the top plate is an estimate of 75 fF plus 5 fF for the comparator input. Each gate line has an estimated 16 fF of wiring.
 
 ## Sampling gate
 
@@ -10,11 +10,11 @@ The gate was sized from the sweep in `benches/switch_sweep.sp`, which holds the 
 
 | Corner | R min (Ω) | R max (Ω) | R·Cu variation (ns) | gates per cell (fF) | 32 gates + 2 top switches (pF) |
 |---|---|---|---|---|---|
-| ss, −40 °C, 1.055 V | 104 | 1274 (at 0.57 V) | 0.082 | 56 | 1.81 |
-| tt, 27 °C, 1.2 V | 113 | 302 | 0.013 | 65 | 2.10 |
-| ff, 85 °C, 1.32 V | 129 | 201 | 0.005 | 75 | 2.44 |
+| ss, −40 °C, 1.055 V | 104 | 1274 (at 0.57 V) | 0.082 | 51 | 1.66 |
+| tt, 27 °C, 1.2 V | 113 | 302 | 0.013 | 63 | 2.04 |
+| ff, 85 °C, 1.32 V | 129 | 201 | 0.005 | 73 | 2.38 |
 
-Cu is taken as 70 fF. The gate capacitance is the charge drawn from vdd and from `smp` over one closing and opening, divided by vdd, so it includes the inverters' short-circuit charge. At typical, 2.1 pF is about 3.0 µW at 1 MS/s.
+Cu is taken as 70 fF. The gate capacitance is the charge drawn from vdd and from `smp` by one side's driver, its lines and its sixteen cells over one closing and opening, divided by vdd and by sixteen, so it includes the driver's short-circuit charge. At typical, 2.0 pF is about 2.9 µW at 1 MS/s.
 
 ## Top-plate switch
 
@@ -43,18 +43,18 @@ Values are from an AC run of the kit model at the typical corner, which agrees w
 
 | Corner | 16 Cu / C_top | unit step τ (ns) | unit step to 1/4 LSB (ns) | fine Cu step τ (ns) |
 |---|---|---|---|---|
-| ss, −40 °C, 1.055 V | 0.838 | 1.39 | 3.5 | 0.74 |
-| ss, −40 °C, 1.08 V | 0.838 | 1.42 | 3.5 | 0.67 |
-| tt, 27 °C, 1.2 V | 0.833 | 1.05 | 2.8 | 0.32 |
-| ff, 85 °C, 1.32 V | 0.827 | 0.75 | 2.1 | 0.21 |
+| ss, −40 °C, 1.055 V | 0.838 | 1.05 | 3.7 | 0.62 |
+| ss, −40 °C, 1.08 V | 0.838 | 1.07 | 3.8 | 0.56 |
+| tt, 27 °C, 1.2 V | 0.833 | 0.87 | 3.2 | 0.29 |
+| ff, 85 °C, 1.32 V | 0.827 | 0.65 | 2.5 | 0.19 |
 
 τ is taken from the control edge to 63 % of the top-plate step, so it includes the driver's delay. The unit step is one unit from vrefn to vref (52 mV on the top plate, 32 LSB), and 1/4 LSB is 0.41 mV at the comparator. The drivers work at ss, −40 °C, 1.08 V with the gates at 0 and vdd while their sources sit at vref. The bottom plates track steps of 0.4 V and 0.6 V from a 1 kΩ source to within 1 µV by the end of sampling at every corner.
 
 ## Simulation cost
 
-| Bench | Holds | CPU per run |
+| Bench | Holds | Time per run |
 |---|---|---|
-| switch_sweep | 20 transistors for the sweep, one sample_switch and one top_switch for R, one of each for gate charge | 2 to 3 s |
-| cdac_settle | cdac, top_switch, 16 sample_switch (185 transistors), 740 ns | 6 s |
+| switch_sweep | 20 transistors for the sweep, one sample_switch and one top_switch for R, one side's driver with 16 sample_switch and one top_switch for gate charge | 4 to 8 s |
+| cdac_settle | cdac, top_switch, sample_driver, 16 sample_switch (95 transistors), 740 ns | 3 to 4 s |
 
-Transistor counts are 6 per sample_switch, 9 per top_switch and 80 per cdac, so the two sides hold 370 transistors in these cells alone.
+Transistor counts are 2 per sample_switch, 4 per sample_driver, 9 per top_switch and 50 per cdac, so the two sides hold 190 transistors in these cells. The times are wall seconds of those `signoff sim` runs, three at a time on this machine.

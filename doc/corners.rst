@@ -70,13 +70,13 @@ Running them
     make crossings
     make mismatch
 
-Both rebuild the netlists, the controller library and the drawn
-comparator first, and then copy the netlists into the run folder, so that
+Both bring the netlists, the controller library and the drawn
+comparator up to date first, and then copy the netlists into the run folder, so that
 every run of a sweep simulates the same circuit even if a schematic is
 netlisted again while the sweep runs. The comparator is extracted once at
 the start of each sweep. Note that the two targets must not be started
-together, because both redraw the comparator's GDS and one can delete it
-while the other reads it.
+together, because both redraw the comparator's GDS after a change of its
+script, and one can delete it while the other reads it.
 Runs go to ``build/corners`` unless ``CORNERS_OUT`` names another folder,
 and ``signoff sim``'s own output goes to a log beside each run folder. At the end
 each target prints one table, with the limit of every figure that the locked
@@ -127,9 +127,10 @@ every run must print. The limits are read from the locked file by
 Crossing results
 ----------------
 
-Run: ``make crossings``, all four corners, seed set 1, with the comparator
-simulated from its extraction and the other cells from their schematics.
-All 20 runs finished and every bounded figure is inside its limit.
+Run: ``make crossings`` on commit 1c7ee08, all four corners, seed set 1,
+with the comparator simulated from its extraction and the other cells from
+their schematics, at the simulator settings of sign-off. All 20 runs
+finished and every bounded figure is inside its limit.
 
 .. list-table:: Comparator, trim and switch benches, no mismatch
    :header-rows: 1
@@ -160,22 +161,22 @@ All 20 runs finished and every bounded figure is inside its limit.
      - 4.04
    * - Largest trim step (LSB)
      - 2 max
-     - 0.42
+     - 0.40
      - 0.92
-     - 0.48
-     - 0.87
+     - 0.45
+     - 0.89
    * - Smallest trim step (LSB)
      -
      - 0.36
-     - 0.81
+     - 0.78
      - 0.39
      - 0.74
    * - Trim range at the comparator (mV)
      -
-     - −9.7 / +9.1
-     - −20.7 / +19.8
-     - −10.4 / +9.8
-     - −20.0 / +19.2
+     - −9.6 / +9.2
+     - −20.7 / +19.9
+     - −10.3 / +9.8
+     - −20.0 / +19.3
    * - Sampling switch, largest R over 0 to 1 V (Ω)
      -
      - 1042
@@ -213,63 +214,65 @@ the two ss corners agree elsewhere.
      - Untrimmed (mV)
    * - ss_1p08V_m40C
      - 10001
-     - 19
-     - −0.094
-     - −0.091
-     - −0.129
-     - −1.99
+     - 13
+     - −0.072
+     - −0.081
+     - −0.063
+     - +1.55
    * - ss_1p08V_m40C
      - 10002
      - 18
-     - +0.139
-     - +0.141
-     - +0.137
-     - −1.02
+     - +0.015
+     - −0.013
+     - +0.010
+     - −1.26
    * - ff_1p08V_85C
      - 10001
-     - 18
-     - +0.409
-     - +0.434
-     - +0.380
-     - −2.03
+     - 14
+     - −0.227
+     - −0.237
+     - −0.214
+     - +1.98
    * - ff_1p08V_85C
      - 10002
      - 17
-     - +0.383
-     - +0.377
-     - +0.356
-     - −0.84
+     - −0.025
+     - −0.027
+     - −0.024
+     - −1.33
    * - ss_bcs_1p08V_m40C
      - 10001
-     - 19
-     - −0.033
-     - −0.003
-     - −0.031
-     - −1.99
+     - 13
+     - −0.134
+     - −0.148
+     - −0.121
+     - +1.56
    * - ss_bcs_1p08V_m40C
      - 10002
      - 18
-     - +0.232
-     - +0.229
-     - +0.204
-     - −1.02
+     - +0.077
+     - +0.075
+     - +0.078
+     - −1.25
    * - ff_wcs_1p32V_85C
      - 10001
-     - 18
-     - +0.343
-     - +0.377
-     - +0.339
-     - −1.97
+     - 14
+     - −0.098
+     - −0.138
+     - −0.088
+     - +2.08
    * - ff_wcs_1p32V_85C
      - 10002
      - 17
-     - +0.344
-     - +0.348
-     - +0.344
-     - −0.81
+     - +0.031
+     - +0.035
+     - +0.025
+     - −1.16
 
-The trimmed limit is ±1 LSB and every sample meets it with 0.44 LSB or
-less. No search ended at code 0 or 31.
+The trimmed limit is ±1 LSB and every sample meets it with 0.24 LSB or
+less. No search ended at code 0 or 31. A sample's draws depend on the
+netlist, so these two samples changed when the offset bench dropped the DAC
+drivers (design notes).
 
 An earlier run of the same target on the schematic comparator (before the
 comparator bench was mended) failed. At both fast crossings the comparator
@@ -286,8 +289,9 @@ steps do not stand for the drawn comparator.
 Mismatch results
 ----------------
 
-Run: ``make mismatch``, ss and ff, seed set 1, with the comparator
-simulated from its extraction and the other cells from their schematics.
+Run: ``make mismatch`` on commit 1c7ee08, ss and ff, seed set 1, with the
+comparator simulated from its extraction and the other cells from their
+schematics, at the simulator settings of sign-off.
 The largest code error is limited to ±2 LSB. All 16 runs finished, every
 sample converts its six inputs within 1 LSB, and no trim search ended at
 code 0 or 31.
@@ -302,53 +306,53 @@ code 0 or 31.
      - Search ended at 0 or 31
    * - ss_1p08V_m40C
      - 10001
-     - 1
-     - 18
+     - 0
+     - 15
      - no
    * - ss_1p08V_m40C
      - 10002
      - 1
-     - 17
+     - 16
      - no
    * - ss_1p08V_m40C
      - 10003
      - 0
-     - 14
+     - 15
      - no
    * - ss_1p08V_m40C
      - 10004
-     - 0
-     - 15
+     - 1
+     - 16
      - no
    * - ss_1p08V_m40C
      - 10005
      - 1
-     - 18
+     - 17
      - no
    * - ss_1p08V_m40C
      - 10006
      - 0
-     - 13
+     - 17
      - no
    * - ss_1p08V_m40C
      - 10007
      - 1
-     - 15
+     - 17
      - no
    * - ss_1p08V_m40C
      - 10008
      - 1
-     - 15
+     - 19
      - no
    * - ff_1p32V_85C
      - 10001
-     - 1
-     - 17
+     - 0
+     - 15
      - no
    * - ff_1p32V_85C
      - 10002
      - 1
-     - 17
+     - 16
      - no
    * - ff_1p32V_85C
      - 10003
@@ -358,33 +362,36 @@ code 0 or 31.
    * - ff_1p32V_85C
      - 10004
      - 1
-     - 15
+     - 16
      - no
    * - ff_1p32V_85C
      - 10005
      - 1
-     - 17
+     - 16
      - no
    * - ff_1p32V_85C
      - 10006
      - 1
-     - 14
+     - 16
      - no
    * - ff_1p32V_85C
      - 10007
      - 1
-     - 15
+     - 17
      - no
    * - ff_1p32V_85C
      - 10008
      - 1
-     - 15
+     - 17
      - no
 
+The sample draws depend on the netlist, so they changed with the shared
+sampling gate drivers, and these samples are not those of the earlier runs
+below.
 
 An earlier run of the target on the schematic comparator gave at most
 1 LSB in the 15 samples that finished. Its ff sample 10002 stopped with
 "timestep too small" 0.8 ns after a latch edge, and only that sample's log
 warned that the preamplifier's rppd resistors exceeded their ``vmax``. The
-same sample finishes on the extracted comparator, and the cause was not
-chased further.
+same sample finished on the extracted comparator before the sampling
+gate drivers were shared, and the cause was not chased further.

@@ -374,6 +374,13 @@ Offset bench still two thirds of CI
    the comparator changed with the netlist, so the 60 samples are a new
    set.
 
+Capacitor array not found by the offset bench
+   The first offset runs with ``cdac_array`` stopped with "unknown subckt".
+   signoff gives a deck only the listed cells that it instantiates, and the
+   array was only carried inside the DAC's netlist. The array is now a cell
+   of the library list too, and the converter benches still read it from
+   the DAC's netlist.
+
 Controller devices cut the time-step control
    ngspice lowers the truncation-error tolerance ``trtol`` from 7 to 1 as
    soon as a deck holds XSPICE devices, which here are the controller and

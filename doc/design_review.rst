@@ -145,9 +145,15 @@ the entry says so and the item is listed in ``signoff/pending``.
        (60 runs of about 106 CPU s) before any extraction.
      - After calibration the bench drives the top switches and comparator
        enable itself and decides on every cycle, with windows sized to each
-       figure. The controller's own search from reset is kept, and no
-       sample, corner or figure was dropped.
-     - ``doc/simulation_time.rst`` (CPU and CI time).
+       figure. With the extracted comparator CI still took 40 minutes, so
+       the sampling switches of a side now share one gate driver, the
+       offset and trim benches load the comparator with the capacitor
+       arrays alone, the offset bench stops the controller's clock after
+       calibration, and sign-off keeps ngspice's usual time-step control
+       (``xtrtol=7``). The controller's own search from reset is kept, and
+       no sample, corner or figure was dropped.
+     - ``bash .ci/run`` in a fresh clone of commit 1c7ee08: 887 s;
+       ``doc/simulation_time.rst``.
    * - R15
      - medium
      - Review of the first cut: the settling figure stopped at the top

@@ -3,91 +3,83 @@ Simulation time
 
 Every ngspice run uses one thread, and ``signoff run`` starts as many runs
 side by side as the machine has cores. The figures below come from this
-machine (8 cores) and are CPU seconds, so they hold for a smaller machine
-too, while wall time scales with the cores.
+machine (8 cores). A run's wall time with all cores busy is close to its
+CPU time, so the totals hold for a smaller machine too, while the CI time
+scales with the cores.
 
-CPU time of each bench
-----------------------
+Time of each bench
+------------------
 
-The table gives the CPU time of each ngspice run in the whole
-``signoff run signoff/hazel_sar.toml`` that produced the README's figures,
-read from the process table every 5 s (so each figure may be up to 5 s
-short). That run shared the machine with three runs of the mismatch sweep,
-which loads the caches and memory but does not add CPU time of its own. All
-runs simulate the extracted comparator.
+The table gives the wall time of each ngspice run in the CI run of commit
+1c7ee08 (``bash .ci/run`` in a fresh clone with HOME unset, on an otherwise
+idle machine), read from the times of each run's deck and log, so a figure
+may be up to a second off. All runs simulate the extracted comparator.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - CPU s a run
-     - CPU s in all
-     - First cut, schematic, s a run
+     - s a run
+     - s in all
+     - Before (commit e4b105f), s a run
    * - comparator
      - 2
+     - 53 to 64
+     - 117
      - 64
-     - 129
-     - 17.6
    * - trim
      - 3
+     - 164 to 226
+     - 566
      - 295 to 392
-     - 993
-     - 211
    * - offset
      - 60
-     - 108 to 180, mean about 142
-     - 8336
-     - 106
+     - 41 to 71, mean 56
+     - 3349
+     - 108 to 180
    * - dc
      - 3
+     - 265 to 283
+     - 827
      - 613 to 660
-     - 1891
-     - 426
    * - ripple
      - 2
+     - 245 to 259
+     - 504
      - 564 to 581
-     - 1145
-     - 418
 
-The sum is about 12,500 CPU s, 26 minutes of the 8 cores before build,
-extraction and post-processing. The drawn comparator's own configuration
-(DRC, LVS, extraction, its row at two temperatures and the three planted
-faults) took 71 s of wall time on its own.
+The sum is about 5,400 s, against about 12,500 s before. Four changes
+brought it down, each described in the design notes.
 
-Three changes of this revision move the cost. The extracted comparator
-carries about 600 wiring capacitors and every trim unit as a device of its
-own, and the whole converter went from about 56 to about 81 CPU s per
-simulated microsecond (dc bench at tt, 7.6 µs). The preamplifier now runs at
-four times the current with shorter loads, which does not change the device
-count. The offset bench was reworked (design notes) and simulates about
-3.3 µs instead of 5.6 µs, but on the extracted comparator a run still costs
-about 140 CPU s, because the reset and the trim search are a third of it and
-each decision costs about 200 time points at the latch edges.
+- The sixteen sampling switches of a side share one gate driver, so the
+  whole converter carries 128 fewer devices (dc bench at typical: 560 to
+  420 CPU s).
+- The offset and trim benches load the comparator with the DAC's capacitor
+  arrays alone (``cdac_array``), without the 100 drivers that only hold the
+  bottom plates there (trim bench at typical: 308 to 190 CPU s).
+- The offset bench stops the controller's clock once calibration is done
+  (offset run at typical: 85 to 66 CPU s).
+- Sign-off sets ``xtrtol=7``, so the benches that hold the controller keep
+  ngspice's usual truncation-error control (32 to 40 % fewer seconds in
+  the dc, ripple and offset benches).
+
+The figures in parentheses are single runs of the same deck before and
+after the change, from ``rusage`` on an idle machine.
 
 CI time
 -------
 
-The whole ``signoff run signoff/hazel_sar.toml`` behind the README's
-figures spent 2754 s on the specification rows, with three runs of the
-mismatch sweep on the same machine throughout, so it is not a CI time.
-From the CPU table above, the rows need about 26 minutes of the 8 cores on
-their own, and the drawn comparator's configuration, the build and pytest
-add about 3 minutes, so a CI run on an idle machine cannot meet the
-22-minute aim of this revision and sits near the specification's
-30 minutes. The offset bench is still the largest share (two thirds of the
-CPU time), and the next places to cut are the reset and trim search that
-each of its 60 runs repeats, and the DAC drivers that it carries only to
-hold the bottom plates.
+``bash .ci/run`` in a fresh clone of commit 1c7ee08, with ../shared beside
+it, HOME unset and nothing else running, took 887 s (14.8 minutes) and
+printed ``SIGNOFF PASS comparator`` and ``SIGNOFF OPEN hazel_sar`` with only
+the pending rows open. ``make test`` took 866 s of it: 6 s for pytest,
+799 s for the converter's rows, and the rest for the drawn comparator's
+configuration (DRC, LVS, extraction, its row and its three planted faults)
+and the comparator's extraction in the converter's run. The dc and offset
+runs start first and the two ripple runs last, so the ripple bench sets the
+end of the run.
 
-``bash .ci/run`` in a fresh clone of commit 9f52b94, with HOME unset, took
-2954 s (49 minutes): 2822 s for the converter's rows, 77 s for the drawn
-comparator's row and 9 s for its three planted faults, the rest for build
-and pytest. For its first 45 minutes the mismatch sweep ran beside it
-on four of the eight cores, so this is not the time
-on an idle machine, which the CPU table puts near 29 minutes. Both are
-above the 22-minute aim of this revision, and the idle figure sits at the
-specification's 30 minutes.
-
-The earlier revision with the schematic comparator took 1636 s and 1524 s
-in CI on this machine.
+The same script took 2422 s (40 minutes) on commit e4b105f on the same idle
+machine, and the first cut with the schematic comparator took 1636 s and
+1524 s.

@@ -34,15 +34,13 @@ past the coarse step on both sides, so a coarse decision upset by up to 32 LSB
 
 Every figure below comes from ngspice with the kit's corner models. The
 comparator, with its trim bank, is simulated from the capacitance-only
-extraction of its drawn layout, and the sampling switches, top switches and
-DAC from their xschem schematics. The figures are from one whole
-`signoff run signoff/hazel_sar.toml` on this machine, made before the last
-mends of the offset and comparator benches. The offset rows are from the
-rerun of the mended offset bench noted below the table, and the decision
-times from `signoff run signoff/comparator.toml` with the mended comparator
-bench. Corners: tt is tt, 1.2 V, 27 °C; ss is ss, 1.08 V,
-−40 °C with worst-case passives; ff is ff, 1.32 V, 85 °C with best-case
-passives. One LSB is 1.953 mV at the input.
+extraction of its drawn layout, and the sampling switches and their
+drivers, the top switches and the DAC from their xschem schematics. The
+figures are from the CI run of commit 1c7ee08 in a fresh clone
+(`bash .ci/run`, which runs `signoff run` on both configurations).
+Corners: tt is tt, 1.2 V, 27 °C; ss is ss, 1.08 V, −40 °C with worst-case
+passives; ff is ff, 1.32 V, 85 °C with best-case passives. One LSB is
+1.953 mV at the input.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -50,37 +48,33 @@ passives. One LSB is 1.953 mV at the input.
 | First valid code after reset release | 5 µs | 2.24 µs | 2.24 µs | 2.24 µs | dc bench, extracted comparator |
 | Coarse decisions in a conversion, largest | 8 | 8 | 8 | 8 | dc bench, extracted comparator |
 | Decisions in a conversion, largest | 15 | 15 | 15 | 15 | dc bench, extracted comparator |
-| Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 34.6 µW | 26.9 µW | 44.4 µW | dc bench, extracted comparator |
-| Trimmed offset, 20 mismatch runs a corner | ±1 LSB | −0.31 to +0.34 | −0.20 to +0.19 | −0.46 to +0.47 | offset bench, extracted comparator |
-| Trimmed offset at vcm ± 25 mV, same runs | (R7, reported) | −0.34 to +0.34 | −0.22 to +0.22 | −0.48 to +0.46 | offset bench, extracted comparator |
-| Untrimmed offset at the comparator, same runs | reported | −2.30 to +2.48 mV | −1.86 to +2.01 mV | −2.82 to +2.85 mV | offset bench, extracted comparator |
-| Largest trim step (smallest) | 2 LSB | 0.69 (0.58) LSB | 0.42 (0.36) LSB | 0.96 (0.81) LSB | trim bench, extracted comparator |
-| Trim range at the comparator | (±8 mV, plan) | −15.7 to +15.0 mV | −9.7 to +9.1 mV | −21.4 to +20.6 mV | trim bench, extracted comparator |
-| Decision for ±1 mV, −40 / 85 °C | 10 ns (ss, 1.08 V) | | 4.33 / 4.58 ns | | comparator bench, extracted comparator, `signoff run signoff/comparator.toml` |
-| Decision for ±1 mV at 1.055 V, −40 / 85 °C | (5 ns, plan) | | 4.53 / 4.72 ns | | comparator bench, extracted comparator, same run |
+| Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 34.7 µW | 26.9 µW | 44.4 µW | dc bench, extracted comparator |
+| Trimmed offset, 20 mismatch runs a corner | ±1 LSB | −0.38 to +0.34 | −0.20 to +0.20 | −0.52 to +0.47 | offset bench, extracted comparator |
+| Trimmed offset at vcm ± 25 mV, same runs | (R7, reported) | −0.41 to +0.35 | −0.23 to +0.21 | −0.54 to +0.48 | offset bench, extracted comparator |
+| Untrimmed offset at the comparator, same runs | reported | −1.58 to +3.32 mV | −1.64 to +2.60 mV | −1.67 to +4.10 mV | offset bench, extracted comparator |
+| Largest trim step (smallest) | 2 LSB | 0.69 (0.60) LSB | 0.40 (0.36) LSB | 0.94 (0.81) LSB | trim bench, extracted comparator |
+| Trim range at the comparator | (±8 mV, plan) | −15.6 to +15.1 mV | −9.6 to +9.2 mV | −21.3 to +20.6 mV | trim bench, extracted comparator |
+| Decision for ±1 mV, −40 / 85 °C | 10 ns (ss, 1.08 V) | | 4.33 / 4.58 ns | | comparator bench, extracted comparator, both configurations |
+| Decision for ±1 mV at 1.055 V, −40 / 85 °C | (5 ns, plan) | | 4.53 / 4.72 ns | | comparator bench, extracted comparator, both configurations |
 | Code spread under 50 mVpp, 3 MHz supply ripple, −40 / 85 °C | 2 LSB (stretch 1) | | 0 / 0 LSB | | ripple bench, extracted comparator |
-| Top-plate common-mode step at the first opening | (20 mV, plan) | 0.05 mV | 0.02 mV | 0.10 mV | dc bench, extracted comparator |
+| Top-plate common-mode step at the first opening | (20 mV, plan) | 0.05 mV | 0.01 mV | 0.10 mV | dc bench, extracted comparator |
 | Lag of the first fine step at the latch edge, top plates | (0.25 LSB, plan) | 0.004 LSB | 0.006 LSB | 0.004 LSB | dc bench, extracted comparator |
-| Lag of the first fine step at the latch edge, preamplifier output | (0.25 LSB, plan) | 0.014 LSB | 0.015 LSB | 0.011 LSB | dc bench, extracted comparator |
+| Lag of the first fine step at the latch edge, preamplifier output | (0.25 LSB, plan) | 0.017 LSB | 0.021 LSB | 0.010 LSB | dc bench, extracted comparator |
 | Model SNDR, near-Nyquist sine | 54 dB (stretch 57) | not built | | | |
 | Model against transistors, six DC inputs | ±1 LSB | not built | | | |
 
-In that whole run two of the 60 offset runs stopped with "timestep too
-small" where the bench takes over the comparator enable (design notes). The
-offset rows above are from the rerun of the mended offset bench alone,
-`signoff sim signoff/hazel_sar.toml offset`, all 60 runs on the same
-extraction, with no trim search ending at code 0 or 31.
-
-The trim search runs half a step low, so it ends within half a trim step of
-zero on either side. The attenuation from the DAC to the comparator, which
-turns comparator millivolts into converter LSB, is measured in each bench on
-the DAC netlist: 0.70 to 0.73 in the offset bench and 0.78 to 0.80 in the
-trim bench, whose step drives all sixteen units at once. The first fine
-decision after eight full-scale coarse decisions resolves ±¼ LSB correctly
-at ss, −40 °C, 1.055 V (`make recovery`, extracted comparator, 0.035 LSB of
-memory). The corner crossings and the converter's mismatch sweep, both run
-outside CI, are in `doc/corners.rst`. CPU time and CI time are in
-`doc/simulation_time.rst`.
+No search of the 60 offset runs ended at code 0 or 31. The trim search runs
+half a step low, so it ends within about half a trim step of zero on either
+side. The attenuation from the DAC to the comparator, which turns comparator
+millivolts into converter LSB, is measured in each bench: 0.70 to 0.73 in
+the offset bench and 0.78 to 0.80 in the trim bench, whose step drives all
+sixteen units at once. Both benches load the comparator with the two
+capacitor arrays and hold the bottom plates through 1 kΩ, without the DAC
+drivers. The first fine decision after eight full-scale coarse decisions
+resolves ±¼ LSB correctly at ss, −40 °C, 1.055 V (`make recovery`,
+extracted comparator, 0.035 LSB of memory). The corner crossings and the
+converter's mismatch sweep, both run outside CI, are in `doc/corners.rst`.
+CPU time and CI time are in `doc/simulation_time.rst`.
 
 The drawn comparator (`layout/comparator.tcl`) measures 221.3 × 36.2 µm,
 8005 µm² (reported, not bound), and passes the kit's DRC deck and LVS in

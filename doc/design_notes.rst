@@ -363,7 +363,7 @@ Sweep summary read figures from aborted runs
 Offset bench still two thirds of CI
    With the extracted comparator the 60 offset runs still cost about
    140 CPU s each, and CI took 40 minutes on an idle machine. A run with
-   ``rusage`` showed 142 of its 160 s in device evaluation, a third of it
+   ``rusage`` showed 142 of its 160 s in device evaluation, nearly half of it
    in the two DACs' 100 drivers, which only hold the bottom plates in this
    bench. The DAC's capacitors are now their own cell, ``cdac_array``, and
    the offset and trim benches load the comparator with the two arrays,
@@ -393,5 +393,5 @@ Controller devices cut the time-step control
    samples at ff the same trim code in seven with every trip point within
    0.033 LSB, which is one step of the bench's bisection. In the eighth the
    search sat on a tie between codes 16 and 17 and ended one code apart
-   (−0.52 against +0.47 LSB). The runs took 32 to 40 % less time.
+   (−0.52 against +0.47 LSB). The runs took 31 to 40 % less time.
 

@@ -61,7 +61,7 @@ brought it down, each described in the design notes.
 - The offset bench stops the controller's clock once calibration is done
   (offset run at typical: 85 to 66 CPU s).
 - Sign-off sets ``xtrtol=7``, so the benches that hold the controller keep
-  ngspice's usual truncation-error control (32 to 40 % fewer seconds in
+  ngspice's usual truncation-error control (31 to 40 % fewer seconds in
   the dc, ripple and offset benches).
 
 The figures in parentheses are single runs of the same deck before and

@@ -71,8 +71,8 @@ the offset bench and 0.78 to 0.80 in the trim bench, whose step drives all
 sixteen units at once. Both benches load the comparator with the two
 capacitor arrays and hold the bottom plates through 1 kΩ, without the DAC
 drivers. The first fine decision after eight full-scale coarse decisions
-resolves ±¼ LSB correctly at ss, −40 °C, 1.055 V (`make recovery`,
-extracted comparator, 0.035 LSB of memory). The corner crossings and the
+resolves ±¼ LSB correctly at ss, −40 °C, 1.055 V (`make recovery` on
+commit 1c7ee08, extracted comparator, 0.036 LSB of memory). The corner crossings and the
 converter's mismatch sweep, both run outside CI, are in `doc/corners.rst`.
 CPU time and CI time are in `doc/simulation_time.rst`.
 

@@ -145,35 +145,35 @@ def test_sample_outside_limit_fails(tmp_path):
     assert "FAIL" in result.stdout
 
 
-def test_deck_without_mismatch_fails(tmp_path):
-    root = tmp_path / "mismatch"
-    make_sweep(root, [(1, 2), (1, 0)], broken_deck=True)
-    result = run_samples(root)
-    assert result.returncode == 2
-    assert "cap_wcs_mismatch" in result.stdout
-
-
-def test_missing_sample_fails(tmp_path):
-    root = tmp_path / "mismatch"
-    make_sweep(root, [(1, 2), (1, 0)])
-    for path in (root / "spec" / "dc" / "ff_1p32V_85C_sample_10002").iterdir():
+def drop_sample(root):
+    run = root / "spec" / "dc" / "ff_1p32V_85C_sample_10002"
+    for path in run.iterdir():
         path.unlink()
-    (root / "spec" / "dc" / "ff_1p32V_85C_sample_10002").rmdir()
-    result = run_samples(root)
-    assert result.returncode == 2
-    assert "1 samples at ff_1p32V_85C" in result.stdout
+    run.rmdir()
 
 
-def test_aborted_run_fails_despite_its_figures(tmp_path):
-    root = tmp_path / "mismatch"
-    make_sweep(root, [(1, 2), (1, 0)])
+def abort_sample(root):
     run = root / "spec" / "dc" / "ff_1p32V_85C_sample_10002"
     (run / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.5e-09\n"
                                  "tran simulation(s) aborted\n")
+
+
+@pytest.mark.parametrize("broken_deck, damage, messages", [
+    (True, None, ["cap_wcs_mismatch"]),
+    (False, drop_sample, ["1 samples at ff_1p32V_85C"]),
+    (False, abort_sample,
+     ["RUN FAILED: ngspice aborted (doAnalyses: TRAN:  Timestep too small",
+      "ff_1p32V_85C   worst   1 (#10001)"]),
+], ids=["deck_without_mismatch", "missing_sample", "aborted_run_despite_its_figures"])
+def test_broken_sweep_fails(tmp_path, broken_deck, damage, messages):
+    root = tmp_path / "mismatch"
+    make_sweep(root, [(1, 2), (1, 0)], broken_deck=broken_deck)
+    if damage:
+        damage(root)
     result = run_samples(root)
     assert result.returncode == 2
-    assert "RUN FAILED: ngspice aborted (doAnalyses: TRAN:  Timestep too small" in result.stdout
-    assert "ff_1p32V_85C   worst   1 (#10001)" in result.stdout
+    for message in messages:
+        assert message in result.stdout
 
 
 def test_missing_figure_fails_and_keeps_the_rest(tmp_path):

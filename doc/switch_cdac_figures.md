@@ -2,7 +2,7 @@
 
 Each bottom plate samples through a transmission gate (NMOS 12/0.4 µm, PMOS 28/0.2 µm). The sixteen gates of a side are driven from `smp` by one `sample_driver`, two inverters of 9.6/4.8 µm, which is sixteen times the pair that each switch had in the first cut. The top plate goes to vcm through one NMOS (2/0.3 µm) with a half-size dummy on each side, and the dummies are driven by a third inverter so that they turn on just after the switch opens. The DAC has 16 unit `cap_cmim` of 6.78 µm square, a tri-state driver per unit (data PMOS 1.0 µm, data NMOS 0.5 µm, all 0.13 µm) supplied from vref and vrefn through one enable PMOS (4 µm) and one enable NMOS (2 µm) shared by the sixteen units, and six fine capacitors, each driven by a plain inverter.
 
-All figures below are from schematic netlists, run with `benches/switch_sweep.sp` and `benches/cdac_settle.sp` through `signoff sim` at the three corners and at ss, −40 °C, 1.055 V, on the circuit with the shared gate drivers and the shared enable devices. The slow corner was run at 1.055 V unless noted, and the wiring on the top plate is an estimate of 75 fF plus 5 fF for the comparator input. Each gate line has an estimated 16 fF of wiring.
+All figures below are from schematic netlists, run with `benches/switch_sweep.sp` and `benches/cdac_settle.sp` through `signoff sim` at the three corners and at ss, −40 °C, 1.055 V, on the cells of commit 1c7ee08 (shared gate drivers and shared enable devices). The slow corner was run at 1.055 V unless noted, and the wiring on the top plate is an estimate of 75 fF plus 5 fF for the comparator input. Each gate line has an estimated 16 fF of wiring.
 
 ## Sampling gate
 

@@ -80,6 +80,13 @@ and the comparator's extraction in the converter's run. The dc and offset
 runs start first and the two ripple runs last, so the ripple bench sets the
 end of the run.
 
+A second run of the same script in a fresh clone of commit cffcc13, which
+changes only documents and one test since, took 1067 s (17.8 minutes) on
+the same machine with nothing else of ours running. Every figure came out
+the same, and every ngspice run took about a fifth longer (converter's rows
+943 s), so the machine itself was slower during that run. Both runs are
+below the 22-minute aim.
+
 The same script took 2422 s (40 minutes) on commit e4b105f on the same idle
 machine, and the first cut with the schematic comparator took 1636 s and
 1524 s.

@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/hazel_sar.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-LEAF_CELLS := sample_switch sample_driver top_switch cdac cdac_array comparator trim_bank
+LEAF_CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(LEAF_CELLS:%=build/%.spice)
 
 .PHONY: all netlists ctrl sim test cpu clean

@@ -308,7 +308,7 @@ proc free_column {x} {
 # preamplifier outputs. A second vss row shields xa and xb. Clocks come later, away from
 # da, db, on and op, because a clock beside only one latch node was seen to upset it.
 set labelled [concat $ports {op on}]
-set order {da db vdd on op vss xa xb vss/c1 gn gp nbias inp inn}
+set order {da db vdd vss on vdd/c1/high vss/c0/high op vdd/c1/high vss/c0/high xa xb vss/c1 gn gp nbias vss/c1 inp inn vss/c1}
 foreach net [dict keys $nets] {
     if {$net ni $order} { lappend order $net }
 }
@@ -317,13 +317,27 @@ set plan {}
 set trunks {}
 set twins {db da xb xa sb sa}
 
+# The preamplifier's outputs and inputs are matched pairs: both tracks of a pair in a channel
+# take the span of the two together, on new rows side by side between full-width supply rows
+set pairs {on op op on inp inn inn inp}
+proc extent {net c} {
+    set x1 1e9
+    set x2 -1e9
+    foreach pin [resolve $net] {
+        if {[channel [lindex $pin 2]] ne $c} continue
+        set x1 [expr {min($x1, [lindex $pin 0])}]
+        set x2 [expr {max($x2, [lindex $pin 0])}]
+    }
+    return [list $x1 $x2]
+}
+
 # first free row on one side of a channel for the span x1 to x2
-proc take {c side x1 x2} {
+proc take {c side x1 x2 {fresh 0}} {
     global rows
     set key $c/$side
     set taken [expr {[dict exists $rows $key] ? [dict get $rows $key] : {}}]
     set index 0
-    foreach row $taken {
+    foreach row [expr {$fresh ? {} : $taken}] {
         set free 1
         foreach interval $row {
             lassign $interval u1 u2
@@ -332,6 +346,7 @@ proc take {c side x1 x2} {
         if {$free} break
         incr index
     }
+    if {$fresh} { set index [llength $taken] }
     if {$index == [llength $taken]} { lappend taken {} }
     lset taken $index [concat [lindex $taken $index] [list [list $x1 $x2]]]
     dict set rows $key $taken
@@ -340,10 +355,11 @@ proc take {c side x1 x2} {
 
 foreach net $order {
     # a bare supply row shields the rows on either side
-    if {[regexp {^(.*)/(c[012])$} $net -> supply c]} {
+    if {[regexp {^(.*)/(c[012])(/high)?$} $net -> supply c high]} {
         set x1 [expr {$xmin - 1.5}]
         set x2 [expr {$xmax + 0.8}]
-        dict lappend plan $supply [list $c low [take $c low $x1 $x2] $x1 $x2 [dict get $trunks $supply] bare]
+        set side [expr {$high eq "" ? "low" : "high"}]
+        dict lappend plan $supply [list $c $side [take $c $side $x1 $x2] $x1 $x2 [dict get $trunks $supply] bare]
         continue
     }
     set list [resolve $net]
@@ -369,6 +385,11 @@ foreach net $order {
     dict set trunks $net $trunk
     foreach c [dict keys $span] {
         lassign [dict get $span $c] x1 x2 pmos_only
+        if {[dict exists $pairs $net]} {
+            lassign [extent [dict get $pairs $net] $c] u1 u2
+            set x1 [expr {min($x1, $u1)}]
+            set x2 [expr {max($x2, $u2)}]
+        }
         set x1 [expr {min($x1, $trunk) - ($net in $labelled ? 0.8 : 0.15)}]
         set x2 [expr {max($x2 + 0.15, $trunk + 0.15, $x1 + 0.8)}]
         if {$net in {vss vdd}} {
@@ -376,7 +397,8 @@ foreach net $order {
             set x2 [expr {max($x2, $xmax + 0.8)}]
         }
         set side [expr {$c eq "c0" || ($c eq "c1" && $pmos_only) ? "high" : "low"}]
-        dict lappend plan $net [list $c $side [take $c $side $x1 $x2] $x1 $x2 $trunk pins]
+        set fresh [dict exists $pairs $net]
+        dict lappend plan $net [list $c $side [take $c $side $x1 $x2 $fresh] $x1 $x2 $trunk pins]
     }
 }
 foreach c {c0 c1 c2} {

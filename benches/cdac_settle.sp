@@ -37,25 +37,25 @@ Xdac top bot0 bot1 bot2 bot3 bot4 bot5 bot6 bot7 bot8 bot9 bot10 bot11 bot12 bot
 + lo lo lo lo lo lo lo lo ub8 hi hi hi hi hi hi hi
 + drv_en lo lo lo lo lo fb5 vref vrefn vdd 0 cdac
 Xtop top vcm smpt vdd 0 top_switch
-Xsd smp ngate pgate vdd 0 sample_driver
+Xsd smp ngate pgate vref 0 sample_driver
 cw_ngate ngate 0 16f
 cw_pgate pgate 0 16f
-Xs0 vin bot0 ngate pgate vdd 0 sample_switch
-Xs1 vin bot1 ngate pgate vdd 0 sample_switch
-Xs2 vin bot2 ngate pgate vdd 0 sample_switch
-Xs3 vin bot3 ngate pgate vdd 0 sample_switch
-Xs4 vin bot4 ngate pgate vdd 0 sample_switch
-Xs5 vin bot5 ngate pgate vdd 0 sample_switch
-Xs6 vin bot6 ngate pgate vdd 0 sample_switch
-Xs7 vin bot7 ngate pgate vdd 0 sample_switch
-Xs8 vin bot8 ngate pgate vdd 0 sample_switch
-Xs9 vin bot9 ngate pgate vdd 0 sample_switch
-Xs10 vin bot10 ngate pgate vdd 0 sample_switch
-Xs11 vin bot11 ngate pgate vdd 0 sample_switch
-Xs12 vin bot12 ngate pgate vdd 0 sample_switch
-Xs13 vin bot13 ngate pgate vdd 0 sample_switch
-Xs14 vin bot14 ngate pgate vdd 0 sample_switch
-Xs15 vin bot15 ngate pgate vdd 0 sample_switch
+Xs0 vin bot0 ngate pgate vref 0 sample_switch
+Xs1 vin bot1 ngate pgate vref 0 sample_switch
+Xs2 vin bot2 ngate pgate vref 0 sample_switch
+Xs3 vin bot3 ngate pgate vref 0 sample_switch
+Xs4 vin bot4 ngate pgate vref 0 sample_switch
+Xs5 vin bot5 ngate pgate vref 0 sample_switch
+Xs6 vin bot6 ngate pgate vref 0 sample_switch
+Xs7 vin bot7 ngate pgate vref 0 sample_switch
+Xs8 vin bot8 ngate pgate vref 0 sample_switch
+Xs9 vin bot9 ngate pgate vref 0 sample_switch
+Xs10 vin bot10 ngate pgate vref 0 sample_switch
+Xs11 vin bot11 ngate pgate vref 0 sample_switch
+Xs12 vin bot12 ngate pgate vref 0 sample_switch
+Xs13 vin bot13 ngate pgate vref 0 sample_switch
+Xs14 vin bot14 ngate pgate vref 0 sample_switch
+Xs15 vin bot15 ngate pgate vref 0 sample_switch
 ccmp top 0 5f
 
 .option method=gear reltol=1e-4

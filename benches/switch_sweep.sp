@@ -3,45 +3,46 @@ sampling gate sweep: R(vin) against channel length, cell resistance and gate cha
 * run at ss, -40 C with --at vdd=1.055 for the tracking budget; Cu is the nominal 70 fF unit
 
 vdd vdd 0 {vdd}
+vref vref 0 {vref}
 vin vin 0 0
 
-* gates of the cell's areas at other lengths, gates held on
+* gates of the cell's areas at other lengths, gates held on from vref as the driver does
 vs0 d0 vin 1m
-XN0 d0 vdd vin 0 sg13_lv_nmos w=36.92u l=0.13u ng=4 m=1
-XP0 vin 0 d0 vdd sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
+XN0 d0 vref vin 0 sg13_lv_nmos w=36.92u l=0.13u ng=4 m=1
+XP0 vin 0 d0 vref sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
 vs1 d1 vin 1m
-XN1 d1 vdd vin 0 sg13_lv_nmos w=24.0u l=0.2u ng=4 m=1
-XP1 vin 0 d1 vdd sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
+XN1 d1 vref vin 0 sg13_lv_nmos w=24.0u l=0.2u ng=4 m=1
+XP1 vin 0 d1 vref sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
 vs2 d2 vin 1m
-XN2 d2 vdd vin 0 sg13_lv_nmos w=16.0u l=0.3u ng=4 m=1
-XP2 vin 0 d2 vdd sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
+XN2 d2 vref vin 0 sg13_lv_nmos w=16.0u l=0.3u ng=4 m=1
+XP2 vin 0 d2 vref sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
 vs3 d3 vin 1m
-XN3 d3 vdd vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
-XP3 vin 0 d3 vdd sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
+XN3 d3 vref vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
+XP3 vin 0 d3 vref sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
 vs4 d4 vin 1m
-XN4 d4 vdd vin 0 sg13_lv_nmos w=9.6u l=0.5u ng=4 m=1
-XP4 vin 0 d4 vdd sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
+XN4 d4 vref vin 0 sg13_lv_nmos w=9.6u l=0.5u ng=4 m=1
+XP4 vin 0 d4 vref sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
 vs5 d5 vin 1m
-XN5 d5 vdd vin 0 sg13_lv_nmos w=6.0u l=0.8u ng=4 m=1
-XP5 vin 0 d5 vdd sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
+XN5 d5 vref vin 0 sg13_lv_nmos w=6.0u l=0.8u ng=4 m=1
+XP5 vin 0 d5 vref sg13_lv_pmos w=28.0u l=0.2u ng=8 m=1
 vs6 d6 vin 1m
-XN6 d6 vdd vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
-XP6 vin 0 d6 vdd sg13_lv_pmos w=43.08u l=0.13u ng=8 m=1
+XN6 d6 vref vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
+XP6 vin 0 d6 vref sg13_lv_pmos w=43.08u l=0.13u ng=8 m=1
 vs7 d7 vin 1m
-XN7 d7 vdd vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
-XP7 vin 0 d7 vdd sg13_lv_pmos w=18.67u l=0.3u ng=8 m=1
+XN7 d7 vref vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
+XP7 vin 0 d7 vref sg13_lv_pmos w=18.67u l=0.3u ng=8 m=1
 vs8 d8 vin 1m
-XN8 d8 vdd vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
-XP8 vin 0 d8 vdd sg13_lv_pmos w=14.0u l=0.4u ng=8 m=1
+XN8 d8 vref vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
+XP8 vin 0 d8 vref sg13_lv_pmos w=14.0u l=0.4u ng=8 m=1
 vs9 d9 vin 1m
-XN9 d9 vdd vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
-XP9 vin 0 d9 vdd sg13_lv_pmos w=11.2u l=0.5u ng=8 m=1
+XN9 d9 vref vin 0 sg13_lv_nmos w=12.0u l=0.4u ng=4 m=1
+XP9 vin 0 d9 vref sg13_lv_pmos w=11.2u l=0.5u ng=8 m=1
 
 * the cell, gates held on through 100 ohm
 vdut bot vin 1m
-rng vdd ngd 100
+rng vref ngd 100
 rpg 0 pgd 100
-Xdut vin bot ngd pgd vdd 0 sample_switch
+Xdut vin bot ngd pgd vref 0 sample_switch
 
 * top-plate switch, closed, read at vin = vcm
 vtop topr vin 1m
@@ -50,7 +51,7 @@ Xtopr topr vin smptr vdd 0 top_switch
 
 * one side's driver and 16 cells, and a top switch, switched once: one
 * conversion's gate charge
-vddq vddq 0 {vdd}
+vddq vddq 0 {vref}
 vsq smpsrc 0 pulse(0 {vdd} 5n 0.5n 0.5n 95n 200n)
 rsq smpsrc smpq 100
 rinq vmid inq 1k

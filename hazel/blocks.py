@@ -182,10 +182,10 @@ class Switch:
 
 def switch(setup):
     body = "\n".join([
-        f"vdd vdd 0 {setup.vdd}",
+        f"vref vref 0 {setup.vref}",
         "vin vin 0 0",
         "vprobe bot vin 1m",
-        "xsw vin bot vdd 0 vdd 0 sample_switch",
+        "xsw vin bot vref 0 vref 0 sample_switch",
         ".control",
         "set num_threads=1",
         f"dc vin 0 {setup.vref} 0.025",

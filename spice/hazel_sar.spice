@@ -4,44 +4,45 @@
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid t4 t3 t2 t1 t0 cal_done trim_limit
 
 * bottom-plate sampling, P side
-xsp0 vinp botp0 ngp pgp vdd vss sample_switch
-xsp1 vinp botp1 ngp pgp vdd vss sample_switch
-xsp2 vinp botp2 ngp pgp vdd vss sample_switch
-xsp3 vinp botp3 ngp pgp vdd vss sample_switch
-xsp4 vinp botp4 ngp pgp vdd vss sample_switch
-xsp5 vinp botp5 ngp pgp vdd vss sample_switch
-xsp6 vinp botp6 ngp pgp vdd vss sample_switch
-xsp7 vinp botp7 ngp pgp vdd vss sample_switch
-xsp8 vinp botp8 ngp pgp vdd vss sample_switch
-xsp9 vinp botp9 ngp pgp vdd vss sample_switch
-xsp10 vinp botp10 ngp pgp vdd vss sample_switch
-xsp11 vinp botp11 ngp pgp vdd vss sample_switch
-xsp12 vinp botp12 ngp pgp vdd vss sample_switch
-xsp13 vinp botp13 ngp pgp vdd vss sample_switch
-xsp14 vinp botp14 ngp pgp vdd vss sample_switch
-xsp15 vinp botp15 ngp pgp vdd vss sample_switch
+xsp0 vinp botp0 ngp pgp vref vss sample_switch
+xsp1 vinp botp1 ngp pgp vref vss sample_switch
+xsp2 vinp botp2 ngp pgp vref vss sample_switch
+xsp3 vinp botp3 ngp pgp vref vss sample_switch
+xsp4 vinp botp4 ngp pgp vref vss sample_switch
+xsp5 vinp botp5 ngp pgp vref vss sample_switch
+xsp6 vinp botp6 ngp pgp vref vss sample_switch
+xsp7 vinp botp7 ngp pgp vref vss sample_switch
+xsp8 vinp botp8 ngp pgp vref vss sample_switch
+xsp9 vinp botp9 ngp pgp vref vss sample_switch
+xsp10 vinp botp10 ngp pgp vref vss sample_switch
+xsp11 vinp botp11 ngp pgp vref vss sample_switch
+xsp12 vinp botp12 ngp pgp vref vss sample_switch
+xsp13 vinp botp13 ngp pgp vref vss sample_switch
+xsp14 vinp botp14 ngp pgp vref vss sample_switch
+xsp15 vinp botp15 ngp pgp vref vss sample_switch
 
 * bottom-plate sampling, N side
-xsn0 vinn botn0 ngn pgn vdd vss sample_switch
-xsn1 vinn botn1 ngn pgn vdd vss sample_switch
-xsn2 vinn botn2 ngn pgn vdd vss sample_switch
-xsn3 vinn botn3 ngn pgn vdd vss sample_switch
-xsn4 vinn botn4 ngn pgn vdd vss sample_switch
-xsn5 vinn botn5 ngn pgn vdd vss sample_switch
-xsn6 vinn botn6 ngn pgn vdd vss sample_switch
-xsn7 vinn botn7 ngn pgn vdd vss sample_switch
-xsn8 vinn botn8 ngn pgn vdd vss sample_switch
-xsn9 vinn botn9 ngn pgn vdd vss sample_switch
-xsn10 vinn botn10 ngn pgn vdd vss sample_switch
-xsn11 vinn botn11 ngn pgn vdd vss sample_switch
-xsn12 vinn botn12 ngn pgn vdd vss sample_switch
-xsn13 vinn botn13 ngn pgn vdd vss sample_switch
-xsn14 vinn botn14 ngn pgn vdd vss sample_switch
-xsn15 vinn botn15 ngn pgn vdd vss sample_switch
+xsn0 vinn botn0 ngn pgn vref vss sample_switch
+xsn1 vinn botn1 ngn pgn vref vss sample_switch
+xsn2 vinn botn2 ngn pgn vref vss sample_switch
+xsn3 vinn botn3 ngn pgn vref vss sample_switch
+xsn4 vinn botn4 ngn pgn vref vss sample_switch
+xsn5 vinn botn5 ngn pgn vref vss sample_switch
+xsn6 vinn botn6 ngn pgn vref vss sample_switch
+xsn7 vinn botn7 ngn pgn vref vss sample_switch
+xsn8 vinn botn8 ngn pgn vref vss sample_switch
+xsn9 vinn botn9 ngn pgn vref vss sample_switch
+xsn10 vinn botn10 ngn pgn vref vss sample_switch
+xsn11 vinn botn11 ngn pgn vref vss sample_switch
+xsn12 vinn botn12 ngn pgn vref vss sample_switch
+xsn13 vinn botn13 ngn pgn vref vss sample_switch
+xsn14 vinn botn14 ngn pgn vref vss sample_switch
+xsn15 vinn botn15 ngn pgn vref vss sample_switch
 
-* sampling gate drivers, one a side
-xsdp smp ngp pgp vdd vss sample_driver
-xsdn smp ngn pgn vdd vss sample_driver
+* sampling gate drivers, one a side, and the switches' wells on vref, which
+* keeps supply ripple out of the sampled charge
+xsdp smp ngp pgp vref vss sample_driver
+xsdn smp ngn pgn vref vss sample_driver
 
 * top plates to vcm
 xtp topp vcm smpt vdd vss top_switch

@@ -78,13 +78,12 @@ the start of each sweep. Note that the two targets must not be started
 together, because both redraw the comparator's GDS after a change of its
 script, and one can delete it while the other reads it.
 Runs go to ``build/corners`` unless ``CORNERS_OUT`` names another folder,
-and ``signoff sim``'s own output goes to a log beside each run folder. At the end
-each target prints one table, with the limit of every figure that the locked
-specification bounds. The target fails if a run is missing, ngspice gave up in a run, a bench
-did not print a figure that its configuration names, a log line is garbled, a sample
-deck does not load the kit's mismatch sections with its own seed, or a figure
-misses its limit. Failing rows are marked ``FAIL`` or ``RUN FAILED`` and the rest of the table
-is still printed.
+and ``signoff sim``'s own output goes to a log beside each run folder. At the
+end each target prints the table that ``signoff sim`` leaves
+(``spec/table.md`` in the run folder), with signoff's own status for every
+row, and fails when ``signoff sim`` fails. ``make crossings`` runs the
+blocks and the offset bench as two sweeps, and the second runs even when the
+first fails.
 
 .. list-table::
    :header-rows: 1
@@ -117,12 +116,14 @@ is still printed.
      - 8
      - samples a corner
 
-The configurations are ``benches/crossings.toml`` and
-``benches/mismatch.toml``. They are kept out of ``signoff/`` so that CI does
-not run them, and they do not include the locked limits, whose corners would
-add to their own. Their rows carry no bound and only name the figures that
-every run must print. The limits are read from the locked file by
-``benches/sweep_summary.py``.
+``make mismatch`` runs the converter's own configuration,
+``signoff/hazel_sar.toml``, with ``--samples``. ``make crossings`` runs
+``benches/crossings.toml``, which includes the converter's configuration whole
+and adds the four crossing corners and the switch sweep. The cells, the
+simulator settings and the locked rows are therefore the ones of sign-off.
+A locked row that names its corners (the comparator's decision time, for
+example, at ss only) is printed at the crossings but not judged there. The
+file is kept out of ``signoff/`` so that CI does not run it.
 
 Crossing results
 ----------------

@@ -78,6 +78,30 @@ Charge kick of the sampling gate at opening
    between 0.065 V and 0.89 V, so no junction conducts and the sampled charge
    is kept. It is left as it is and watched in the dc bench.
 
+Supply ripple away from mid-scale
+   The specification's ripple case sits 1.3 LSB above mid-scale, where
+   both sides of the sampling network carry nearly the same level, and it
+   showed no spread. The ripple decks at −0.9 V (``ripple_low``) and 3 LSB
+   above the coarse threshold at −0.375 V (``ripple_edge``), at ss, 1.08 V,
+   −40 and 85 °C, spread the six codes over 2 and 1 LSB. The two
+   conversions whose supply edge came about 9 ns before the top switch
+   opened were off, and the top plates were released 0.6 to 1.0 mV apart instead
+   of 0. The sampling gates and the PMOS wells sat at VDD, so a supply edge
+   coupled into the input and bottom-plate nodes, and how much depends on
+   the input level (the NMOS channel is strongly on at 0.05 V and off at
+   0.95 V). The input side settles within a nanosecond or two, but the top
+   plates are held through the top switch with a time constant of about
+   6 ns at ss, −40 °C, and keep part of the difference. A top switch four
+   times wider halved the error (spread 1 LSB at −0.9 V). The sampling
+   drivers and the switches' wells now run from vref, and the top plates
+   are released 0.02 mV apart, with every code equal at both inputs and
+   both temperatures. The lower gate drive (1.0 V instead of VDD) raised
+   the switch's R·Cu variation at ss, −40 °C to 0.143 ns against the
+   0.1 ns budget, so the switch was widened from 12/28 to 20/36 µm
+   (0.086 ns, now the same at any VDD) and its driver by half. Runs:
+   ``signoff sim`` of the ripple decks and the switch sweep, extracted
+   comparator, other cells from their schematics.
+
 Settling measure caught the next edge
    A ``cross=last`` measure in the DAC settling bench picked up the next
    sampling edge. The measure is bounded with ``from`` and ``to``.
@@ -428,8 +452,10 @@ Sweeps mixed two circuits
 Sweep summary read figures from aborted runs
    ngspice prints the deck's figures even after a "timestep too small" in
    one of its trials, and the first summary took them as valid. signoff
-   voids such runs, and the summary now marks them ``RUN FAILED`` while
-   still printing the rest of the table.
+   voids such runs, and the summary then marked them ``RUN FAILED`` while
+   still printing the rest of the table. The summary judged figures that
+   signoff judges, so it was removed later, and both sweeps now print
+   signoff's own table and exit with its status.
 
 Offset bench still two thirds of CI
    With the extracted comparator the 60 offset runs still cost about

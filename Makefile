@@ -24,9 +24,8 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# comparator and cdac carry their children in the same file
+# the comparator carries its trim bank in the same file
 build/comparator.spice: build/trim_bank.spice
-build/cdac.spice: build/cdac_array.spice
 
 include $(wildcard mk/*.mk)
 

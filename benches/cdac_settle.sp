@@ -1,5 +1,7 @@
 cdac settling, top-plate switch step and attenuation, one side
 
+.include $ROOT/spice/cdac.spice
+
 * supplies and references, each through its own small return
 vdd vdd 0 {vdd}
 vrefs vrefs 0 {vref}

@@ -1,5 +1,7 @@
 hazel_sar recovery: first fine decision after a full-scale run of coarse decisions
 
+.include $ROOT/spice/cdac.spice
+
 * timing: the clock falls at k*50 ns and the latch fires 25 ns later; the
 * top switch opens at the fourth rising edge and decisions start at 200 ns
 .param tclk=50n tsample=200n

@@ -29,7 +29,7 @@ crossings: netlists ctrl gds
 	@mkdir -p $(CORNERS_OUT)
 	@rm -rf $(CORNERS_OUT)/crossings $(CORNERS_OUT)/crossings_offset $(CORNERS_OUT)/crossings_netlists
 	@mkdir -p $(CORNERS_OUT)/crossings_netlists && cp $(NETLISTS) $(CORNERS_OUT)/crossings_netlists/
-	@echo "crossings: $(CROSSING_BENCHES) $(CROSSING_OFFSET) at $(CROSSINGS), extracted comparator, other cells from their schematics"
+	@echo "crossings: $(CROSSING_BENCHES) $(CROSSING_OFFSET) at $(CROSSINGS), extracted comparator and DAC drivers, other cells from their schematics"
 	@status=0; \
 	if [ -n "$(CROSSING_BENCHES)" ]; then \
 		signoff sim $(CROSSINGS_CONFIG) -D netlists=$(CORNERS_OUT)/crossings_netlists $(subst $(sweep_comma), ,$(CROSSING_BENCHES)) \
@@ -52,7 +52,7 @@ mismatch: netlists ctrl gds
 	@mkdir -p $(CORNERS_OUT)
 	@rm -rf $(CORNERS_OUT)/mismatch $(CORNERS_OUT)/mismatch_netlists
 	@mkdir -p $(CORNERS_OUT)/mismatch_netlists && cp $(NETLISTS) $(CORNERS_OUT)/mismatch_netlists/
-	@echo "mismatch: dc, $(MISMATCH_SAMPLES) samples from seed $(SWEEP_SEED) at $(MISMATCH_CORNERS), extracted comparator, other cells from their schematics"
+	@echo "mismatch: dc, $(MISMATCH_SAMPLES) samples from seed $(SWEEP_SEED) at $(MISMATCH_CORNERS), extracted comparator and DAC drivers, other cells from their schematics"
 	@status=0; \
 	signoff sim $(MISMATCH_CONFIG) -D netlists=$(CORNERS_OUT)/mismatch_netlists dc --corner $(MISMATCH_CORNERS) \
 		--samples $(MISMATCH_SAMPLES) --seed $(SWEEP_SEED) -j $(SWEEP_JOBS) \

@@ -1,5 +1,7 @@
 * hazel_sar: 10-bit 1 MS/s fully differential SAR ADC, top level
 
+.include $ROOT/spice/cdac.spice
+
 .subckt hazel_sar vinp vinn vcm vref vrefn vdd vss clk rst_n
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid t4 t3 t2 t1 t0 cal_done trim_limit
 

@@ -4,57 +4,62 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -400 0 0 {name=p1 lab=top}
-C {iopin.sym} -600 -370 0 0 {name=p2 lab=bot0}
-C {iopin.sym} -600 -340 0 0 {name=p3 lab=bot1}
-C {iopin.sym} -600 -310 0 0 {name=p4 lab=bot2}
-C {iopin.sym} -600 -280 0 0 {name=p5 lab=bot3}
-C {iopin.sym} -600 -250 0 0 {name=p6 lab=bot4}
-C {iopin.sym} -600 -220 0 0 {name=p7 lab=bot5}
-C {iopin.sym} -600 -190 0 0 {name=p8 lab=bot6}
-C {iopin.sym} -600 -160 0 0 {name=p9 lab=bot7}
-C {iopin.sym} -600 -130 0 0 {name=p10 lab=bot8}
-C {iopin.sym} -600 -100 0 0 {name=p11 lab=bot9}
-C {iopin.sym} -600 -70 0 0 {name=p12 lab=bot10}
-C {iopin.sym} -600 -40 0 0 {name=p13 lab=bot11}
-C {iopin.sym} -600 -10 0 0 {name=p14 lab=bot12}
-C {iopin.sym} -600 20 0 0 {name=p15 lab=bot13}
-C {iopin.sym} -600 50 0 0 {name=p16 lab=bot14}
-C {iopin.sym} -600 80 0 0 {name=p17 lab=bot15}
-C {ipin.sym} -600 110 0 0 {name=p18 lab=ub0}
-C {ipin.sym} -600 140 0 0 {name=p19 lab=ub1}
-C {ipin.sym} -600 170 0 0 {name=p20 lab=ub2}
-C {ipin.sym} -600 200 0 0 {name=p21 lab=ub3}
-C {ipin.sym} -600 230 0 0 {name=p22 lab=ub4}
-C {ipin.sym} -600 260 0 0 {name=p23 lab=ub5}
-C {ipin.sym} -600 290 0 0 {name=p24 lab=ub6}
-C {ipin.sym} -600 320 0 0 {name=p25 lab=ub7}
-C {ipin.sym} -600 350 0 0 {name=p26 lab=ub8}
-C {ipin.sym} -600 380 0 0 {name=p27 lab=ub9}
-C {ipin.sym} -600 410 0 0 {name=p28 lab=ub10}
-C {ipin.sym} -600 440 0 0 {name=p29 lab=ub11}
-C {ipin.sym} -600 470 0 0 {name=p30 lab=ub12}
-C {ipin.sym} -600 500 0 0 {name=p31 lab=ub13}
-C {ipin.sym} -600 530 0 0 {name=p32 lab=ub14}
-C {ipin.sym} -600 560 0 0 {name=p33 lab=ub15}
-C {ipin.sym} -600 590 0 0 {name=p34 lab=drv_en}
-C {ipin.sym} -600 620 0 0 {name=p35 lab=fb0}
-C {ipin.sym} -600 650 0 0 {name=p36 lab=fb1}
-C {ipin.sym} -600 680 0 0 {name=p37 lab=fb2}
-C {ipin.sym} -600 710 0 0 {name=p38 lab=fb3}
-C {ipin.sym} -600 740 0 0 {name=p39 lab=fb4}
-C {ipin.sym} -600 770 0 0 {name=p40 lab=fb5}
-C {iopin.sym} -600 800 0 0 {name=p41 lab=vref}
-C {iopin.sym} -600 830 0 0 {name=p42 lab=vrefn}
-C {iopin.sym} -600 860 0 0 {name=p43 lab=vdd}
-C {iopin.sym} -600 890 0 0 {name=p44 lab=vss}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=bot0}
+C {iopin.sym} -600 -370 0 0 {name=p2 lab=bot1}
+C {iopin.sym} -600 -340 0 0 {name=p3 lab=bot2}
+C {iopin.sym} -600 -310 0 0 {name=p4 lab=bot3}
+C {iopin.sym} -600 -280 0 0 {name=p5 lab=bot4}
+C {iopin.sym} -600 -250 0 0 {name=p6 lab=bot5}
+C {iopin.sym} -600 -220 0 0 {name=p7 lab=bot6}
+C {iopin.sym} -600 -190 0 0 {name=p8 lab=bot7}
+C {iopin.sym} -600 -160 0 0 {name=p9 lab=bot8}
+C {iopin.sym} -600 -130 0 0 {name=p10 lab=bot9}
+C {iopin.sym} -600 -100 0 0 {name=p11 lab=bot10}
+C {iopin.sym} -600 -70 0 0 {name=p12 lab=bot11}
+C {iopin.sym} -600 -40 0 0 {name=p13 lab=bot12}
+C {iopin.sym} -600 -10 0 0 {name=p14 lab=bot13}
+C {iopin.sym} -600 20 0 0 {name=p15 lab=bot14}
+C {iopin.sym} -600 50 0 0 {name=p16 lab=bot15}
+C {ipin.sym} -600 80 0 0 {name=p17 lab=ub0}
+C {ipin.sym} -600 110 0 0 {name=p18 lab=ub1}
+C {ipin.sym} -600 140 0 0 {name=p19 lab=ub2}
+C {ipin.sym} -600 170 0 0 {name=p20 lab=ub3}
+C {ipin.sym} -600 200 0 0 {name=p21 lab=ub4}
+C {ipin.sym} -600 230 0 0 {name=p22 lab=ub5}
+C {ipin.sym} -600 260 0 0 {name=p23 lab=ub6}
+C {ipin.sym} -600 290 0 0 {name=p24 lab=ub7}
+C {ipin.sym} -600 320 0 0 {name=p25 lab=ub8}
+C {ipin.sym} -600 350 0 0 {name=p26 lab=ub9}
+C {ipin.sym} -600 380 0 0 {name=p27 lab=ub10}
+C {ipin.sym} -600 410 0 0 {name=p28 lab=ub11}
+C {ipin.sym} -600 440 0 0 {name=p29 lab=ub12}
+C {ipin.sym} -600 470 0 0 {name=p30 lab=ub13}
+C {ipin.sym} -600 500 0 0 {name=p31 lab=ub14}
+C {ipin.sym} -600 530 0 0 {name=p32 lab=ub15}
+C {ipin.sym} -600 560 0 0 {name=p33 lab=drv_en}
+C {iopin.sym} -600 590 0 0 {name=p34 lab=fp0}
+C {iopin.sym} -600 620 0 0 {name=p35 lab=fp1}
+C {iopin.sym} -600 650 0 0 {name=p36 lab=fp2}
+C {iopin.sym} -600 680 0 0 {name=p37 lab=fp3}
+C {iopin.sym} -600 710 0 0 {name=p38 lab=fp4}
+C {iopin.sym} -600 740 0 0 {name=p39 lab=fp5}
+C {ipin.sym} -600 770 0 0 {name=p40 lab=fb0}
+C {ipin.sym} -600 800 0 0 {name=p41 lab=fb1}
+C {ipin.sym} -600 830 0 0 {name=p42 lab=fb2}
+C {ipin.sym} -600 860 0 0 {name=p43 lab=fb3}
+C {ipin.sym} -600 890 0 0 {name=p44 lab=fb4}
+C {ipin.sym} -600 920 0 0 {name=p45 lab=fb5}
+C {iopin.sym} -600 950 0 0 {name=p46 lab=vref}
+C {iopin.sym} -600 980 0 0 {name=p47 lab=vrefn}
+C {iopin.sym} -600 1010 0 0 {name=p48 lab=vdd}
+C {iopin.sym} -600 1040 0 0 {name=p49 lab=vss}
 T {driver enable} -300 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -380 0 0 {name=M100 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -410 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 -350 0 1 {name=l46 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -260 -380 0 0 {name=l47 sig_type=std_logic lab=drv_en}
 C {lab_pin.sym} -220 -380 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {drives 16 enable gates and the line in about 1 ns} -150 -390 0 0 0.2 0.2 {}
+T {drives the enable PMOS gate and the second inverter in about 1 ns} -150 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 -260 0 0 {name=M101 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -290 0 1 {name=l49 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -220 -230 0 1 {name=l50 sig_type=std_logic lab=vss}
@@ -73,14 +78,6 @@ C {lab_pin.sym} -220 30 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -260 0 0 0 {name=l59 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -220 0 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {half of M102} -150 -10 0 0 0.2 0.2 {}
-C {capa.sym} -240 150 0 0 {name=C100 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -240 120 0 1 {name=l61 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -240 180 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {wire estimate, enable line} -150 140 0 0 0.2 0.2 {}
-C {capa.sym} -240 280 0 0 {name=C101 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -240 250 0 1 {name=l63 sig_type=std_logic lab=en}
-C {lab_pin.sym} -240 310 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {wire estimate, enable line} -150 270 0 0 0.2 0.2 {}
 T {shared driver enable} -300 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 640 0 0 {name=M104 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 610 0 1 {name=l1001 sig_type=std_logic lab=vref}
@@ -360,30 +357,4 @@ C {lab_pin.sym} 2530 1200 0 1 {name=l412 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 2490 1170 0 0 {name=l413 sig_type=std_logic lab=fb5}
 C {lab_pin.sym} 2530 1170 0 1 {name=l414 sig_type=std_logic lab=vss}
 T {as strong as a unit driver} 2600 1160 0 0 0.2 0.2 {}
-T {capacitor array} -1260 80 0 0 0.3 0.3 {}
-C {cells/cdac_array.sym} -1200 400 0 0 {name=x1}
-C {lab_pin.sym} -1120 160 0 1 {name=l900 sig_type=std_logic lab=top}
-C {lab_pin.sym} -1280 180 0 0 {name=l901 sig_type=std_logic lab=bot0}
-C {lab_pin.sym} -1280 200 0 0 {name=l902 sig_type=std_logic lab=bot1}
-C {lab_pin.sym} -1280 220 0 0 {name=l903 sig_type=std_logic lab=bot2}
-C {lab_pin.sym} -1280 240 0 0 {name=l904 sig_type=std_logic lab=bot3}
-C {lab_pin.sym} -1280 260 0 0 {name=l905 sig_type=std_logic lab=bot4}
-C {lab_pin.sym} -1280 280 0 0 {name=l906 sig_type=std_logic lab=bot5}
-C {lab_pin.sym} -1280 300 0 0 {name=l907 sig_type=std_logic lab=bot6}
-C {lab_pin.sym} -1280 320 0 0 {name=l908 sig_type=std_logic lab=bot7}
-C {lab_pin.sym} -1280 340 0 0 {name=l909 sig_type=std_logic lab=bot8}
-C {lab_pin.sym} -1280 360 0 0 {name=l910 sig_type=std_logic lab=bot9}
-C {lab_pin.sym} -1280 380 0 0 {name=l911 sig_type=std_logic lab=bot10}
-C {lab_pin.sym} -1280 400 0 0 {name=l912 sig_type=std_logic lab=bot11}
-C {lab_pin.sym} -1280 420 0 0 {name=l913 sig_type=std_logic lab=bot12}
-C {lab_pin.sym} -1280 440 0 0 {name=l914 sig_type=std_logic lab=bot13}
-C {lab_pin.sym} -1280 460 0 0 {name=l915 sig_type=std_logic lab=bot14}
-C {lab_pin.sym} -1280 480 0 0 {name=l916 sig_type=std_logic lab=bot15}
-C {lab_pin.sym} -1280 500 0 0 {name=l917 sig_type=std_logic lab=fp0}
-C {lab_pin.sym} -1280 520 0 0 {name=l918 sig_type=std_logic lab=fp1}
-C {lab_pin.sym} -1280 540 0 0 {name=l919 sig_type=std_logic lab=fp2}
-C {lab_pin.sym} -1280 560 0 0 {name=l920 sig_type=std_logic lab=fp3}
-C {lab_pin.sym} -1280 580 0 0 {name=l921 sig_type=std_logic lab=fp4}
-C {lab_pin.sym} -1280 600 0 0 {name=l922 sig_type=std_logic lab=fp5}
-C {lab_pin.sym} -1280 620 0 0 {name=l923 sig_type=std_logic lab=vss}
 T {unit drivers} 200 -460 0 0 0.3 0.3 {}

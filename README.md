@@ -167,15 +167,15 @@ source and runs `make test`.
 
 | Path | Contents |
 |---|---|
-| `cells/` | leaf cells, xschem: `sample_switch`, `sample_driver`, `top_switch`, `cdac` with its `cdac_array`, `comparator` with its `trim_bank` |
-| `layout/` | the drawn comparator with its trim bank, a Magic Tcl script |
-| `spice/` | top level `hazel_sar.spice` and the controller's d_cosim netlist `hazel_sar_ctrl.spice` |
+| `cells/` | leaf cells, xschem: `sample_switch`, `sample_driver`, `top_switch`, `dac_driver`, `cdac_array`, `comparator` with its `trim_bank` |
+| `layout/` | the drawn cells, one Magic Tcl script each: the comparator with its trim bank, and the DAC drivers |
+| `spice/` | top level `hazel_sar.spice`, one side's DAC `cdac.spice` (drivers and capacitor array), and the controller's d_cosim netlist `hazel_sar_ctrl.spice` |
 | `rtl/` | controller `sar_ctrl.sv` with its clock gates, and its d_cosim wrapper |
 | `flow/` | the controller's configuration and constraints for the stock OpenROAD flow |
 | `benches/` | ngspice benches, their post-processing, and the configurations of the runs kept outside CI |
 | `hazel/` | the converter model and its block runs, INL and FFT scripts, code readout and frame measurements |
-| `signoff/` | sign-off configurations (converter and drawn comparator), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (converter, drawn comparator and drawn DAC drivers), the locked limits and the pending list |
 | `mk/` | make rules for the controller, the layout and the runs outside CI |
 | `tests/` | pytest tests, the controller's benches (`ctrl/`, and `logic/` with the reference model and reset test), test records and planted faults |
-| `doc/` | datasheet with its curves and their script, design review, design notes, corners and mismatch, simulation time, layout picture |
+| `doc/` | datasheet with its curves and their script, design review, design notes, corners and mismatch, simulation time, layout pictures |
 

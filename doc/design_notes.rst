@@ -290,6 +290,32 @@ Trim retuned twice
    long, which gives 0.96 LSB at ff and −9.7 to +9.1 mV at ss (trim bench,
    extracted).
 
+Preamplifier outputs unmatched
+   The comparator's extraction put 35.8 fF on ``op`` and 41.7 fF on ``on``,
+   and 9.8 against 7.4 fF on the inputs. First-fit track assignment had
+   put the two outputs in different rows with different neighbours
+   (``on`` beside a full-width supply row over its whole length, ``op``
+   beside a trim node), and with tracks of different lengths. Each track of
+   a matched pair now takes the span of both pins of that channel, on a new
+   row of its own between full-width supply rows. Outputs are 47.4 and
+   46.7 fF, inputs 10.1 and 10.0 fF, with 0.8 fF between the outputs
+   (``signoff extract`` of the comparator). The decision for 1 mV at ss,
+   85 °C went from 4.58 to 4.70 ns and the cell from 8005 to 8669 µm²
+   (``signoff run`` of the comparator's own configuration).
+
+Generator widths are per finger
+   The first LVS of the DAC drivers failed on the shared enable devices,
+   drawn at twice their width. The kit generator's ``w`` is the width of
+   one finger, while the schematic's ``w`` with ``ng=2`` is the total. The
+   script now divides the total width by the finger count.
+
+Fine drivers measured on an edge they never see
+   The first driver settling bench reported a smallest step of 6 nV. The
+   fine drivers go straight to vref and vrefn and are not gated by
+   ``drv_en``, so their plates do not move at the enable edge. They are
+   now measured on their own control edges, and the bench prints the
+   smallest step, so a plate that fails to move shows up.
+
 Model
 -----
 

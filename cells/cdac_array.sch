@@ -29,14 +29,10 @@ C {iopin.sym} -600 230 0 0 {name=p22 lab=fp4}
 C {iopin.sym} -600 260 0 0 {name=p23 lab=fp5}
 C {iopin.sym} -600 290 0 0 {name=p24 lab=vss}
 T {unit capacitors} 200 -460 0 0 0.3 0.3 {}
-C {capa.sym} -240 410 0 0 {name=C102 m=1 value=75f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -240 380 0 1 {name=l65 sig_type=std_logic lab=top}
-C {lab_pin.sym} -240 440 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {wire estimate, top plate across 22 capacitors} -150 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -380 0 0 {name=C0 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -410 0 1 {name=l67 sig_type=std_logic lab=top}
 C {lab_pin.sym} 200 -350 0 1 {name=l68 sig_type=std_logic lab=bot0}
-T {Cu, 70 fF from 1.5 fF/um2 and 40 aF/um} 290 -390 0 0 0.2 0.2 {}
+T {Cu, 70 fF from 1.5 fF/um2 and 40 aF/um, 71.1 fF extracted} 290 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 -380 0 0 {name=C1 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -410 0 1 {name=l85 sig_type=std_logic lab=top}
 C {lab_pin.sym} 650 -350 0 1 {name=l86 sig_type=std_logic lab=bot1}
@@ -97,28 +93,28 @@ C {sg13g2_pr/cap_cmim.sym} 3350 240 0 0 {name=C15 model=cap_cmim w=6.78e-6 l=6.7
 C {lab_pin.sym} 3350 210 0 1 {name=l337 sig_type=std_logic lab=top}
 C {lab_pin.sym} 3350 270 0 1 {name=l338 sig_type=std_logic lab=bot15}
 T {Cu, 70 fF} 3440 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 980 0 0 {name=C16 model=cap_cmim w=1.14e-6 l=1.17e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 980 0 0 {name=C16 model=cap_cmim w=1.14e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 950 0 1 {name=l355 sig_type=std_logic lab=top}
 C {lab_pin.sym} 200 1010 0 1 {name=l356 sig_type=std_logic lab=fp0}
-T {Cu/32, 2.19 fF, minimum width} 290 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 980 0 0 {name=C17 model=cap_cmim w=1.655e-6 l=1.655e-6 m=1 spiceprefix=X}
+T {Cu/32, minimum width and area, 2.38 fF extracted} 290 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 650 980 0 0 {name=C17 model=cap_cmim w=1.63e-6 l=1.62e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 950 0 1 {name=l365 sig_type=std_logic lab=top}
 C {lab_pin.sym} 650 1010 0 1 {name=l366 sig_type=std_logic lab=fp1}
-T {Cu/16, 4.37 fF} 740 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 980 0 0 {name=C18 model=cap_cmim w=2.36e-6 l=2.365e-6 m=1 spiceprefix=X}
+T {Cu/16, 4.47 fF extracted} 740 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 980 0 0 {name=C18 model=cap_cmim w=2.35e-6 l=2.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 950 0 1 {name=l375 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1100 1010 0 1 {name=l376 sig_type=std_logic lab=fp2}
-T {Cu/8, 8.75 fF} 1190 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1550 980 0 0 {name=C19 model=cap_cmim w=3.365e-6 l=3.365e-6 m=1 spiceprefix=X}
+T {Cu/8, 8.89 fF extracted} 1190 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1550 980 0 0 {name=C19 model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1550 950 0 1 {name=l385 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1550 1010 0 1 {name=l386 sig_type=std_logic lab=fp3}
-T {Cu/4, 17.52 fF} 1640 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 980 0 0 {name=C20 model=cap_cmim w=4.78e-6 l=4.78e-6 m=1 spiceprefix=X}
+T {Cu/4, 17.78 fF extracted} 1640 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 980 0 0 {name=C20 model=cap_cmim w=4.79e-6 l=4.80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 950 0 1 {name=l395 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2000 1010 0 1 {name=l396 sig_type=std_logic lab=fp4}
-T {Cu/2, 35.04 fF} 2090 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2450 980 0 0 {name=C21 model=cap_cmim w=6.78e-6 l=6.78e-6 m=1 spiceprefix=X}
+T {Cu/2, 35.56 fF extracted} 2090 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2450 980 0 0 {name=C21 model=cap_cmim w=6.81e-6 l=6.80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2450 950 0 1 {name=l405 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2450 1010 0 1 {name=l406 sig_type=std_logic lab=fp5}
-T {Cu, 70.04 fF} 2540 970 0 0 0.2 0.2 {}
-T {fine capacitors} 200 900 0 0 0.3 0.3 {}
+T {Cu, 70.86 fF extracted, larger than a unit for its smaller rim} 2540 970 0 0 0.2 0.2 {}
+T {fine capacitors, sized on the extracted array so that together they make 63/32 Cu} 200 900 0 0 0.3 0.3 {}

@@ -97,24 +97,24 @@ C {sg13g2_pr/cap_cmim.sym} 200 980 0 0 {name=C16 model=cap_cmim w=1.14e-6 l=1.15
 C {lab_pin.sym} 200 950 0 1 {name=l355 sig_type=std_logic lab=top}
 C {lab_pin.sym} 200 1010 0 1 {name=l356 sig_type=std_logic lab=fp0}
 T {Cu/32, minimum width and area, 2.38 fF extracted} 290 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 980 0 0 {name=C17 model=cap_cmim w=1.63e-6 l=1.62e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 650 980 0 0 {name=C17 model=cap_cmim w=1.62e-6 l=1.61e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 950 0 1 {name=l365 sig_type=std_logic lab=top}
 C {lab_pin.sym} 650 1010 0 1 {name=l366 sig_type=std_logic lab=fp1}
-T {Cu/16, 4.47 fF extracted} 740 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 980 0 0 {name=C18 model=cap_cmim w=2.35e-6 l=2.34e-6 m=1 spiceprefix=X}
+T {Cu/16, 4.42 fF extracted} 740 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 980 0 0 {name=C18 model=cap_cmim w=2.34e-6 l=2.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 950 0 1 {name=l375 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1100 1010 0 1 {name=l376 sig_type=std_logic lab=fp2}
-T {Cu/8, 8.89 fF extracted} 1190 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1550 980 0 0 {name=C19 model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
+T {Cu/8, 8.86 fF extracted} 1190 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1550 980 0 0 {name=C19 model=cap_cmim w=3.35e-6 l=3.36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1550 950 0 1 {name=l385 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1550 1010 0 1 {name=l386 sig_type=std_logic lab=fp3}
-T {Cu/4, 17.78 fF extracted} 1640 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 980 0 0 {name=C20 model=cap_cmim w=4.79e-6 l=4.80e-6 m=1 spiceprefix=X}
+T {Cu/4, 17.73 fF extracted} 1640 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 980 0 0 {name=C20 model=cap_cmim w=4.78e-6 l=4.80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 950 0 1 {name=l395 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2000 1010 0 1 {name=l396 sig_type=std_logic lab=fp4}
-T {Cu/2, 35.56 fF extracted} 2090 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2450 980 0 0 {name=C21 model=cap_cmim w=6.81e-6 l=6.80e-6 m=1 spiceprefix=X}
+T {Cu/2, 35.49 fF extracted} 2090 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2450 980 0 0 {name=C21 model=cap_cmim w=6.82e-6 l=6.81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2450 950 0 1 {name=l405 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2450 1010 0 1 {name=l406 sig_type=std_logic lab=fp5}
-T {Cu, 70.86 fF extracted, larger than a unit for its smaller rim} 2540 970 0 0 0.2 0.2 {}
-T {fine capacitors, sized on the extracted array so that together they make 63/32 Cu} 200 900 0 0 0.3 0.3 {}
+T {Cu, 71.06 fF extracted, larger than a unit for its narrower rim} 2540 970 0 0 0.2 0.2 {}
+T {fine capacitors, sized on the extracted array to 63/32 Cu together; Cu/32 at minimum size is 0.16 fF high, and Cu/16 to Cu/2 share that back}  200 900 0 0 0.3 0.3 {}

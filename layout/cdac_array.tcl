@@ -26,16 +26,18 @@ set strap 0.3
 # or drops 7, 6, 5 ..., so each unit is placed opposite the one switched next after
 # it. A linear gradient then cancels after every second step and never leaves more
 # than one unit's own share, and both halves have the same centroid and the same
-# spread of distances from the centre.
+# spread of distances from the centre. The six units that the fine plates link to
+# carry 0.14 fF more fringe; they are the pairs 2-3, 8-9 and 12-13, spread through
+# the order in which the units are switched.
 #
 # units: index, column, row, the way its bottom-plate strap leaves
 set units {
     8 -2 0 left     9 2 0 right
     7 0 2 up        6 0 -2 down
-    10 -2 1 left    11 2 -1 right
+    10 -1 2 up      11 1 -2 down
     5 1 2 up        4 -1 -2 down
     12 -2 -1 left   13 2 1 right
-    3 -1 2 up       2 1 -2 down
+    3 -2 1 left     2 2 -1 right
     14 -2 2 up      15 2 -2 down
     1 2 2 up        0 -2 -2 down
 }
@@ -44,11 +46,11 @@ set ways {up {0 1} down {0 -1} left {-1 0} right {1 0}}
 # fine plates: index, width, length, column, row
 set fine {
     {0 1.14 1.15 1 1}
-    {1 1.63 1.62 -1 -1}
-    {2 2.35 2.34 1 -1}
-    {3 3.36 3.36 -1 1}
-    {4 4.79 4.80 1 0}
-    {5 6.81 6.80 -1 0}
+    {1 1.62 1.61 -1 -1}
+    {2 2.34 2.34 1 -1}
+    {3 3.35 3.36 -1 1}
+    {4 4.78 4.80 1 0}
+    {5 6.82 6.81 -1 0}
 }
 
 # the unit ring in order, for the top-plate links

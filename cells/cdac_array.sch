@@ -117,4 +117,4 @@ C {sg13g2_pr/cap_cmim.sym} 2450 980 0 0 {name=C21 model=cap_cmim w=6.82e-6 l=6.8
 C {lab_pin.sym} 2450 950 0 1 {name=l405 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2450 1010 0 1 {name=l406 sig_type=std_logic lab=fp5}
 T {Cu, 71.06 fF extracted, larger than a unit for its narrower rim} 2540 970 0 0 0.2 0.2 {}
-T {fine capacitors, sized on the extracted array to 63/32 Cu together; Cu/32 at minimum size is 0.16 fF high, and Cu/16 to Cu/2 share that back}  200 900 0 0 0.3 0.3 {}
+T {fine capacitors, sized on the extracted array to make 63/32 Cu together. Cu/32 at minimum size is 0.16 fF high, and Cu/16 to Cu/2 give that back} 200 900 0 0 0.3 0.3 {}

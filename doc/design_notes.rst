@@ -316,6 +316,39 @@ Fine drivers measured on an edge they never see
    now measured on their own control edges, and the bench prints the
    smallest step, so a plate that fails to move shows up.
 
+Fine span moved between corners
+   The first drawn array had 0.6 µm Metal5 rims and full contacts on every
+   plate, and the fine section's span against a unit came out +0.42,
+   +0.54 and +0.69 % at ss, tt and ff. The kit's MIM corners scale only
+   the area term (±10 %), while the perimeter term and the wiring fringe
+   stay fixed, and the fine plates carry a larger fixed share (3.9 %) than
+   a unit (2.6 %). The fine plates now have narrow contact strips and the
+   units a 0.9 µm rim, which cut the spread to 0.10 %, and the fine plates
+   were then sized on the extraction, each to its own weight, because with
+   only the sum right the Cu plate was 0.22 fF low and left a DNL step of
+   −0.2 LSB in the middle of every unit. The span is now −0.05 to +0.05 %
+   at the three corners (``signoff run`` of the array's configuration).
+   The wider rim set the pitch to 8.85 µm instead of about 8.2, so the
+   dummies are 4.5 µm deep to keep one side under 3,500 µm².
+
+Units next to the fine links
+   The six units that the fine plates' top links touch carry about
+   0.15 fF more than the others. The first placement put them at the first
+   six steps of the upward search, which bowed the INL. They are now the
+   pairs 2-3, 8-9 and 12-13, which are switched symmetrically.
+
+Array substrate floated
+   The first extraction of the array had a floating substrate node.
+   Substrate taps in the four corners tie it to vss.
+
+Schematic array read in place of the extraction
+   While the DAC drivers still lived in the ``cdac`` schematic, its netlist
+   carried its own copy of ``cdac_array``, and ngspice kept the first
+   definition ("redefinition of .subckt cdac_array, ignored"), so the dc
+   and ripple benches simulated the schematic array although the
+   configuration named its layout. With ``cdac`` now hand-written SPICE
+   that only joins the two leaf cells, every bench takes the extraction.
+
 Model
 -----
 

@@ -41,5 +41,6 @@ doc/%_layout.png: build/gds/%.gds
 	$(PYTHON) -c 'import sys, klayout.lay as lay; \
 	view = lay.LayoutView(); view.load_layout(sys.argv[1]); view.load_layer_props(sys.argv[2]); \
 	view.max_hier(); view.zoom_fit(); \
-	box = view.active_cellview().cell.dbbox(); width = 1600; height = max(200, min(1600, round(width * box.height() / box.width()))); \
+	box = view.active_cellview().cell.dbbox(); height = min(700, round(1600 * box.height() / box.width())); \
+	width = round(height * box.width() / box.height()); \
 	view.save_image(sys.argv[3], width, height)' $< $(LAYERS) $@

@@ -177,3 +177,66 @@ the entry says so and the item is listed in ``signoff/pending``.
 Two proposals were not taken: a sixth trim bit, because the specification
 asks for five and the fix of R2 keeps five, and an extra half-unit capacitor
 on each side, because the fix of R1 needs none.
+
+Plan past the specification
+---------------------------
+
+A second review read the plan for the work past the specification (the
+drawn DAC and switches, the drawn core, the modes) against the built
+design, by hand and without simulation. Its findings are numbered from R13
+in that review, so the numbers below are its own and are not the entries
+R13 to R16 above. The first four belong to the modes, which are not built
+yet, and wait for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - high
+     - The modes' transistor rows as first planned (tracking recovery, the
+       trim code held, the averaged staircase) need about 480 µs of the
+       whole converter, some 16,000 CPU s on top of CI.
+     - Long records use the model at three corners and the counter's
+       sequences go in the logic bench. The transistor versions are make
+       targets with recorded results, and CI keeps short transistor runs.
+     - Waiting for the modes.
+   * - R14
+     - medium
+     - A dither of 0 to 0.75 LSB spans one LSB, so a code 1.22 LSB wide
+       leaves a stretch with no transition and a quarter-LSB staircase
+       gives equal averages in most placements.
+     - Spread the dither over four LSB by also holding the 1 and 2 LSB
+       fine plates at 0 V during sampling in a known pattern, and subtract
+       its sum.
+     - Waiting for the averaged mode.
+   * - R15
+     - medium
+     - A tracking vote taken while the bottom plates track the input reads
+       the input's slope as offset, about ±9 LSB for a full-scale sine near
+       fs/3.
+     - The vote is taken with the DAC held still: two clocks at the start
+       of each frame with the top switches closed and the sampling switches
+       off, then three clocks of tracking.
+     - Waiting for the tracking mode.
+   * - R16
+     - medium
+     - A sign-counting loop with a step much larger than the comparator's
+       noise cycles between the two trim codes either side of zero.
+     - Convert on one code and probe its neighbours in alternate frames,
+       stepping only when both agree over 16 votes.
+     - Waiting for the tracking mode.
+   * - R17
+     - low
+     - The plan allowed 168 fF of top-plate parasitic a side, but the fine
+       plates are on the top plate too, so the full allowance would lift
+       the trim step at ff to about 1.0 LSB.
+     - Wiring and switch limited to about 75 fF a side, and the ff trim
+       step held under 1 LSB on the extracted array and comparator.
+     - RUN_R17
+

@@ -1,0 +1,140 @@
+# Sampling switch, one transmission gate a DAC unit, drawn to abut at the unit pitch
+
+set ports {vin bot ngate pgate vdd vss}
+set pitch 8.2
+
+# total width, length and fingers as in the schematic
+set nmos_w 12.0
+set nmos_l 0.4
+set nmos_nf 4
+set pmos_w 28.0
+set pmos_l 0.2
+set pmos_nf 8
+
+lassign $ports vin bot ngate pgate well substrate
+
+proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+
+proc pin {name layer x1 y1 x2 y2} {
+    global ports
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make [expr {[lsearch $ports $name] + 1}]
+}
+
+# A kit device centred on x with its lower edge at y. Returns the x of each diffusion
+# strip and each gate, the diffusion's centre line, the gate pads' centre line and the height.
+proc device {name model x y w l nf gate_side} {
+    set params [list w [expr {$w / $nf}] l $l nf $nf gate_to_polycont 0.37 \
+        viasrc 0 viadrn 0 viagate 0 topc [expr {$gate_side eq "top"}] botc [expr {$gate_side eq "bottom"}]]
+    box 0 0 0 0
+    magic::gencell sg13g2::$model $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [snap [expr {$x - ($x1 + $x2) / 2}]]um
+    move n [snap [expr {$y - $y1}]]um
+    set strips {}
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set kind [expr {$i % 2 ? "S" : "D"}]
+        set suffix [expr {$nf > 1 ? $i : ""}]
+        goto $name/$kind$suffix
+        lassign [box values] sx diffusion_y
+        lappend strips $sx
+        goto $name/G$suffix
+        lassign [box values] gx gate_y
+        lappend gates $gx
+    }
+    # the last strip carries no label and mirrors the one before about the last gate
+    lappend strips [snap [expr {2 * [lindex $gates end] - [lindex $strips end]}]]
+    return [list $strips $gates $diffusion_y $gate_y [expr {$y2 - $y1}]]
+}
+
+# A tap strip under a rail that runs through the cell. The well tap stops short of
+# the cell's sides to keep the well's enclosure within the cell.
+proc tap {diffusion contact y inset} {
+    global pitch
+    rect $diffusion $inset $y [expr {$pitch - $inset}] [expr {$y + 0.36}]
+    rect $contact [expr {$inset + 0.1}] [expr {$y + 0.1}] [expr {$pitch - $inset - 0.1}] [expr {$y + 0.26}]
+    rect metal1 0 [expr {$y + 0.05}] $pitch [expr {$y + 0.31}]
+}
+
+# gate pads joined on Metal1 under a Metal2 line that runs through the cell
+proc gate_line {net gates gate_y} {
+    global pitch
+    rect metal1 [expr {[lindex $gates 0] - 0.18}] [expr {$gate_y - 0.105}] \
+        [expr {[lindex $gates end] + 0.18}] [expr {$gate_y + 0.105}]
+    foreach gx $gates { via via1 $gx $gate_y }
+    pin $net metal2 0 [expr {$gate_y - 0.13}] $pitch [expr {$gate_y + 0.13}]
+}
+
+load sample_switch
+set centre [expr {$pitch / 2}]
+
+# rows from the bottom: substrate tap, NMOS with its gates below, PMOS with its gates
+# above, well tap
+tap psubdiff psubdiffcont 0 0
+lassign [device XM5 sg13_lv_nmos $centre 0.86 $nmos_w $nmos_l $nmos_nf bottom] \
+    nstrips ngates ny ngate_y nheight
+set pmos_y [expr {0.86 + $nheight + 0.8}]
+lassign [device XM6 sg13_lv_pmos $centre $pmos_y $pmos_w $pmos_l $pmos_nf top] \
+    pstrips pgates py pgate_y pheight
+set well_y [snap [expr {$pmos_y + $pheight + 0.5}]]
+tap nsubdiff nsubdiffcont $well_y 0.3
+set top [expr {$well_y + 0.66}]
+rect nwell 0 $pmos_y $pitch $top
+
+gate_line $ngate $ngates $ngate_y
+gate_line $pgate $pgates $pgate_y
+
+# Even strips go to vin and odd ones to bot, each on its own Metal2 line across the
+# device. vin lines run through the cell, bot lines span their strips only.
+set quarter_n [expr {$nmos_w / $nmos_nf / 4}]
+set quarter_p [expr {$pmos_w / $pmos_nf / 4}]
+set lines [list [list $nstrips [expr {$ny - $quarter_n}] [expr {$ny + $quarter_n}]] \
+    [list $pstrips [expr {$py + $quarter_p}] [expr {$py - $quarter_p}]]]
+set vin_ys {}
+set bot_ys {}
+foreach line $lines {
+    lassign $line strips vin_y bot_y
+    lappend vin_ys $vin_y
+    lappend bot_ys $bot_y
+    set i 0
+    foreach sx $strips {
+        via via1 $sx [expr {$i % 2 ? $bot_y : $vin_y}]
+        incr i
+    }
+    rect metal2 0 [expr {$vin_y - 0.13}] $pitch [expr {$vin_y + 0.13}]
+    rect metal2 [expr {[lindex $strips 1] - 0.2}] [expr {$bot_y - 0.13}] \
+        [expr {[lindex $strips end-1] + 0.2}] [expr {$bot_y + 0.13}]
+}
+
+# Metal3 straps: vin joins its two lines at the left, bot rises through the cell
+# at the centre to the unit above
+set vin_x 0.6
+foreach y $vin_ys { via via2 $vin_x $y }
+rect metal3 [expr {$vin_x - 0.1}] [expr {[lindex $vin_ys 0] - 0.15}] \
+    [expr {$vin_x + 0.1}] [expr {[lindex $vin_ys 1] + 0.15}]
+set bot_x [lindex $nstrips 1]
+foreach y $bot_ys { via via2 $bot_x $y }
+rect metal3 [expr {$bot_x - 0.1}] [expr {[lindex $bot_ys 0] - 0.15}] [expr {$bot_x + 0.1}] $top
+
+# ports in the schematic's order
+pin $vin metal2 0 [expr {[lindex $vin_ys 0] - 0.13}] 0.4 [expr {[lindex $vin_ys 0] + 0.13}]
+pin $bot metal3 [expr {$bot_x - 0.1}] [expr {$top - 0.4}] [expr {$bot_x + 0.1}] $top
+pin $well metal1 0 [expr {$well_y + 0.05}] 0.4 [expr {$well_y + 0.31}]
+pin $substrate metal1 0 0.05 0.4 0.31
+
+select top cell
+puts "sample_switch: [box values]"
+file mkdir build/gds
+gds write build/gds/sample_switch.gds
+quit -noprompt

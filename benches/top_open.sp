@@ -21,8 +21,10 @@ XCn topn 0 cap_cmim w=30e-6 l=30e-6 m=1
 set num_threads=1
 save v(topp) v(topn) v(vcm) v(smpt)
 tran 1n 250n
+let common = (v(topp) + v(topn))/2
 
-* plates before the edge and once the dummies have taken their charge, 23 ns on
+* plates before the edge and once the dummies have taken their charge, 20 ns on,
+* as the converter's dc bench reads them
 let pa = 0
 let pb = 0
 let na = 0
@@ -30,16 +32,23 @@ let nb = 0
 let vc = 0
 meas tran pa find v(topp) at=224n
 meas tran na find v(topn) at=224n
-meas tran vc find v(vcms) at=224n
-meas tran pb find v(topp) at=248n
-meas tran nb find v(topn) at=248n
+meas tran vc find v(vcm) at=224n
+meas tran pb find v(topp) at=245n
+meas tran nb find v(topn) at=245n
+let low = 0
+let high = 0
+meas tran low min common from=225n to=245n
+meas tran high max common from=225n to=245n
 if (pa < 0.3 or na < 0.3 or pb = 0 or nb = 0)
   echo "cm_step_mv = 1e9"
+  echo "cm_peak_mv = 1e9"
   echo "settle_error_mv = 1e9"
 else
   let cm_step_mv = abs((pb + nb)/2 - (pa + na)/2)*1000
+  let cm_peak_mv = max(abs(low - (pa + na)/2), abs(high - (pa + na)/2))*1000
   let settle_error_mv = max(abs(pa - vc), abs(na - vc))*1000
   echo "cm_step_mv = $&cm_step_mv"
+  echo "cm_peak_mv = $&cm_peak_mv"
   echo "settle_error_mv = $&settle_error_mv"
 end
 .endc

@@ -266,6 +266,36 @@ Trim retuned twice
    long, which gives 0.96 LSB at ff and −9.7 to +9.1 mV at ss (trim bench,
    extracted).
 
+Well tap at the switch cell's sides
+   The sampling switch's well tap first ran the whole 8.2 µm of the cell
+   so that abutted cells would join it, and the kit's deck asks for
+   0.24 µm of NWell around a tap (NW.e). The tap now stops 0.3 µm short of
+   each side. The vdd rail on Metal1 and the NWell still run through, so
+   sixteen cells joined side by side share them.
+
+Last finger of the driver's PMOS left floating
+   The kit's generator labels every diffusion strip but the last, and the
+   script first placed the last one by mirroring the first about the
+   centre it had asked for. The driver's eight-finger PMOS does not sit on
+   that centre, so the supply wire of the last strip landed on the strip
+   before it and LVS found four PMOS devices where the schematic has two.
+   The last strip is now the mirror image of the one before it about the
+   last gate.
+
+Via end caps in the switch cells
+   The Metal2 stubs to the driver's input vias ended 0.03 µm past the via,
+   and the Metal3 riser to the top switch's gate was as wide as its via
+   (M2.c1, M3.c1). Stubs now end 0.05 µm past their vias and the riser is
+   0.26 µm wide.
+
+Top-plate step below the unit check
+   The half-size dummies take back nearly all of the switch's charge: on
+   the extracted top switches the common-mode step 20 ns after opening is
+   12 to 26 µV at the three corners (top_open bench), so sign-off took the
+   figure for one printed without its unit. The bench lists it under
+   ``as_printed`` and prints beside it the peak within the gate delay
+   before the dummies turn on, 0.7 to 1.8 mV.
+
 Model
 -----
 

@@ -296,6 +296,22 @@ Top-plate step below the unit check
    ``as_printed`` and prints beside it the peak within the gate delay
    before the dummies turn on, 0.7 to 1.8 mV.
 
+Converter runs twice as long with the extracted switches (open)
+   Magic extracts every finger as a transistor of its own, so with the
+   drawn switches and drivers the two sides hold 384 sampling transistors
+   instead of 64 and 48 driver transistors instead of 8, about twice the
+   converter's transistors in all. The dc bench at typical took 669 CPU s
+   against 307 CPU s with the schematic cells, and the ripple bench about
+   500 CPU s a run against about 250 s in CI (one ``signoff sim`` each,
+   codes unchanged). The extraction also gives the whole area of a
+   diffusion strip shared by two fingers to both of them, so the sampling
+   switch's netlist carries 11.7 µm² of PMOS drain and source area where
+   the layout has 7.0 µm². As a trial, the same three extractions with
+   each device's fingers merged into one transistor (summed widths and
+   areas, ``ng`` the finger count) gave the same six codes in 225 CPU s.
+   The converter's configurations still simulate Magic's netlists as they
+   are.
+
 Model
 -----
 

@@ -68,7 +68,7 @@ The three cells are drawn by `layout/sample_switch.tcl`, `layout/sample_driver.t
 | sample_switch with sample_driver | 8.2 × 10.85 and 13.1 × 6.6 | 12 and 24 | 11.8 and 10.1 | tracking error at the end of sampling, at most 0.49 mV | 0.0045 mV | 0.001 mV | 0.017 mV |
 | top_switch | 5.2 × 7.4 | 9 | 5.1 | common-mode step at opening, at most 20 mV | 0.012 mV | 0.026 mV | 0.026 mV |
 
-The switch cell is one DAC unit wide. The vss and vdd rails, the two vin lines and the ngate and pgate lines run straight across it on fixed tracks, so sixteen cells placed side by side join them and every switch sees the same gate wiring, and `bot` leaves upwards on Metal3 towards its unit. Each cell adds 2.5 fF to ngate and 3.1 fF to pgate, about 40 and 50 fF along one side's row. Each bottom plate carries 5.6 fF of wiring, 4.4 fF of it to vin, where the vin and bot lines cross the other net's strips over the fingers. During conversion the unit drivers hold the plates, so this only loads them. The top switch puts 0.6 fF of wiring on its top plate.
+The switch cell is one DAC unit wide. The vss and vdd rails, the two vin lines and the ngate and pgate lines run straight across it on fixed tracks, so sixteen cells placed side by side join them and every switch sees the same gate wiring, and `bot` leaves upwards on Metal3 towards its unit. Each cell adds 2.5 fF to ngate and 3.1 fF to pgate, about 40 and 50 fF along one side's row. Each bottom plate carries 5.6 fF of wiring, 4.4 fF of it to vin, where the vin and bot lines cross the other net's strips over the fingers. During conversion the unit drivers hold the plates, so this only loads them. The top switch puts 0.6 fF of wiring on its top plate. In the `switch_sweep` bench at ss, −40 °C, 1.08 V (crossings configuration) one side's extracted driver and cells draw 53.6 fF of gate charge per cell against 52.1 fF with the schematic cells, and the top switch 14.9 fF against 10.7 fF, with the same 16 fF line estimate in both.
 
 The units settle to within 1/4 LSB of a 1 V step 19 to 21 ns into the 250 ns window (`sample_track` bench). The top switch's step 20 ns after opening is a few tens of microvolts, because the dummies take back the switch's charge, and the common mode moves by at most 0.7 to 1.8 mV during the gate delay before they turn on (`top_open` bench).
 

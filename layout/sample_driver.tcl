@@ -74,7 +74,6 @@ set nmos_y 0.66
 set gap 1.0
 set inverters [list [list XM2 XM1 $smp $pgate] [list XM4 XM3 $pgate $ngate]]
 set x 0
-set rails {}
 foreach inverter $inverters {
     lassign $inverter nname pname input output
     # the kit's fingers repeat at l + 0.38 um
@@ -87,8 +86,6 @@ foreach inverter $inverters {
     set well_y [snap [expr {$ptop + 0.4}]]
 
     # gate plate
-    set left [expr {min([lindex $ngates 0], [lindex $pgates 0]) - 0.18}]
-    set right [expr {max([lindex $ngates end], [lindex $pgates end]) + 0.18}]
     rect metal1 [expr {[lindex $ngates 0] - 0.18}] [expr {$ngate_y - 0.105}] \
         [expr {[lindex $ngates end] + 0.18}] [expr {$ngate_y + 0.105}]
     rect metal1 [expr {[lindex $pgates 0] - 0.18}] [expr {$pgate_y - 0.105}] \

@@ -348,6 +348,52 @@ Schematic array read in place of the extraction
    and ripple benches simulated the schematic array although the
    configuration named its layout. With ``cdac`` now hand-written SPICE
    that only joins the two leaf cells, every bench takes the extraction.
+Well tap at the switch cell's sides
+   The sampling switch's well tap first ran the whole 8.2 µm of the cell
+   so that abutted cells would join it, and the kit's deck asks for
+   0.24 µm of NWell around a tap (NW.e). The tap now stops 0.3 µm short of
+   each side. The vdd rail on Metal1 and the NWell still run through, so
+   sixteen cells joined side by side share them.
+
+Last finger of the driver's PMOS left floating
+   The kit's generator labels every diffusion strip but the last, and the
+   script first placed the last one by mirroring the first about the
+   centre it had asked for. The driver's eight-finger PMOS does not sit on
+   that centre, so the supply wire of the last strip landed on the strip
+   before it and LVS found four PMOS devices where the schematic has two.
+   The last strip is now the mirror image of the one before it about the
+   last gate.
+
+Via end caps in the switch cells
+   The Metal2 stubs to the driver's input vias ended 0.03 µm past the via,
+   and the Metal3 riser to the top switch's gate was as wide as its via
+   (M2.c1, M3.c1). Stubs now end 0.05 µm past their vias and the riser is
+   0.26 µm wide.
+
+Top-plate step below the unit check
+   The half-size dummies take back nearly all of the switch's charge: on
+   the extracted top switches the common-mode step 20 ns after opening is
+   12 to 26 µV at the three corners (top_open bench), so sign-off took the
+   figure for one printed without its unit. The bench lists it under
+   ``as_printed`` and prints beside it the peak within the gate delay
+   before the dummies turn on, 0.7 to 1.8 mV.
+
+Converter runs twice as long with the extracted switches (open)
+   Magic extracts every finger as a transistor of its own, so with the
+   drawn switches and drivers the two sides hold 384 sampling transistors
+   instead of 64 and 48 driver transistors instead of 8, about twice the
+   converter's transistors in all. The dc bench at typical took 669 CPU s
+   against 307 CPU s with the schematic cells, and the ripple bench about
+   500 CPU s a run against about 250 s in CI (one ``signoff sim`` each,
+   codes unchanged). The extraction also gives the whole area of a
+   diffusion strip shared by two fingers to both of them, so the sampling
+   switch's netlist carries 11.7 µm² of PMOS drain and source area where
+   the layout has 7.0 µm². As a trial, the same three extractions with
+   each device's fingers merged into one transistor (summed widths and
+   areas, ``ng`` the finger count) gave the same six codes in 225 CPU s.
+   The converter's configurations still simulate Magic's netlists as they
+   are.
+
 
 Model
 -----

@@ -6,6 +6,7 @@ sampling switches of one side: a 1 V input step tracked through 1 kohm
 .param tsample=250n tframe=500n tedge=0.3n
 
 vdd vdd 0 {vdd}
+vref vref 0 {vref}
 vins vins 0 pwl(0 0 {tframe} 0 {tframe+tedge} 1.0)
 rin vins vin 1k
 
@@ -16,25 +17,25 @@ rsmp smps smp 200
 
 * the driver, the line to the row (estimate, as at the top level) and sixteen
 * units of 70 fF to ground
-Xsd smp ngate pgate vdd 0 sample_driver
+Xsd smp ngate pgate vref 0 sample_driver
 cw_ngate ngate 0 16f
 cw_pgate pgate 0 16f
-Xs0 vin bot0 ngate pgate vdd 0 sample_switch
-Xs1 vin bot1 ngate pgate vdd 0 sample_switch
-Xs2 vin bot2 ngate pgate vdd 0 sample_switch
-Xs3 vin bot3 ngate pgate vdd 0 sample_switch
-Xs4 vin bot4 ngate pgate vdd 0 sample_switch
-Xs5 vin bot5 ngate pgate vdd 0 sample_switch
-Xs6 vin bot6 ngate pgate vdd 0 sample_switch
-Xs7 vin bot7 ngate pgate vdd 0 sample_switch
-Xs8 vin bot8 ngate pgate vdd 0 sample_switch
-Xs9 vin bot9 ngate pgate vdd 0 sample_switch
-Xs10 vin bot10 ngate pgate vdd 0 sample_switch
-Xs11 vin bot11 ngate pgate vdd 0 sample_switch
-Xs12 vin bot12 ngate pgate vdd 0 sample_switch
-Xs13 vin bot13 ngate pgate vdd 0 sample_switch
-Xs14 vin bot14 ngate pgate vdd 0 sample_switch
-Xs15 vin bot15 ngate pgate vdd 0 sample_switch
+Xs0 vin bot0 ngate pgate vref 0 sample_switch
+Xs1 vin bot1 ngate pgate vref 0 sample_switch
+Xs2 vin bot2 ngate pgate vref 0 sample_switch
+Xs3 vin bot3 ngate pgate vref 0 sample_switch
+Xs4 vin bot4 ngate pgate vref 0 sample_switch
+Xs5 vin bot5 ngate pgate vref 0 sample_switch
+Xs6 vin bot6 ngate pgate vref 0 sample_switch
+Xs7 vin bot7 ngate pgate vref 0 sample_switch
+Xs8 vin bot8 ngate pgate vref 0 sample_switch
+Xs9 vin bot9 ngate pgate vref 0 sample_switch
+Xs10 vin bot10 ngate pgate vref 0 sample_switch
+Xs11 vin bot11 ngate pgate vref 0 sample_switch
+Xs12 vin bot12 ngate pgate vref 0 sample_switch
+Xs13 vin bot13 ngate pgate vref 0 sample_switch
+Xs14 vin bot14 ngate pgate vref 0 sample_switch
+Xs15 vin bot15 ngate pgate vref 0 sample_switch
 XC0 bot0 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
 XC1 bot1 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1
 XC2 bot2 0 cap_cmim w=6.78e-6 l=6.78e-6 m=1

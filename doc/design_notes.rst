@@ -100,7 +100,10 @@ Supply ripple away from mid-scale
    0.1 ns budget, so the switch was widened from 12/28 to 20/36 µm
    (0.086 ns, now the same at any VDD) and its driver by half. Runs:
    ``signoff sim`` of the ripple decks and the switch sweep, extracted
-   comparator, other cells from their schematics.
+   comparator, other cells from their schematics. When the switch was
+   drawn with two and four fingers instead of four and eight, the wider
+   fingers' lower threshold brought the variation to 0.069 ns (switch
+   sweep, ss, −40 °C, schematic and extracted alike).
 
 Settling measure caught the next edge
    A ``cross=last`` measure in the DAC settling bench picked up the next
@@ -378,22 +381,21 @@ Top-plate step below the unit check
    ``as_printed`` and prints beside it the peak within the gate delay
    before the dummies turn on, 0.7 to 1.8 mV.
 
-Converter runs twice as long with the extracted switches (open)
+Converter ran twice as long with the extracted switches
    Magic extracts every finger as a transistor of its own, so with the
-   drawn switches and drivers the two sides hold 384 sampling transistors
-   instead of 64 and 48 driver transistors instead of 8, about twice the
-   converter's transistors in all. The dc bench at typical took 669 CPU s
-   against 307 CPU s with the schematic cells, and the ripple bench about
-   500 CPU s a run against about 250 s in CI (one ``signoff sim`` each,
-   codes unchanged). The extraction also gives the whole area of a
-   diffusion strip shared by two fingers to both of them, so the sampling
-   switch's netlist carries 11.7 µm² of PMOS drain and source area where
-   the layout has 7.0 µm². As a trial, the same three extractions with
-   each device's fingers merged into one transistor (summed widths and
-   areas, ``ng`` the finger count) gave the same six codes in 225 CPU s.
-   The converter's configurations still simulate Magic's netlists as they
-   are.
-
+   first drawn switches and drivers (four and eight fingers in each
+   switch, twelve and six in each driver inverter) the two sides held 384
+   sampling transistors instead of 64 and 72 driver transistors instead of
+   8, about twice the converter's transistors in all. The dc bench at
+   typical took 669 CPU s against 307 CPU s with the schematic cells, and
+   the ripple bench about 500 CPU s a run, which would have taken CI past
+   30 minutes. The extraction also gives the whole area of a diffusion
+   strip shared by two fingers to both of them (11.7 µm² of PMOS drain and
+   source area in the first switch where the layout has 7.0 µm²). The
+   switch is now drawn with two and four fingers and the driver's
+   inverters with two each, which leaves six and eight transistors a cell
+   (192 and 16 in the converter) and needs no change to how the converter
+   is judged. The switch cell grew from 8.2 × 10.9 to 8.2 × 23.4 µm.
 
 Model
 -----

@@ -1,14 +1,14 @@
 # Gate driver of one side's sampling switches: two inverters side by side
 
-set ports {smp ngate pgate vdd vss}
+set ports {smp ngate pgate vref vss}
 
 # total width, length and fingers as in the schematic, the same in both inverters
-set pmos_w 9.6
+set pmos_w 14.4
 set pmos_l 0.13
-set pmos_nf 8
-set nmos_w 4.8
+set pmos_nf 2
+set nmos_w 7.2
 set nmos_l 0.13
-set nmos_nf 4
+set nmos_nf 2
 
 lassign $ports smp ngate pgate supply ground
 

@@ -1,15 +1,15 @@
 # Sampling switch, one transmission gate a DAC unit, drawn to abut at the unit pitch
 
-set ports {vin bot ngate pgate vdd vss}
+set ports {vin bot ngate pgate vref vss}
 set pitch 8.2
 
 # total width, length and fingers as in the schematic
-set nmos_w 12.0
+set nmos_w 20.0
 set nmos_l 0.4
-set nmos_nf 4
-set pmos_w 28.0
+set nmos_nf 2
+set pmos_w 36.0
 set pmos_l 0.2
-set pmos_nf 8
+set pmos_nf 4
 
 lassign $ports vin bot ngate pgate well substrate
 
@@ -113,8 +113,9 @@ foreach line $lines {
         incr i
     }
     rect metal2 0 [expr {$vin_y - 0.13}] $pitch [expr {$vin_y + 0.13}]
-    rect metal2 [expr {[lindex $strips 1] - 0.2}] [expr {$bot_y - 0.13}] \
-        [expr {[lindex $strips end-1] + 0.2}] [expr {$bot_y + 0.13}]
+    # at least 0.6 um long, for the Metal2 area rule where one strip goes to bot
+    rect metal2 [expr {[lindex $strips 1] - 0.3}] [expr {$bot_y - 0.13}] \
+        [expr {[lindex $strips end-1] + 0.3}] [expr {$bot_y + 0.13}]
 }
 
 # Metal3 straps: vin joins its two lines at the left, bot rises through the cell

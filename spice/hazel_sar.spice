@@ -73,14 +73,11 @@ xctrl clk rst_n cmp smp smpt drv_en en
 + t4 t3 t2 t1 t0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid cal_done trim_limit
 + hazel_sar_ctrl
 
-* wire load estimates: control lines running the length of both arrays
-* (about 400 um of Metal2 at 0.08 fF/um), the gate lines along one array
-* (about 200 um), the clock to the comparator
+* wire load estimates between cells: control lines running the length of
+* both arrays (about 400 um of Metal2 at 0.08 fF/um) and the clock to the
+* comparator. The sampling gate lines run through the abutted switch cells,
+* whose extraction carries them.
 cw_smp smp vss 32f
-cw_ngp ngp vss 16f
-cw_pgp pgp vss 16f
-cw_ngn ngn vss 16f
-cw_pgn pgn vss 16f
 cw_drv drv_en vss 32f
 cw_clk clk vss 10f
 cw_cmp cmp vss 5f

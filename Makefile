@@ -43,11 +43,21 @@ sim: all
 	@grep -h '^conversion\|^model [0-9]\|^dc:' $(SIM_RUN).dc/spec/dc/$(TYPICAL)/command.log
 	@grep -q '^error_lsb = ' $(SIM_RUN).dc/spec/dc/$(TYPICAL)/command.log
 
-# every configuration runs even when an earlier one fails
+# Every configuration runs, side by side, even when another one fails. The
+# drawn cells' own configurations are short and fill the cores that the
+# converter's last long runs leave idle. Each log is printed when all are done.
 test: all
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-		echo "signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/log; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); rm -f build/log/signoff_$$name.status; \
+		{ signoff run $$config > build/log/signoff_$$name.log 2>&1; \
+		  echo $$? > build/log/signoff_$$name.status; } & \
+	done; wait; \
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); echo "signoff run $$config"; \
+		cat build/log/signoff_$$name.log; \
+		[ "$$(cat build/log/signoff_$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 # CPU time of each bench at one corner

@@ -77,6 +77,10 @@ cen_bench en_bench 0 100f
 bsmpt smpt_top 0 v = v(smpt_bench)*min(max(v(cal_done)/{vdd}, 0), 1) + v(smpt)*(1 - min(max(v(cal_done)/{vdd}, 0), 1))
 ben en_cmp 0 v = v(en_bench)*min(max(v(cal_done)/{vdd}, 0), 1) + v(en)*(1 - min(max(v(cal_done)/{vdd}, 0), 1))
 
+* A tighter current tolerance than sign-off's: with the drawn array and switches one
+* mismatch sample in 20 stopped with "timestep too small" in its first latch decision
+.options abstol=1e-13
+
 .save v(topp) v(topn) v(cmp) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(trim_limit) v(cal_done)
 
 .csparam tf0={tframe0} tc={tclk}

@@ -341,29 +341,72 @@ converter's figure of merit P/(2^ENOB fs) is 92 fJ a conversion step.
 Area
 ----
 
-Area is reported and not bound.
+Area is reported and not bound. Every analog cell is drawn, and each figure
+below is the area that ``signoff run`` of the cell's own configuration
+reports for its layout, times the number of instances. The cells are not yet
+placed together, so the total leaves out the wiring between them.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
+     - Cell size
+     - Instances
      - Area
-     - How it was found
    * - Comparator with its trim bank
-     - 8,005 µm² (221.3 × 36.2 µm)
-     - measured on the drawn layout
+     - 221.6 × 39.5 µm
+     - 1
+     - 8,669 µm²
+   * - Capacitor array, one side (``cdac_array``)
+     - 58.2 × 58.2 µm
+     - 2
+     - 6,784 µm²
+   * - DAC drivers, one side (``dac_driver``)
+     - 185.7 × 12.1 µm
+     - 2
+     - 4,505 µm²
+   * - Sampling switch (``sample_switch``)
+     - 8.2 × 23.4 µm
+     - 32
+     - 6,180 µm²
+   * - Sampling gate driver (``sample_driver``)
+     - 5.9 × 15.0 µm
+     - 2
+     - 180 µm²
+   * - Top-plate switch (``top_switch``)
+     - 5.2 × 7.4 µm
+     - 2
+     - 78 µm²
    * - Controller
-     - 9,373 µm²
-     - standard-cell area of the routed design from the OpenROAD flow (666 cells, 84 flip-flops, 8 clock gates); the flow's die at 40 % core utilisation is 32,957 µm²
-   * - Two capacitor arrays
-     - about 2,330 µm²
-     - estimate, MIM plates at 1.2 µm spacing
-   * - Sampling switches, drivers, top switches
-     - about 3,600 µm²
-     - estimate, three times the transistors' channel area with source and drain (1,200 µm²)
+     - 
+     - 1
+     - 9,373 µm², the standard-cell area of the routed design from the
+       OpenROAD flow (666 cells, 84 flip-flops, 8 clock gates); the flow's
+       die at 40 % core utilisation is 32,957 µm²
    * - Whole converter
-     - about 23,300 µm²
-     - sum with the controller's cell area, before top-level wiring (about 46,900 µm² with the flow's die)
+     -
+     -
+     - about 35,800 µm² of cells before the wiring between them (about
+       59,300 µm² with the flow's die)
+
+The sampling switch is drawn with few, wide fingers (two in the NMOS, four
+in the PMOS), which makes it taller than a compact layout of the same
+devices, because Magic's extraction turns every finger into a transistor of
+its own and 32 switches sit in every converter simulation.
+
+.. figure:: cdac_array_layout.png
+
+   One side's capacitor array: sixteen units on the ring of the inner 5 × 5
+   sites, the six fine plates in the centre and a ring of dummies tied to
+   vss.
+
+.. figure:: comparator_layout.png
+
+   Comparator with its trim bank.
+
+.. figure:: dac_driver_layout.png
+
+   DAC drivers of one side, one column a plate in the array's plate order.
 
 Curves
 ------

@@ -238,5 +238,10 @@ yet, and wait for them.
        the trim step at ff to about 1.0 LSB.
      - Wiring and switch limited to about 75 fF a side, and the ff trim
        step held under 1 LSB on the extracted array and comparator.
-     - RUN_R17
+     - The array's own row ``top_parasitic`` (15 fF a side on its
+       extraction, ``signoff run`` of ``signoff/cdac_array.toml``), and the
+       converter's row ``trim_step_budget``, the trim bench at every corner
+       on the extracted array and comparator (0.91 LSB at ff in
+       ``signoff sim`` of the trim bench before the CI run; the CI figures
+       are in the README).
 

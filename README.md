@@ -100,11 +100,18 @@ simulation. The noise figures are estimates, because ngspice has no
 periodic noise analysis. Each draw is calibrated from reset with noisy
 votes before its sine and ramp records.
 
-The drawn comparator (`layout/comparator.tcl`) measures 221.3 × 36.2 µm,
-8005 µm² (reported, not bound), and passes the kit's DRC deck and LVS in
-`signoff run signoff/comparator.toml`.
+Every analog leaf cell is drawn by a short Magic script of its own in
+`layout/` and passes the kit's DRC deck and LVS in its own configuration:
+the comparator with its trim bank (8,669 µm²), one side's capacitor array
+(3,392 µm²), one side's DAC drivers (2,253 µm²), the sampling switch
+(193 µm², 32 of them), its gate driver and the top-plate switch. Each
+configuration also holds one row on its cell alone, simulated on the
+extraction at the three corners: the array's unit and fine-span error from
+an ac run, the drivers' settling, the sampling network's tracking and the
+top switch's common-mode step at opening. The areas and layout pictures are
+in the datasheet.
 
-![drawn comparator](doc/comparator_layout.png)
+![drawn capacitor array](doc/cdac_array_layout.png)
 
 ## Using it
 
@@ -115,34 +122,36 @@ input's code and error:
     make sim
 
 The tests, as CI runs them (pytest, then `signoff run` on every configuration
-in `signoff/`: the drawn comparator alone, then the converter):
+in `signoff/` side by side: each drawn cell alone, and the converter):
 
     make test
 
 `make all` netlists the leaf cells, builds the controller library and draws
-the comparator (`make gds`, into `build/gds/`). `make cpu` times every bench
+every drawn cell (`make gds`, into `build/gds/`, with Magic's output in
+`build/log/`). `make cpu` times every bench
 at the typical corner. `make model` runs the model at the three corners and
 prints its table, and takes longer records than CI's, for example `make
 model MODEL_DRAWS=100 MODEL_SAMPLES=65536 MODEL_STARTS=50` for a long
 spectrum and the calibration from 50 starts of each draw. `make flow` takes
 the controller through the stock OpenROAD flow into `build/flow/`, and
-`make plots` redraws the datasheet's curves from the last `signoff run`. Three longer runs stay outside CI and print a table:
-`make crossings` runs the block benches at the corner crossings, `make
-mismatch` runs the whole converter over eight mismatch samples at ss and at
-ff, and `make recovery` checks the preamplifier's recovery after a full-scale
-run of coarse decisions. `make layout-png` redraws the picture of the drawn
-comparator. `bash .ci/run` installs what the project needs, builds from
+`make plots` redraws the datasheet's curves from the last `signoff run`.
+Three longer runs stay outside CI. `make crossings` runs the block benches
+at the corner crossings and `make mismatch` runs the whole converter over
+eight mismatch samples at ss and at ff; both print the table that `signoff
+sim` leaves, with signoff's own status for every row. `make recovery`
+checks the preamplifier's recovery after a full-scale run of coarse
+decisions. `make layout-png` redraws the pictures of the drawn cells. `bash .ci/run` installs what the project needs, builds from
 source and runs `make test`.
 
 ### Tools
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off, with the kit's KLayout DRC deck, Magic extraction and Netgen LVS for the drawn comparator. Each `signoff run signoff/NAME.toml` ends in one verdict line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
+| signoff | the project's sign-off, with the kit's KLayout DRC deck, Magic extraction and Netgen LVS for the drawn cells. Each `signoff run signoff/NAME.toml` ends in one verdict line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 with the IHP SG13G2 models | every bench |
 | xschem | leaf-cell netlists |
-| Magic with the kit's device generators | the drawn comparator |
-| KLayout (Python module) | EXTBlock over the resistors, the layout picture |
+| Magic with the kit's device generators | the drawn cells |
+| KLayout (Python module) | EXTBlock over the comparator's resistors, the layout pictures |
 | Verilator (through `ngspice vlnggen`) | the controller inside ngspice |
 | Icarus Verilog | the controller's benches and reset test |
 | OpenROAD-flow-scripts with Yosys and OpenROAD (`FLOW_HOME`) | the controller's synthesis, placement, clock tree, routing and power |
@@ -168,13 +177,13 @@ source and runs `make test`.
 | Path | Contents |
 |---|---|
 | `cells/` | leaf cells, xschem: `sample_switch`, `sample_driver`, `top_switch`, `dac_driver`, `cdac_array`, `comparator` with its `trim_bank` |
-| `layout/` | the drawn cells, one Magic Tcl script each: the comparator with its trim bank, and the DAC drivers |
+| `layout/` | the drawn cells, one Magic Tcl script each: the comparator with its trim bank, the capacitor array, the DAC drivers, the sampling switch and its gate driver, and the top-plate switch |
 | `spice/` | top level `hazel_sar.spice`, one side's DAC `cdac.spice` (drivers and capacitor array), and the controller's d_cosim netlist `hazel_sar_ctrl.spice` |
 | `rtl/` | controller `sar_ctrl.sv` with its clock gates, and its d_cosim wrapper |
 | `flow/` | the controller's configuration and constraints for the stock OpenROAD flow |
 | `benches/` | ngspice benches, their post-processing, and the configurations of the runs kept outside CI |
 | `hazel/` | the converter model and its block runs, INL and FFT scripts, code readout and frame measurements |
-| `signoff/` | sign-off configurations (converter, drawn comparator and drawn DAC drivers), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the converter and each drawn cell, with the drawn cells' corners in `include/`), the locked limits and the pending list |
 | `mk/` | make rules for the controller, the layout and the runs outside CI |
 | `tests/` | pytest tests, the controller's benches (`ctrl/`, and `logic/` with the reference model and reset test), test records and planted faults |
 | `doc/` | datasheet with its curves and their script, design review, design notes, corners and mismatch, simulation time, layout pictures |

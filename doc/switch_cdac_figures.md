@@ -61,15 +61,15 @@ Transistor counts are 2 per sample_switch, 4 per sample_driver, 9 per top_switch
 
 ## Drawn switches and driver
 
-The three cells are drawn by `layout/sample_switch.tcl`, `layout/sample_driver.tcl` and `layout/top_switch.tcl` from the kit's device generators, and every figure in this section is from Magic's extraction (capacitance only) as `signoff run` simulates it.
+The three cells are drawn by `layout/sample_switch.tcl`, `layout/sample_driver.tcl` and `layout/top_switch.tcl` from the kit's device generators, and every figure in this section is from Magic's extraction (capacitance only) as `signoff run` simulates it. The sampling switch and its driver run from vref (design notes, supply ripple away from mid-scale) and are drawn with few, wide fingers (design notes, converter ran twice as long with the extracted switches).
 
 | Cell | Size (µm) | Devices extracted | Wiring (fF) | Own row | tt | ss, −40 °C, 1.08 V | ff, 85 °C, 1.32 V |
 |---|---|---|---|---|---|---|---|
-| sample_switch with sample_driver | 8.2 × 10.85 and 13.1 × 6.6 | 12 and 24 | 11.8 and 10.1 | tracking error at the end of sampling, at most 0.49 mV | 0.0045 mV | 0.001 mV | 0.017 mV |
+| sample_switch with sample_driver | 8.2 × 23.4 and 5.9 × 15.0 | 6 and 8 | 14.7 and 10.7 | tracking error at the end of sampling, at most 0.49 mV | 0.0059 mV | 0.0013 mV | 0.0248 mV |
 | top_switch | 5.2 × 7.4 | 9 | 5.1 | common-mode step at opening, at most 20 mV | 0.012 mV | 0.026 mV | 0.026 mV |
 
-The switch cell is one DAC unit wide. The vss and vdd rails, the two vin lines and the ngate and pgate lines run straight across it on fixed tracks, so sixteen cells placed side by side join them and every switch sees the same gate wiring, and `bot` leaves upwards on Metal3 towards its unit. Each cell adds 2.5 fF to ngate and 3.1 fF to pgate, about 40 and 50 fF along one side's row. Each bottom plate carries 5.6 fF of wiring, 4.4 fF of it to vin, where the vin and bot lines cross the other net's strips over the fingers. During conversion the unit drivers hold the plates, so this only loads them. The top switch puts 0.6 fF of wiring on its top plate. In the `switch_sweep` bench at ss, −40 °C, 1.08 V (crossings configuration) one side's extracted driver and cells draw 53.6 fF of gate charge per cell against 52.1 fF with the schematic cells, and the top switch 14.9 fF against 10.7 fF, with the same 16 fF line estimate in both.
+The switch cell is one DAC unit wide. The rails, the two vin lines and the ngate and pgate lines run straight across it on fixed tracks, so sixteen cells placed side by side join them and every switch sees the same gate wiring, and `bot` leaves upwards on Metal3 towards its unit. The top switch puts 0.6 fF of wiring on its top plate. In the `switch_sweep` bench at ss, −40 °C, 1.08 V (crossings configuration) the extracted switch's resistance is 62 to 1043 Ω over 0 to 1.0 V of input, an R·Cu variation of 0.069 ns against the 0.1 ns budget, and one side's driver and cells draw 2.31 pF of gate charge for the 32 switches (2.43 pF with the schematic cells), inside the 3 pF budget.
 
-The units settle to within 1/4 LSB of a 1 V step 19 to 21 ns into the 250 ns window (`sample_track` bench). The top switch's step 20 ns after opening is a few tens of microvolts, because the dummies take back the switch's charge, and the common mode moves by at most 0.7 to 1.8 mV during the gate delay before they turn on (`top_open` bench).
+The units settle to within 1/4 LSB of a 1 V step 23 to 25 ns into the 250 ns window (`sample_track` bench). The top switch's step 20 ns after opening is a few tens of microvolts, because the dummies take back the switch's charge, and the common mode moves by at most 0.7 to 1.8 mV during the gate delay before they turn on (`top_open` bench).
 
-With these extractions the converter's dc bench at typical converts all six inputs with no code error, prints a top-plate common-mode step of 0.007 mV (0.045 mV with the schematic cells) and draws 34.8 µW (34.7 µW). Magic extracts every finger as a transistor of its own, so the two sides now hold 384 sampling transistors instead of 64 and 48 in the drivers instead of 8, and the whole `signoff sim` of the dc bench took 669 CPU s against 307 CPU s for the same command with the schematic cells, measured one after the other on this machine.
+The row figures are from `signoff run` of each cell's configuration on the commits that drew them; the sweep is `signoff sim` of `benches/crossings.toml`.

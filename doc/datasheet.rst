@@ -449,7 +449,10 @@ References
    VDD. A conversion draws 1.1 to 1.6 pJ from vref (dc bench at the three
    corners, CI run of commit 63e8417) in short pulses on
    the falling clock edges, and the comparator's bias takes a steady few
-   microamperes from vref as well. Decouple vref and vrefn to their own
+   microamperes from vref as well. The sampling gate drivers also run from
+   vref, so that supply ripple cannot reach the sampled charge, and they
+   draw the gate charge of the 32 sampling switches (about 2.3 pF, switch
+   sweep at ss) from it once a conversion. Decouple vref and vrefn to their own
    returns next to the macro, because the fine steps must settle to a
    quarter LSB within half a clock.
 
@@ -461,9 +464,9 @@ vcm
 Input driver
    Each input sees sixteen 70 fF units through its sampling switches for
    five clocks (250 ns). The benches drive the inputs from 1 kΩ, and the
-   switch adds about 100 to 1030 Ω depending on the input level and the
-   corner (the model bench's switch sweep, CI run of commit 63e8417). A driver that settles to a quarter LSB within 250 ns on 1.12 pF is
-   enough. The input must stay between 0 and 1.0 V on each side.
+   switch adds 62 to 1043 Ω depending on the input level at ss, −40 °C,
+   the slowest corner (switch sweep, extracted switch). A driver that
+   settles to a quarter LSB within 250 ns on 1.12 pF is enough. The input must stay between 0 and 1.0 V on each side.
 
 Reset
    Hold rst_n low across at least two falling clock edges. The trim search
@@ -475,5 +478,9 @@ Reset
 Supply ripple
    The converter shares VDD with the baseband. Under a 50 mVpp, 3 MHz
    square ripple with 2 ns edges, six conversions of one input stayed on one
-   code at ss, 1.08 V, at −40 °C and at 85 °C (ripple bench, extracted
-   comparator, CI run of commit 63e8417).
+   code at ss, 1.08 V, at −40 °C and at 85 °C, both for an input just
+   above mid-scale and for inputs at −0.9 V and 3 LSB above the coarse
+   threshold at −0.375 V, where the two sides sample far apart (ripple,
+   ripple_low and ripple_edge benches, every analog cell extracted).
+   The sampling gates and the switches' wells run from vref for this
+   reason.

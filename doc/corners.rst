@@ -10,7 +10,8 @@ that the ranges of the specification allow (1.08 to 1.32 V, −40 to 85 °C)
 but the sign-off corners leave out, and ``make mismatch`` runs the whole
 converter over a fixed set of mismatch samples at ss and ff. The figures on this
 page come from the comparator's extraction and the other cells' schematics,
-except the first crossing run, which is described as a schematic run.
+except the first crossing run, which is described as a schematic run. The
+latest runs simulate every analog cell from its extraction.
 
 Crossings
 ---------
@@ -120,13 +121,161 @@ first fails.
 ``signoff/hazel_sar.toml``, with ``--samples``. ``make crossings`` runs
 ``benches/crossings.toml``, which includes the converter's configuration whole
 and adds the four crossing corners and the switch sweep. The cells, the
-simulator settings and the locked rows are therefore the ones of sign-off.
-A locked row that names its corners (the comparator's decision time, for
-example, at ss only) is printed at the crossings but not judged there. The
-file is kept out of ``signoff/`` so that CI does not run it.
+simulator settings and the rows are therefore the ones of sign-off, and
+``signoff sim`` judges each row that a bench feeds at every corner it runs,
+also where the row names fewer corners in sign-off (the comparator's
+decision time, for example). The file is kept out of ``signoff/`` so that
+CI does not run it.
 
 Crossing results
 ----------------
+
+Run: ``make crossings`` on commit e3112e6, all four corners, seed set 1,
+with every analog cell simulated from its extraction (comparator, capacitor
+arrays, DAC drivers, sampling switches and their drivers, top switches), at
+the simulator settings of sign-off. Both halves exited 0 and every row is
+met.
+
+.. list-table:: Comparator, trim and switch benches, no mismatch
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_1p08V_m40C
+     - ff_1p08V_85C
+     - ss_bcs_1p08V_m40C
+     - ff_wcs_1p32V_85C
+   * - Decision for ±1 mV, −40 / 85 °C (ns)
+     - 10 max
+     - 4.46 / 4.70
+     - 2.80 / 2.98
+     - 4.44 / 4.67
+     - 2.42 / 2.69
+   * - Same at 1.055 V, −40 / 85 °C (ns)
+     -
+     - 4.67 / 4.86
+     - 2.88 / 3.03
+     - 4.66 / 4.83
+     - 2.89 / 3.05
+   * - Preamplifier gain, −40 / 85 °C
+     -
+     - 4.72 / 3.56
+     - 4.90 / 3.66
+     - 4.47 / 3.37
+     - 5.46 / 4.04
+   * - Largest trim step (LSB)
+     - 2 max, 1 max (our own)
+     - 0.41
+     - 0.87
+     - 0.43
+     - 0.84
+   * - Smallest trim step (LSB)
+     -
+     - 0.36
+     - 0.81
+     - 0.39
+     - 0.78
+   * - Trim range at the comparator (mV)
+     -
+     - −9.6 / +9.5
+     - −20.6 / +20.4
+     - −10.2 / +10.1
+     - −20.0 / +19.9
+   * - Sampling switch, largest R over 0 to 1 V (Ω)
+     -
+     - 1043
+     - 223
+     - 1043
+     - 223
+   * - Spread of R times Cu, cell (ns)
+     - (0.1, plan)
+     - 0.069
+     - 0.009
+     - 0.069
+     - 0.009
+   * - Top-plate switch R at 0.5 V (Ω)
+     -
+     - 4464
+     - 2215
+     - 4464
+     - 1143
+
+The comparator bench runs both temperature ends at every corner. The
+sampling switch's gates now run from vref, so its resistance no longer
+depends on VDD, and the two corners of each process agree.
+
+.. list-table:: Offset bench, two mismatch samples each
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Trim code
+     - Trimmed (LSB)
+     - vcm + 25 mV (LSB)
+     - vcm − 25 mV (LSB)
+     - Untrimmed (mV)
+   * - ss_1p08V_m40C
+     - 10001
+     - 19
+     - −0.138
+     - −0.138
+     - −0.170
+     - −2.04
+   * - ss_1p08V_m40C
+     - 10002
+     - 16
+     - +0.045
+     - +0.050
+     - +0.039
+     - +0.07
+   * - ff_1p08V_85C
+     - 10001
+     - 18
+     - +0.056
+     - +0.085
+     - +0.026
+     - −2.44
+   * - ff_1p08V_85C
+     - 10002
+     - 16
+     - +0.333
+     - +0.336
+     - +0.328
+     - +0.47
+   * - ss_bcs_1p08V_m40C
+     - 10001
+     - 19
+     - −0.137
+     - −0.106
+     - −0.168
+     - −2.13
+   * - ss_bcs_1p08V_m40C
+     - 10002
+     - 16
+     - +0.044
+     - +0.049
+     - +0.039
+     - +0.06
+   * - ff_wcs_1p32V_85C
+     - 10001
+     - 18
+     - +0.149
+     - +0.182
+     - +0.151
+     - −2.21
+   * - ff_wcs_1p32V_85C
+     - 10002
+     - 16
+     - +0.304
+     - +0.309
+     - +0.298
+     - +0.45
+
+Every sample meets the ±1 LSB limit with 0.34 LSB or less, and no search
+ended at code 0 or 31. The samples' draws changed with the drawn cells.
+
+Crossings on commit 1c7ee08
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run: ``make crossings`` on commit 1c7ee08, all four corners, seed set 1,
 with the comparator simulated from its extraction and the other cells from

@@ -117,8 +117,11 @@ first fails.
      - 8
      - samples a corner
 
-``make mismatch`` runs the converter's own configuration,
-``signoff/hazel_sar.toml``, with ``--samples``. ``make crossings`` runs
+``make mismatch`` runs ``benches/mismatch.toml``, which includes the
+converter's configuration whole and adds rows with ``samples`` on the dc
+bench's code error and decisions, because the converter's own dc rows hold
+for the nominal run and ``signoff sim`` judges them there alone. ``make
+crossings`` runs
 ``benches/crossings.toml``, which includes the converter's configuration whole
 and adds the four crossing corners and the switch sweep. The cells, the
 simulator settings and the rows are therefore the ones of sign-off, and
@@ -438,6 +441,115 @@ steps do not stand for the drawn comparator.
 
 Mismatch results
 ----------------
+
+Run: ``make mismatch`` on commit e3112e6, ss and ff, seed set 1, with every
+analog cell simulated from its extraction, at the simulator settings of
+sign-off. That version of the target ran the converter's own configuration
+with ``--samples``, and ``signoff sim`` judged the rows on the two nominal
+runs only (code error 1 LSB at both corners, decisions 15, first code
+2.24 µs, model against transistors 1 LSB, all met), because none of them
+has samples. The figures of the sixteen samples below were read from their
+run logs and were not judged by signoff, so the target now runs
+``benches/mismatch.toml`` with rows of its own on the samples. It has not
+been run again since.
+
+Every sample converts its six inputs within 1 LSB, and no trim search
+ended at code 0 or 31. The model's codes differ from the transistors' by up
+to 3 LSB on the samples. The model comparison is a nominal figure: in a
+sample run the model's block runs draw their own mismatch, which is not the
+converter's, so the model describes another part.
+
+.. list-table:: dc bench, eight mismatch samples a corner
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Largest error (LSB)
+     - Trim code
+     - Model against transistors (LSB)
+   * - ss_1p08V_m40C
+     - 10001
+     - 0
+     - 17
+     - 1
+   * - ss_1p08V_m40C
+     - 10002
+     - 0
+     - 14
+     - 2
+   * - ss_1p08V_m40C
+     - 10003
+     - 0
+     - 18
+     - 2
+   * - ss_1p08V_m40C
+     - 10004
+     - 0
+     - 13
+     - 2
+   * - ss_1p08V_m40C
+     - 10005
+     - 1
+     - 13
+     - 0
+   * - ss_1p08V_m40C
+     - 10006
+     - 0
+     - 18
+     - 1
+   * - ss_1p08V_m40C
+     - 10007
+     - 1
+     - 13
+     - 2
+   * - ss_1p08V_m40C
+     - 10008
+     - 0
+     - 14
+     - 1
+   * - ff_1p32V_85C
+     - 10001
+     - 1
+     - 16
+     - 2
+   * - ff_1p32V_85C
+     - 10002
+     - 1
+     - 14
+     - 2
+   * - ff_1p32V_85C
+     - 10003
+     - 1
+     - 17
+     - 3
+   * - ff_1p32V_85C
+     - 10004
+     - 1
+     - 14
+     - 2
+   * - ff_1p32V_85C
+     - 10005
+     - 1
+     - 15
+     - 2
+   * - ff_1p32V_85C
+     - 10006
+     - 1
+     - 17
+     - 2
+   * - ff_1p32V_85C
+     - 10007
+     - 1
+     - 14
+     - 3
+   * - ff_1p32V_85C
+     - 10008
+     - 1
+     - 15
+     - 2
+
+Mismatch on commit 1c7ee08
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run: ``make mismatch`` on commit 1c7ee08, ss and ff, seed set 1, with the
 comparator simulated from its extraction and the other cells from their

@@ -13,6 +13,7 @@ CROSSING_BENCHES ?= comparator trim switch_sweep
 # Given --samples, signoff also samples every other bench, so it runs alone.
 CROSSING_SAMPLES := 2
 
+MISMATCH_CONFIG := benches/mismatch.toml
 MISMATCH_CORNERS ?= ss_1p08V_m40C,ff_1p32V_85C
 MISMATCH_SAMPLES ?= 8
 
@@ -47,4 +48,4 @@ crossings-offset:
 	$(call sweep,crossings_offset,$(CROSSINGS_CONFIG),offset --corner $(CROSSINGS) --samples $(CROSSING_SAMPLES) --seed $(SWEEP_SEED))
 
 mismatch: netlists ctrl gds
-	$(call sweep,mismatch,$(SIGNOFF_CONFIG),dc --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) --seed $(SWEEP_SEED))
+	$(call sweep,mismatch,$(MISMATCH_CONFIG),dc --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) --seed $(SWEEP_SEED))

@@ -564,6 +564,17 @@ Sweep summary read figures from aborted runs
    signoff judges, so it was removed later, and both sweeps now print
    signoff's own table and exit with its status.
 
+Timestep too small in a first latch decision
+   With the drawn array and switches, one of the 20 offset runs at tt
+   (sample 9) stopped with "timestep too small" 2.2 ns after the first
+   latch edge that the bench drives itself. The same deck ran through
+   without ``xtrtol=7`` (123 CPU s instead of about 70), with ``xtrtol`` at
+   5 or 3, or with ``abstol=1e-13``, each with the same trimmed offset
+   (−0.130 LSB). The offset deck now sets ``abstol=1e-13`` for itself,
+   which was the fastest (64 CPU s), and all 60 runs of the three corners
+   finished (``signoff sim`` of the offset bench, trimmed −0.55 to
+   +0.50 LSB, 4,229 CPU s).
+
 Offset bench still two thirds of CI
    With the extracted comparator the 60 offset runs still cost about
    140 CPU s each, and CI took 40 minutes on an idle machine. A run with

@@ -107,7 +107,7 @@ synchroniser and eight clocks for the top plates to settle at vcm. It then
 searches the five trim bits from the top, with three comparisons for each
 bit and the majority kept, and starts converting. The first ``valid`` pulse
 comes 2.24 µs after the release at every corner (dc bench, transistors,
-CI run of commit 63e8417).
+CI run of commit 4b77787).
 
 Electrical characteristics
 --------------------------
@@ -117,9 +117,8 @@ ss (1.08 V, −40 °C, worst-case passives) and ff (1.32 V, 85 °C, best-case
 passives), with references of 0 and 1.0 V, vcm at 0.5 V and a 20 MHz clock.
 Min and max are the extremes over those corners, and typical is tt, except
 where a row names fewer corners. Every figure comes from the ``signoff run``
-of the CI run of commit 63e8417. "Transistors" means ngspice with the
-comparator extracted from its layout and the other cells from their
-schematics. "Model" means the Python model of ``hazel/model.py`` with its
+of the CI run of commit 4b77787. "Transistors" means ngspice with every
+analog cell extracted from its drawn layout. "Model" means the Python model of ``hazel/model.py`` with its
 parameters from block runs at the same corner in that run. One LSB is
 1.953 mV at the input.
 
@@ -157,51 +156,51 @@ parameters from block runs at the same corner in that run. One LSB is
      -
    * - Code error, six DC inputs
      - after calibration
-     - 0
-     - 0
-     - 0
+     - 1
+     - 1
+     - 1
      - LSB
      - transistors, dc bench
    * - Model against transistors
      - same six inputs and trim code
      - 0
      - 0
-     - 0
+     - 1
      - LSB
      - model and transistors, dc bench
    * - SNDR
      - 497.8 kHz, −0.5 dBFS, worst of 20 mismatch draws, 50 mVpp 3 MHz VDD ripple
-     - 59.6
-     - 60.1
-     - 60.3
+     - 59.5
+     - 60.0
+     - 60.0
      - dB
      - model
    * - ENOB
      - same
-     - 9.61
-     - 9.68
-     - 9.72
+     - 9.59
+     - 9.67
+     - 9.67
      - bit
      -  model
    * - SFDR
      - same, lowest of the draws
-     - 71.1
+     - 71.6
      - 71.7
-     - 71.9
+     - 71.7
      - dB
      - model
    * - INL, largest of the draws
      - endpoint fit
      -
-     - 0.415
-     - 0.452
+     - 0.55
+     - 0.59
      - LSB
      - model
    * - DNL, largest of the draws
      -
      -
-     - 0.22
-     - 0.25
+     - 0.28
+     - 0.31
      - LSB
      - model
    * - Missing codes
@@ -213,48 +212,48 @@ parameters from block runs at the same corner in that run. One LSB is
      - model
    * - Offset after calibration
      - inputs shorted, 20-run mismatch set a corner
-     - −0.52
+     - −0.55
      -
-     - +0.47
+     - +0.50
      - LSB
      - transistors, offset bench
    * - Comparator offset before trim
      - same runs, at the comparator
-     - −1.67
+     - −2.39
      -
-     - +4.10
+     - +2.76
      - mV
      - transistors, offset bench
    * - Trim step, largest
      - input-referred
-     - 0.40
-     - 0.69
-     - 0.94
+     - 0.41
+     - 0.66
+     - 0.91
      - LSB
      - transistors, trim bench
    * - Comparator noise, input-referred
      - preamplifier .noise, estimate
-     - 0.083
-     - 0.105
-     - 0.128
+     - 0.085
+     - 0.108
+     - 0.131
      - LSB rms
      - block run, model parameter
    * - kT/C noise, input-referred
      - differential, estimate
-     - 0.038
-     - 0.045
-     - 0.052
+     - 0.037
+     - 0.044
+     - 0.051
      - LSB rms
      - block run, model parameter
    * - Offset shift with VDD
      - trip point, ±25 mV on VDD
-     - 0.12
-     - 0.24
-     - 0.35
+     - 0.11
+     - 0.11
+     - 0.22
      - LSB/V
      - block run, model parameter
    * - Code spread under VDD ripple
-     - 50 mVpp 3 MHz square, 2 ns edges, ss at −40 and 85 °C
+     - 50 mVpp 3 MHz square, 2 ns edges, ss at −40 and 85 °C, inputs at +1.3 LSB, −0.9 V and 3 LSB above −0.375 V
      -
      - 0
      - 0
@@ -263,8 +262,8 @@ parameters from block runs at the same corner in that run. One LSB is
    * - Comparator decision, ±1 mV
      - ss at −40 and 85 °C
      -
-     - 4.33
-     - 4.58
+     - 4.46
+     - 4.70
      - ns
      - transistors, comparator bench
    * - First code after reset release
@@ -292,7 +291,7 @@ sample and decision in the model. The capacitor mismatch of the model is the
 kit's constant, not a simulation: the cap_cmim mismatch model draws each
 capacitor with a relative sigma of 1 % divided by the square root of its
 area in µm², which is 0.15 % for a 70 fF unit. The comparator's offset
-spread in the model (0.86 to 0.90 mV) is from eight mismatch runs of its
+spread in the model (1.17 to 1.40 mV) is from eight mismatch runs of its
 trip point at each corner.
 
 Power
@@ -307,8 +306,8 @@ Power
      - ff
      - Source
    * - Analog, VDD with both references and vcm
-     - 34.7 µW
-     - 26.9 µW
+     - 35.0 µW
+     - 27.7 µW
      - 44.4 µW
      - transistors, dc bench (limit 250 µW at tt)
    * - Controller
@@ -317,15 +316,18 @@ Power
      -
      - OpenROAD flow, typical library (1.2 V, 25 °C), routed parasitics
    * - Whole converter
-     - 75.7 µW
+     - 76.0 µW
      -
      -
      -
 
-At typical the analog part draws 29.2 µW from VDD and 5.4 µW from vref.
-Of the latter, 1.2 to 1.5 µW is the DAC's switching (the dc bench's energy
-figures of 1.15 to 1.52 pJ a conversion) and the rest the comparator's
-bias. The controller's figure is OpenSTA's on the routed design, with the
+The sampling gate drivers run from vref, so vref carries the DAC's
+switching, the sampling gates' charge and the comparator's bias. Without
+the bias, a conversion draws 4.0 to 5.2 pJ from vref at typical (the dc
+bench's energy figures), of which the model puts 0.7 to 1.0 pJ in the DAC's
+own switching. The rest is the gate charge of the 32 sampling switches and
+their lines (about 2.3 pF swung through 1 V) and the drivers' crossover
+current. The controller's figure is OpenSTA's on the routed design, with the
 activity of 200 conversions of the logic bench's power workload at 1 MS/s.
 The VCD is an RTL dump, so it annotates the ports and, through the drivers
 of nets of the same name, 194 pins in all, including the register outputs,
@@ -335,8 +337,8 @@ gates, 20.0 µW the registers and 10.4 µW the logic and port buffers. Each
 register group has its own clock gate (sg13g2_lgcp_1) that opens only in
 the cycles where the group can change, which took the controller from
 217 µW to 41 µW. Our aim for the controller was 40 µW, so it stays 1 µW
-above it. With the ENOB of the model at typical (9.68 bit), the whole
-converter's figure of merit P/(2^ENOB fs) is 92 fJ a conversion step.
+above it. With the ENOB of the model at typical (9.67 bit), the whole
+converter's figure of merit P/(2^ENOB fs) is 93 fJ a conversion step.
 
 Area
 ----
@@ -415,30 +417,31 @@ Curves
 
    INL and DNL of the draw with the lowest SNDR at the corner with the lowest
    SNDR, from a noiseless ramp of 32 points a code (model).
-   CI run of commit 63e8417.
+   CI run of commit 4b77787.
 
 .. figure:: model_spectrum.png
 
    Output spectrum of the same draw, 4096 samples of a −0.5 dBFS sine at
    497.8 kHz with comparator and kT/C noise and the supply ripple (model).
-   CI run of commit 63e8417.
+   CI run of commit 4b77787.
 
 .. figure:: trim_transfer.png
 
    Comparator trip point against trim code at each corner, with cal_done low
    as during the search (trim bench, extracted comparator).
-   CI run of commit 63e8417.
+   CI run of commit 4b77787.
 
 .. figure:: dac_energy.png
 
    Energy drawn from vref in one conversion. The dots are the six
    conversions of the dc bench at typical, with the comparator bias current
-   that also runs from vref taken off (transistors). The lines are the model
+   that also runs from vref taken off (transistors). They include the
+   sampling gate drivers, which run from vref. The lines are the model
    of this DAC's nominal array, and the same model for a binary array of the
    same total capacitance and smallest plate, switched trial and reset with
    the two sides in complement. The model counts only the arrays' own
    charge, without the drivers' capacitance and crossover current.
-   CI run of commit 63e8417.
+   CI run of commit 4b77787.
 
 Integration notes
 -----------------
@@ -446,8 +449,9 @@ Integration notes
 References
    Each bottom plate is driven to vref or vrefn by an inverter that runs
    from the reference, so the DAC's steps follow the references and not
-   VDD. A conversion draws 1.1 to 1.6 pJ from vref (dc bench at the three
-   corners, CI run of commit 63e8417) in short pulses on
+   VDD. A conversion draws 3.8 to 5.8 pJ from vref, the sampling gates'
+   charge included (dc bench at the three corners, CI run of commit
+   4b77787), in short pulses on
    the falling clock edges, and the comparator's bias takes a steady few
    microamperes from vref as well. The sampling gate drivers also run from
    vref, so that supply ripple cannot reach the sampled charge, and they

@@ -32,52 +32,73 @@ past the coarse step on both sides, so a coarse decision upset by up to 32 LSB
 
 ## Results
 
-Every figure below comes from ngspice with the kit's corner models. The
-comparator, with its trim bank, is simulated from the capacitance-only
-extraction of its drawn layout, and the sampling switches and their
-drivers, the top switches and the DAC from their xschem schematics. The model
-rows come from the Python model with its parameters from block runs at
-the same corner, and the controller rows from Icarus and the OpenROAD
-flow. The figures are from the CI run of commit 63e8417 in a fresh clone
-(`bash .ci/run`, which runs `signoff run` on both configurations).
-Corners: tt is tt, 1.2 V, 27 °C; ss is ss, 1.08 V, −40 °C with worst-case
-passives; ff is ff, 1.32 V, 85 °C with best-case passives. One LSB is
-1.953 mV at the input.
+Every figure below comes from ngspice with the kit's corner models, and
+every analog cell is simulated from the capacitance-only extraction of its
+drawn layout: the comparator with its trim bank, the capacitor arrays, the
+DAC drivers, the sampling switches and their gate drivers, and the top-plate
+switches. The model rows come from the Python model with its parameters
+from block runs of the same extractions at the same corner, and the
+controller rows from Icarus and the OpenROAD flow. The figures are from the
+CI run of commit 4b77787 in a fresh clone (`bash .ci/run`, which runs
+`signoff run` on every configuration). Corners: tt is tt, 1.2 V, 27 °C; ss
+is ss, 1.08 V, −40 °C with worst-case passives; ff is ff, 1.32 V, 85 °C with
+best-case passives. One LSB is 1.953 mV at the input. Rows marked "ours"
+are the project's own rows, in its configurations, and not locked.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Largest code error, six DC inputs after calibration | ±2 LSB | 0 | 0 | 0 | dc bench, extracted comparator |
-| First valid code after reset release | 5 µs | 2.24 µs | 2.24 µs | 2.24 µs | dc bench, extracted comparator |
-| Coarse decisions in a conversion, largest | 8 | 8 | 8 | 8 | dc bench, extracted comparator |
-| Decisions in a conversion, largest | 15 | 15 | 15 | 15 | dc bench, extracted comparator |
-| Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 34.7 µW | 26.9 µW | 44.4 µW | dc bench, extracted comparator |
-| Trimmed offset, 20 mismatch runs a corner | ±1 LSB | −0.38 to +0.34 | −0.20 to +0.20 | −0.52 to +0.47 | offset bench, extracted comparator |
-| Trimmed offset at vcm ± 25 mV, same runs | (R7, reported) | −0.41 to +0.35 | −0.23 to +0.21 | −0.54 to +0.48 | offset bench, extracted comparator |
-| Untrimmed offset at the comparator, same runs | reported | −1.58 to +3.32 mV | −1.64 to +2.60 mV | −1.67 to +4.10 mV | offset bench, extracted comparator |
-| Largest trim step (smallest) | 2 LSB | 0.69 (0.60) LSB | 0.40 (0.36) LSB | 0.94 (0.81) LSB | trim bench, extracted comparator |
-| Trim range at the comparator | (±8 mV, plan) | −15.6 to +15.1 mV | −9.6 to +9.2 mV | −21.3 to +20.6 mV | trim bench, extracted comparator |
-| Decision for ±1 mV, −40 / 85 °C | 10 ns (ss, 1.08 V) | | 4.33 / 4.58 ns | | comparator bench, extracted comparator, both configurations |
-| Decision for ±1 mV at 1.055 V, −40 / 85 °C | (5 ns, plan) | | 4.53 / 4.72 ns | | comparator bench, extracted comparator, both configurations |
-| Code spread under 50 mVpp, 3 MHz supply ripple, −40 / 85 °C | 2 LSB (stretch 1) | | 0 / 0 LSB | | ripple bench, extracted comparator |
-| Top-plate common-mode step at the first opening | (20 mV, plan) | 0.05 mV | 0.01 mV | 0.10 mV | dc bench, extracted comparator |
-| Lag of the first fine step at the latch edge, top plates | (0.25 LSB, plan) | 0.004 LSB | 0.006 LSB | 0.004 LSB | dc bench, extracted comparator |
-| Lag of the first fine step at the latch edge, preamplifier output | (0.25 LSB, plan) | 0.017 LSB | 0.021 LSB | 0.010 LSB | dc bench, extracted comparator |
-| SNDR, 497.8 kHz at −0.5 dBFS, worst of 20 mismatch draws | 54 dB (stretch 57) | 60.1 dB | 60.3 dB | 59.6 dB | model bench |
-| ENOB, same | | 9.68 | 9.72 | 9.61 | model bench |
-| SFDR, lowest of the draws | | 71.7 dB | 71.1 dB | 71.9 dB | model bench |
-| INL / DNL, largest of the draws | | 0.415 / 0.22 LSB | 0.405 / 0.25 LSB | 0.452 / 0.22 LSB | model bench |
-| Model against transistors, six DC inputs | ±1 LSB | 0 | 0 | 0 | dc bench, model and extracted comparator |
+| Largest code error, six DC inputs after calibration | ±2 LSB | 1 | 1 | 1 | dc bench |
+| First valid code after reset release | 5 µs | 2.24 µs | 2.24 µs | 2.24 µs | dc bench |
+| Coarse decisions in a conversion, largest | 8 | 8 | 8 | 8 | dc bench |
+| Decisions in a conversion, largest | 15 | 15 | 15 | 15 | dc bench |
+| Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 35.0 µW | 27.7 µW | 44.4 µW | dc bench |
+| Trimmed offset, 20 mismatch runs a corner | ±1 LSB | −0.33 to +0.28 | −0.16 to +0.20 | −0.55 to +0.50 | offset bench |
+| Trimmed offset at vcm ± 25 mV, same runs | (R7, reported) | −0.33 to +0.28 | −0.17 to +0.21 | −0.54 to +0.52 | offset bench |
+| Untrimmed offset at the comparator, same runs | reported | −2.27 to +2.39 mV | −2.25 to +2.12 mV | −2.39 to +2.76 mV | offset bench |
+| Largest trim step (smallest) | 2 LSB; 1 LSB (ours) | 0.66 (0.59) LSB | 0.41 (0.36) LSB | 0.91 (0.83) LSB | trim bench |
+| Trim range at the comparator | (±8 mV, plan) | −15.6 to +15.5 mV | −9.6 to +9.5 mV | −21.4 to +21.2 mV | trim bench |
+| Decision for ±1 mV, −40 / 85 °C | 10 ns (ss, 1.08 V) | | 4.46 / 4.70 ns | | comparator bench, both configurations |
+| Decision for ±1 mV at 1.055 V, −40 / 85 °C | (5 ns, plan) | | 4.67 / 4.86 ns | | comparator bench |
+| Code spread under 50 mVpp, 3 MHz supply ripple, near mid-scale, −40 / 85 °C | 2 LSB (stretch 1) | | 0 / 0 LSB | | ripple bench |
+| Same at −0.9 V, −40 / 85 °C | 2 LSB, aim 1 (ours) | | 0 / 0 LSB | | ripple_low bench |
+| Same 3 LSB above the coarse threshold at −0.375 V, −40 / 85 °C | 2 LSB, aim 1 (ours) | | 0 / 0 LSB | | ripple_edge bench |
+| Top-plate common-mode step at the first opening | (20 mV, plan) | 0.007 mV | 0.026 mV | 0.033 mV | dc bench |
+| Lag of the first fine step at the latch edge, top plates | (0.25 LSB, plan) | 0.004 LSB | 0.005 LSB | 0.003 LSB | dc bench |
+| Lag of the first fine step at the latch edge, preamplifier output | (0.25 LSB, plan) | 0.016 LSB | 0.022 LSB | 0.010 LSB | dc bench |
+| SNDR, 497.8 kHz at −0.5 dBFS, worst of 20 mismatch draws | 54 dB (stretch 57) | 60.0 dB | 59.8 dB | 59.5 dB | model bench |
+| ENOB, same | | 9.67 | 9.64 | 9.59 | model bench |
+| SFDR, lowest of the draws | | 71.7 dB | 71.6 dB | 71.6 dB | model bench |
+| INL / DNL, largest of the draws | | 0.55 / 0.28 LSB | 0.57 / 0.25 LSB | 0.59 / 0.31 LSB | model bench |
+| Model against transistors, six DC inputs | ±1 LSB | 0 | 1 | 1 | dc bench, model and transistors |
+| DAC array: largest unit error / fine span against 63/32 units | 0.25 LSB / ±0.1 % (ours) | 0.047 LSB / −0.007 % | 0.043 LSB / −0.052 % | 0.052 LSB / +0.047 % | array's ac bench, own configuration |
+| DAC array: top-plate parasitic beyond the plates, a side | 75 fF (ours) | 15.0 fF | 15.0 fF | 15.0 fF | array's ac bench, own configuration |
+| DAC drivers: a plate settled to 1/4 LSB of a 1 V step | 10 ns (ours) | 6.17 ns | 7.74 ns | 4.63 ns | drivers' settling bench, own configuration |
+| Sampling network: tracking error at the end of sampling, 1 V step through 1 kΩ | 0.49 mV (ours) | 0.006 mV | 0.001 mV | 0.025 mV | sample_track bench, own configuration |
+| Top switch: common-mode step at opening | 20 mV (ours) | 0.012 mV | 0.026 mV | 0.026 mV | top_open bench, own configuration |
 | Failed checks of the controller against its reference model | 0 | 0 | | | logic bench, Icarus |
 | Output bits unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Router violations of the controller | 0 | 0 | | | flow bench, OpenROAD |
 | Worst setup / hold slack, slow and fast corners, 5 % derate | 0 ns | 3.69 / 0.097 ns | | | flow bench, OpenROAD |
 | Controller power at 1 MS/s, typical library | (40 µW, aim) | 41.0 µW | | | flow bench, OpenSTA with the logic bench's activity |
 
+The array's figures are from `signoff run signoff/cdac_array.toml` on
+commit 4b77787 plus the fix of its rows' reasons (in that CI run the array's
+configuration stopped on its rows, which lacked the reason that tells
+signoff the array has no supply); every other figure is from the CI run.
+
+The code error of 1 LSB comes from the inputs that lie within a third of
+an LSB of a code transition (−0.3753, −0.0006 and +0.2496 V, for example),
+where the trimmed offset of a few tenths of an LSB and the array's INL
+decide the code. The model's INL rose from about 0.42 LSB on the schematic
+array to 0.55 to 0.59 LSB on the extracted one. Most of it is the smallest
+fine plate, which at the kit's minimum MIM size extracts 0.16 fF above its
+weight, with the other fine plates sized to keep the span right.
+
 No search of the 60 offset runs ended at code 0 or 31. The trim search runs
 half a step low, so it ends within about half a trim step of zero on either
 side. The attenuation from the DAC to the comparator, which turns comparator
-millivolts into converter LSB, is measured in each bench: 0.70 to 0.73 in
-the offset bench and 0.78 to 0.80 in the trim bench, whose step drives all
+millivolts into converter LSB, is measured in each bench: 0.73 to 0.76 in
+the offset bench and 0.82 to 0.83 in the trim bench, whose step drives all
 sixteen units at once. Both benches load the comparator with the two
 capacitor arrays and hold the bottom plates through 1 kΩ, without the DAC
 drivers. The first fine decision after eight full-scale coarse decisions

@@ -334,6 +334,20 @@ Fine span moved between corners
    The wider rim set the pitch to 8.85 µm instead of about 8.2, so the
    dummies are 4.5 µm deep to keep one side under 3,500 µm².
 
+INL sawtooth not from the fine span (open)
+   The review read the model's INL sawtooth of about 0.3 LSB a unit as a
+   fine span 0.5 % too large. The schematic array's span was +0.015 %
+   (the model's own ac run of the array at tt), and with those
+   capacitances the nominal model (no mismatch, no noise) has 0.03 LSB of
+   INL, so the span was not the cause. On the extracted array the span is
+   right to 0.05 %, but the nominal INL is 0.15 LSB. The Cu/32 plate at the
+   kit's minimum MIM size extracts 2.38 fF against 2.22 fF, which alone
+   gives 0.13 LSB, and the other fine plates, sized to keep the span right,
+   give the rest (the model with the extracted tt capacitances, one plate
+   at a time set to its ideal value). The worst of 20 mismatch draws then
+   shows 0.55 to 0.59 LSB. A unit of about 76 fF would let Cu/32 be drawn
+   at its weight. That is not done.
+
 Units next to the fine links
    The six units that the fine plates' top links touch carry about
    0.15 fF more than the others. The first placement put them at the first

@@ -7,6 +7,78 @@ machine (8 cores). A run's wall time with all cores busy is close to its
 CPU time, so the totals hold for a smaller machine too, while the CI time
 scales with the cores.
 
+Every analog cell extracted
+---------------------------
+
+With every analog cell drawn and simulated from its extraction, ``bash
+.ci/run`` in a fresh clone of commit 4b77787, with ../shared beside it, HOME
+unset and nothing else running, took 1595 s (26.6 minutes), of which
+``make test`` took 1562 s. ``make test`` runs the six configurations side
+by side, and the converter's sets the end: its rows took 1402 s and its two
+planted faults 146 s. The wall time of each run of the converter's
+configuration, read from the times of its files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - s a run
+     - s in all
+   * - comparator
+     - 2
+     - 69 to 74
+     - 143
+   * - trim
+     - 3
+     - 201 to 272
+     - 683
+   * - offset
+     - 60
+     - 42 to 115
+     - 4187
+   * - dc (deck, then the model's block runs)
+     - 3
+     - 519 to 525
+     - 1563
+   * - ripple
+     - 2
+     - 423 to 446
+     - 869
+   * - ripple_low
+     - 2
+     - 449 to 480
+     - 929
+   * - ripple_edge
+     - 2
+     - 397 to 405
+     - 802
+   * - model (block runs, then 20 draws)
+     - 3
+     - 148 to 203
+     - 527
+   * - logic
+     - 1
+     - 5
+     - 5
+   * - flow (two threads)
+     - 1
+     - 329
+     - 329
+
+The runs add up to about 10,000 s, against about 6,900 s before the cells
+were drawn. Two things added most of it: the four runs of the off-centre
+ripple benches, and the extracted cells, which made each run of the whole
+converter about 1.7 times as long. The first drawn sampling switches had
+four and eight fingers, and Magic extracts every finger as a transistor, so
+a dc run at typical took 669 CPU s against 307 s with the schematic cells.
+With two and four fingers it took 430 CPU s (``signoff sim`` on an
+otherwise idle machine), and the design notes give the details. The offset
+deck sets a tighter current tolerance of its own (design notes), and its
+runs took about 70 s each against 56 s before. In the array's configuration
+of that run the rows stopped on a missing reason (the deck uses no supply);
+the reason was restored and the configuration passes on its own in 66 s.
+
 Time of each bench
 ------------------
 

@@ -77,7 +77,9 @@ otherwise idle machine), and the design notes give the details. The offset
 deck sets a tighter current tolerance of its own (design notes), and its
 runs took about 70 s each against 56 s before. In the array's configuration
 of that run the rows stopped on a missing reason (the deck uses no supply);
-the reason was restored and the configuration passes on its own in 66 s.
+the reason was restored, and the configuration then passed on its own
+(``signoff run signoff/cdac_array.toml``) and in the CI run of the next
+commits.
 
 Time of each bench
 ------------------

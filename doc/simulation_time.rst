@@ -78,8 +78,24 @@ deck sets a tighter current tolerance of its own (design notes), and its
 runs took about 70 s each against 56 s before. In the array's configuration
 of that run the rows stopped on a missing reason (the deck uses no supply);
 the reason was restored, and the configuration then passed on its own
-(``signoff run signoff/cdac_array.toml``) and in the CI run of the next
-commits.
+(``signoff run signoff/cdac_array.toml``).
+
+A second run of the same script, in a fresh clone of commit 8af3189 (the
+array's reasons restored, documents, and the same circuits), passed with
+``SIGNOFF PASS`` on all six configurations but took 1888 s, of which
+``make test`` took 1860 s (31.0 minutes), over the 30-minute aim. Every
+ngspice run was slower than in the first run (offset runs 61 to 123 s, dc
+runs 580 to 628 s, about 11,500 s in all against 10,000 s), so the machine
+ran slower during it. The converter's rows took 1637 s and its faults
+209 s.
+
+The converter's runs start in the order of its rows, with the locked rows
+first, so the four off-centre ripple runs (400 to 580 s each) start last,
+about 1050 s into the run, and set its end while most cores stand idle.
+Started with the dc runs they would end the run about 200 s earlier, but
+the project cannot reorder the locked rows, and a row of its own listed in
+a file included before the limits still ran after them (``signoff sim``
+with one core). This stays open.
 
 Time of each bench
 ------------------

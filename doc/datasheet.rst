@@ -27,7 +27,8 @@ Features
 --------
 
 - 10 bits, 2 Vpp differential full scale, 1 MS/s from a 20 MHz clock
-- bottom-plate sampling on cap_cmim arrays, no ideal or behavioural part in the analog path
+- bottom-plate sampling on cap_cmim arrays, no ideal or behavioural part in the analog path, and every analog cell drawn and simulated from its extraction
+- sampling gates and switch wells on vref, so that supply ripple does not reach the sampled charge at any input level
 - coarse search on sixteen equal units that stops as soon as two neighbouring decisions disagree, then seven binary fine decisions that overlap the coarse step by half a unit
 - comparator of a resistively loaded preamplifier and a StrongARM latch, with a five-bit capacitive trim bank on the latch nodes
 - offset trim by a majority-voted binary search at every reset release, first code 2.24 µs after release

@@ -241,7 +241,6 @@ yet, and wait for them.
      - The array's own row ``top_parasitic`` (15 fF a side on its
        extraction, ``signoff run`` of ``signoff/cdac_array.toml``), and the
        converter's row ``trim_step_budget``, the trim bench at every corner
-       on the extracted array and comparator (0.91 LSB at ff in
-       ``signoff sim`` of the trim bench before the CI run; the CI figures
-       are in the README).
+       on the extracted array and comparator (0.66, 0.41 and 0.91 LSB at
+       tt, ss and ff in the CI run of commit 4b77787).
 

@@ -442,16 +442,15 @@ steps do not stand for the drawn comparator.
 Mismatch results
 ----------------
 
-Run: ``make mismatch`` on commit e3112e6, ss and ff, seed set 1, with every
+Run: ``make mismatch`` on commit 888921b, ss and ff, seed set 1, with every
 analog cell simulated from its extraction, at the simulator settings of
-sign-off. That version of the target ran the converter's own configuration
-with ``--samples``, and ``signoff sim`` judged the rows on the two nominal
-runs only (code error 1 LSB at both corners, decisions 15, first code
-2.24 µs, model against transistors 1 LSB, all met), because none of them
-has samples. The figures of the sixteen samples below were read from their
-run logs and were not judged by signoff, so the target now runs
-``benches/mismatch.toml`` with rows of its own on the samples. It has not
-been run again since.
+sign-off. ``signoff sim`` exited 0: the nominal runs meet every dc row (code
+error 1 LSB at both corners, decisions 15, first code 2.24 µs, model
+against transistors 1 LSB), and the rows on the samples are met (code error
+0 to 1 LSB, decisions 15). A first run on commit e3112e6 ran the
+converter's own configuration with ``--samples``, and signoff judged only
+its nominal runs there, because none of its rows has samples. The sixteen
+samples came out the same in both runs.
 
 Every sample converts its six inputs within 1 LSB, and no trim search
 ended at code 0 or 31. The model's codes differ from the transistors' by up

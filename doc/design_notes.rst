@@ -589,6 +589,13 @@ Timestep too small in a first latch decision
    finished (``signoff sim`` of the offset bench, trimmed −0.55 to
    +0.50 LSB, 4,229 CPU s).
 
+Array rows without their reason
+   The array's rows first carried a reason saying the array has no supply,
+   which read as a stray remark and was taken out. signoff then stopped
+   every row of the array's configuration, because its ac deck never uses
+   ``{vdd}`` and a row on such a deck must say so in its reason. The
+   reasons are back.
+
 Offset bench still two thirds of CI
    With the extracted comparator the 60 offset runs still cost about
    140 CPU s each, and CI took 40 minutes on an idle machine. A run with

@@ -43,9 +43,9 @@ sim: all
 	@grep -h '^conversion\|^model [0-9]\|^dc:' $(SIM_RUN).dc/spec/dc/$(TYPICAL)/command.log
 	@grep -q '^error_lsb = ' $(SIM_RUN).dc/spec/dc/$(TYPICAL)/command.log
 
-# Every configuration runs, side by side, even when another one fails. The
-# drawn cells' own configurations are short and fill the cores that the
-# converter's last long runs leave idle. Each log is printed when all are done.
+# Every configuration runs, side by side, even when another one fails, so the
+# drawn cells' short configurations overlap the converter's long one. Each log
+# is printed when all are done, and a configuration that left no status fails.
 test: all
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/log; \

@@ -103,7 +103,7 @@ sixteen units at once. Both benches load the comparator with the two
 capacitor arrays and hold the bottom plates through 1 kΩ, without the DAC
 drivers. The first fine decision after eight full-scale coarse decisions
 resolves ±¼ LSB correctly at ss, −40 °C, 1.055 V (`make recovery` on
-commit 1c7ee08, extracted comparator, 0.036 LSB of memory). The corner crossings and the
+commit b54fe8e, every analog cell extracted, 0.046 LSB of memory). The corner crossings and the
 converter's mismatch sweep, both run outside CI, are in `doc/corners.rst`.
 CPU time and CI time are in `doc/simulation_time.rst`. The datasheet,
 with the timing, the power split, the area and notes for integration, is

@@ -129,8 +129,9 @@ the comparator with its trim bank (8,669 µm²), one side's capacitor array
 configuration also holds one row on its cell alone, simulated on the
 extraction at the three corners: the array's unit and fine-span error from
 an ac run, the drivers' settling, the sampling network's tracking and the
-top switch's common-mode step at opening. The areas and layout pictures are
-in the datasheet.
+top switch's common-mode step at opening. The areas are signoff's figures
+in the CI run of commit 8af3189, and they and the layout pictures are in the
+datasheet.
 
 ![drawn capacitor array](doc/cdac_array_layout.png)
 

@@ -89,6 +89,11 @@ runs 580 to 628 s, about 11,500 s in all against 10,000 s), so the machine
 ran slower during it. The converter's rows took 1637 s and its faults
 209 s.
 
+A third run, in a fresh clone of commit d2fa5b7 (documents and the
+sweeps' configurations changed since), passed with ``SIGNOFF PASS`` on all
+six configurations in 1806 s, of which ``make test`` took 1768 s
+(29.5 minutes).
+
 The converter's runs start in the order of its rows, with the locked rows
 first, so the four off-centre ripple runs (400 to 580 s each) start last,
 about 1050 s into the run, and set its end while most cores stand idle.

@@ -83,8 +83,9 @@ the entry says so and the item is listed in ``signoff/pending``.
      - The half-unit move of R1 raises the common mode by 26 mV first, so
        the fine decisions stay within 0.5 V ± 26 mV. The preamplifier is
        designed for 0.45 to 0.55 V.
-     - offset bench prints the trimmed offset at vcm ± 25 mV with the code
-       found at vcm.
+     - offset_cm bench: the trimmed offset at vcm ± 25 mV with the code
+       found at vcm, on the nominal sample at each corner, held by our own
+       rows within ±1 LSB and within 0.25 LSB of the offset at vcm.
    * - R8
      - medium
      - The sampling gate's resistance changes by 5x over the input range,

@@ -103,7 +103,13 @@ Supply ripple away from mid-scale
    comparator, other cells from their schematics. When the switch was
    drawn with two and four fingers instead of four and eight, the wider
    fingers' lower threshold brought the variation to 0.069 ns (switch
-   sweep, ss, −40 °C, schematic and extracted alike).
+   sweep, ss, −40 °C, schematic and extracted alike). The switch is now
+   drawn with one NMOS finger of 20 µm beside two PMOS fingers of 18 µm,
+   three extracted transistors instead of six, which takes about 29 % off
+   every run of the whole converter (a 3.6 µs ripple run at ss, −40 °C
+   with the switch's fingers merged: 176 s of CPU against 248 s). The
+   variation is 0.076 ns (switch sweep on the extraction, ss, −40 °C,
+   1.08 V).
 
 Settling measure caught the next edge
    A ``cross=last`` measure in the DAC settling bench picked up the next

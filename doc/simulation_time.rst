@@ -94,6 +94,19 @@ sweeps' configurations changed since), passed with ``SIGNOFF PASS`` on all
 six configurations in 1806 s, of which ``make test`` took 1768 s
 (29.5 minutes).
 
+The offset bench then lost its two common-mode frames (the trimmed trip
+point with the plates 25 mV above and below vcm), which took a third of each
+of its 60 runs. In the run of d2fa5b7 they differed from the trimmed offset
+at vcm by at most 0.068 LSB in any of the 60 samples, about the resolution
+of the bench's bisection, so the shift is systematic and does not need the
+mismatch set. The offset_cm bench now measures it on the nominal sample at
+each corner, with rows of our own. A fourth run, in a fresh clone of commit
+cddb113, passed with ``SIGNOFF PASS`` on all six configurations in 1716 s,
+of which ``make test`` took 1686 s (28.1 minutes). The 60 offset runs took
+57 s each on average (3431 s in all, against 4187 to 4500 s), but the dc and
+ripple runs were again slower than in the first run (dc 588 to 617 s, the
+off-centre ripple runs 532 to 591 s).
+
 The converter's runs start in the order of its rows, with the locked rows
 first, so the four off-centre ripple runs (400 to 580 s each) start last,
 about 1050 s into the run, and set its end while most cores stand idle.

@@ -3,13 +3,15 @@
 set ports {vin bot ngate pgate vref vss}
 set pitch 8.2
 
-# total width, length and fingers as in the schematic
+# total width, length and fingers as in the schematic. Magic extracts every finger as
+# a transistor of its own, and the 32 switches are a third of the converter's
+# transistors, so they are drawn with as few fingers as the pitch allows.
 set nmos_w 20.0
 set nmos_l 0.4
-set nmos_nf 2
+set nmos_nf 1
 set pmos_w 36.0
 set pmos_l 0.2
-set pmos_nf 4
+set pmos_nf 2
 
 lassign $ports vin bot ngate pgate well substrate
 
@@ -58,78 +60,68 @@ proc device {name model x y w l nf gate_side} {
     return [list $strips $gates $diffusion_y $gate_y [expr {$y2 - $y1}]]
 }
 
-# A tap strip under a rail that runs through the cell. The well tap stops short of
-# the cell's sides to keep the well's enclosure within the cell.
-proc tap {diffusion contact y inset} {
+# A tap strip from x1 to x2 under a rail that runs through the cell
+proc tap {diffusion contact y x1 x2} {
     global pitch
-    rect $diffusion $inset $y [expr {$pitch - $inset}] [expr {$y + 0.36}]
-    rect $contact [expr {$inset + 0.1}] [expr {$y + 0.1}] [expr {$pitch - $inset - 0.1}] [expr {$y + 0.26}]
+    rect $diffusion $x1 $y $x2 [expr {$y + 0.36}]
+    rect $contact [expr {$x1 + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.26}]
     rect metal1 0 [expr {$y + 0.05}] $pitch [expr {$y + 0.31}]
 }
 
-# gate pads joined on Metal1 under a Metal2 line that runs through the cell
+# gate pads joined on Metal1 under a Metal2 line that runs through the cell; a lone
+# pad gets 0.5 um of Metal1 for the area rule
 proc gate_line {net gates gate_y} {
     global pitch
-    rect metal1 [expr {[lindex $gates 0] - 0.18}] [expr {$gate_y - 0.105}] \
-        [expr {[lindex $gates end] + 0.18}] [expr {$gate_y + 0.105}]
+    set reach [expr {[llength $gates] > 1 ? 0.18 : 0.25}]
+    rect metal1 [expr {[lindex $gates 0] - $reach}] [expr {$gate_y - 0.105}] \
+        [expr {[lindex $gates end] + $reach}] [expr {$gate_y + 0.105}]
     foreach gx $gates { via via1 $gx $gate_y }
     pin $net metal2 0 [expr {$gate_y - 0.13}] $pitch [expr {$gate_y + 0.13}]
 }
 
 load sample_switch
-set centre [expr {$pitch / 2}]
 
-# rows from the bottom: substrate tap, NMOS with its gates below, PMOS with its gates
-# above, well tap
-tap psubdiff psubdiffcont 0 0
-lassign [device XM5 sg13_lv_nmos $centre 0.86 $nmos_w $nmos_l $nmos_nf bottom] \
+# NMOS at the left with its gate pad below, PMOS at the right in its well with
+# its gate pads above, side by side between the substrate tap and the well tap
+set nmos_x 1.4
+set pmos_x 5.6
+set nmos_y 0.86
+set pmos_y 2.0
+tap psubdiff psubdiffcont 0 0 $pitch
+lassign [device XM5 sg13_lv_nmos $nmos_x $nmos_y $nmos_w $nmos_l $nmos_nf bottom] \
     nstrips ngates ny ngate_y nheight
-set pmos_y [expr {0.86 + $nheight + 0.8}]
-lassign [device XM6 sg13_lv_pmos $centre $pmos_y $pmos_w $pmos_l $pmos_nf top] \
+lassign [device XM6 sg13_lv_pmos $pmos_x $pmos_y $pmos_w $pmos_l $pmos_nf top] \
     pstrips pgates py pgate_y pheight
-set well_y [snap [expr {$pmos_y + $pheight + 0.5}]]
-tap nsubdiff nsubdiffcont $well_y 0.3
+set well_x [expr {$pmos_x - 2.2}]
+set well_y [snap [expr {max($nmos_y + $nheight, $pmos_y + $pheight) + 0.5}]]
+tap nsubdiff nsubdiffcont $well_y [expr {$well_x + 0.3}] [expr {$pitch - 0.3}]
 set top [expr {$well_y + 0.66}]
-rect nwell 0 $pmos_y $pitch $top
+rect nwell $well_x [expr {$pmos_y - 0.5}] $pitch $top
 
 gate_line $ngate $ngates $ngate_y
 gate_line $pgate $pgates $pgate_y
 
-# Even strips go to vin and odd ones to bot, each on its own Metal2 line across the
-# device. vin lines run through the cell, bot lines span their strips only.
-set quarter_n [expr {$nmos_w / $nmos_nf / 4}]
-set quarter_p [expr {$pmos_w / $pmos_nf / 4}]
-set lines [list [list $nstrips [expr {$ny - $quarter_n}] [expr {$ny + $quarter_n}]] \
-    [list $pstrips [expr {$py + $quarter_p}] [expr {$py - $quarter_p}]]]
-set vin_ys {}
-set bot_ys {}
-foreach line $lines {
-    lassign $line strips vin_y bot_y
-    lappend vin_ys $vin_y
-    lappend bot_ys $bot_y
+# Even strips go to vin and odd ones to bot, on two Metal2 lines across both
+# devices at a quarter and three quarters of the NMOS finger. The vin line runs
+# through the cell; bot rises on Metal3 from the PMOS's middle strip to the unit above.
+set vin_y [snap [expr {$nmos_y + $nmos_w / 4}]]
+set bot_y [snap [expr {$nmos_y + 3 * $nmos_w / 4}]]
+foreach strips [list $nstrips $pstrips] {
     set i 0
     foreach sx $strips {
         via via1 $sx [expr {$i % 2 ? $bot_y : $vin_y}]
         incr i
     }
-    rect metal2 0 [expr {$vin_y - 0.13}] $pitch [expr {$vin_y + 0.13}]
-    # at least 0.6 um long, for the Metal2 area rule where one strip goes to bot
-    rect metal2 [expr {[lindex $strips 1] - 0.3}] [expr {$bot_y - 0.13}] \
-        [expr {[lindex $strips end-1] + 0.3}] [expr {$bot_y + 0.13}]
 }
-
-# Metal3 straps: vin joins its two lines at the left, bot rises through the cell
-# at the centre to the unit above
-set vin_x 0.6
-foreach y $vin_ys { via via2 $vin_x $y }
-rect metal3 [expr {$vin_x - 0.1}] [expr {[lindex $vin_ys 0] - 0.15}] \
-    [expr {$vin_x + 0.1}] [expr {[lindex $vin_ys 1] + 0.15}]
-set bot_x [lindex $nstrips 1]
-foreach y $bot_ys { via via2 $bot_x $y }
-rect metal3 [expr {$bot_x - 0.1}] [expr {[lindex $bot_ys 0] - 0.15}] [expr {$bot_x + 0.1}] $top
+rect metal2 0 [expr {$vin_y - 0.13}] $pitch [expr {$vin_y + 0.13}]
+set bot_x [lindex $pstrips 1]
+rect metal2 [expr {[lindex $nstrips 1] - 0.3}] [expr {$bot_y - 0.13}] \
+    [expr {$bot_x + 0.3}] [expr {$bot_y + 0.13}]
+via via2 $bot_x $bot_y
+rect metal3 [expr {$bot_x - 0.1}] [expr {$bot_y - 0.15}] [expr {$bot_x + 0.1}] $top
 
 # ports in the schematic's order
-pin $vin metal2 0 [expr {[lindex $vin_ys 0] - 0.13}] 0.4 [expr {[lindex $vin_ys 0] + 0.13}]
+pin $vin metal2 0 [expr {$vin_y - 0.13}] 0.4 [expr {$vin_y + 0.13}]
 pin $bot metal3 [expr {$bot_x - 0.1}] [expr {$top - 0.4}] [expr {$bot_x + 0.1}] $top
 pin $well metal1 0 [expr {$well_y + 0.05}] 0.4 [expr {$well_y + 0.31}]
 pin $substrate metal1 0 0.05 0.4 0.31

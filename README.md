@@ -53,7 +53,8 @@ are the project's own rows, in its configurations, and not locked.
 | Decisions in a conversion, largest | 15 | 15 | 15 | 15 | dc bench |
 | Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 35.0 µW | 27.7 µW | 44.4 µW | dc bench |
 | Trimmed offset, 20 mismatch runs a corner | ±1 LSB | −0.33 to +0.28 | −0.16 to +0.20 | −0.55 to +0.50 | offset bench |
-| Trimmed offset at vcm ± 25 mV, same runs | (R7, reported) | −0.33 to +0.28 | −0.17 to +0.21 | −0.54 to +0.52 | offset bench |
+| Trimmed offset at vcm + 25 / − 25 mV, nominal sample | ±1 LSB (ours) | +0.30 / +0.27 | +0.17 / +0.18 | +0.40 / +0.40 | offset_cm bench, CI run of cddb113 |
+| Shift of the trimmed offset over vcm ± 25 mV, nominal sample | 0.25 LSB (ours) | 0.031 | 0.001 | 0.033 | offset_cm bench, CI run of cddb113 |
 | Untrimmed offset at the comparator, same runs | reported | −2.27 to +2.39 mV | −2.25 to +2.12 mV | −2.39 to +2.76 mV | offset bench |
 | Largest trim step (smallest) | 2 LSB; 1 LSB (ours) | 0.66 (0.59) LSB | 0.41 (0.36) LSB | 0.91 (0.83) LSB | trim bench |
 | Trim range at the comparator | (±8 mV, plan) | −15.6 to +15.5 mV | −9.6 to +9.5 mV | −21.4 to +21.2 mV | trim bench |

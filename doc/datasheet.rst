@@ -370,9 +370,9 @@ placed together, so the total leaves out the wiring between them.
      - 2
      - 4,505 µm²
    * - Sampling switch (``sample_switch``)
-     - 8.2 × 23.4 µm
+     - 8.2 × 22.7 µm
      - 32
-     - 6,180 µm²
+     - 6,013 µm²
    * - Sampling gate driver (``sample_driver``)
      - 5.9 × 15.0 µm
      - 2
@@ -390,12 +390,12 @@ placed together, so the total leaves out the wiring between them.
    * - Whole converter
      -
      -
-     - about 35,800 µm² of cells before the wiring between them (about
-       59,300 µm² with the flow's die)
+     - about 35,600 µm² of cells before the wiring between them (about
+       59,100 µm² with the flow's die)
 
-The sampling switch is drawn with few, wide fingers (two in the NMOS, four
-in the PMOS), which makes it taller than a compact layout of the same
-devices, because Magic's extraction turns every finger into a transistor of
+The sampling switch is drawn with few, wide fingers (one in the NMOS, two
+in the PMOS, side by side), which makes it taller than a compact layout of
+the same devices, because Magic's extraction turns every finger into a transistor of
 its own and 32 switches sit in every converter simulation.
 
 .. figure:: cdac_array_layout.png

@@ -416,6 +416,8 @@ Converter ran twice as long with the extracted switches
    inverters with two each, which leaves six and eight transistors a cell
    (192 and 16 in the converter) and needs no change to how the converter
    is judged. The switch cell grew from 8.2 × 10.9 to 8.2 × 23.4 µm.
+   It is now drawn with one NMOS finger beside two PMOS fingers, three
+   transistors in 8.2 × 22.7 µm (96 in the converter).
 
 Model
 -----

@@ -1,14 +1,9 @@
-hazel_sar dc: reset, calibration and six DC inputs through 1 kohm sources
+hazel_sar dc: reset, calibration and six DC inputs through 1 kohm sources, then the same six with offset tracking
 
 .include $ROOT/spice/hazel_sar.spice
 .include $ROOT/spice/hazel_sar_ctrl.spice
 
-* frame timing
-* clk falls at k*50 ns; rst_n is released between edges and the first frame
-* starts tframe0 after it (reset synchroniser, settling wait, trim search)
-.param tclk=50n trst=210n
-.param tframe0={trst + 40n + 24*tclk}
-.param tconv=1u
+.include $ROOT/benches/frame_timing.inc
 
 * the six inputs, volts differential
 .param x0=-0.90 x1=-0.3753 x2=-0.0006 x3=0.2496 x4=0.55 x5=0.93
@@ -26,25 +21,47 @@ rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
 rrst rst_src rst_n 1k
 
-* inputs change in the middle of the previous conversion's decisions
+* inputs change in the middle of the previous conversion's decisions, and
+* the six repeat from the seventh frame on
 .param tchg0={tframe0 - 0.4u}
 vinp inp_src 0 pwl(0 {0.5+x0/2}
 + {tchg0+1*tconv} {0.5+x0/2} {tchg0+1*tconv+2n} {0.5+x1/2}
 + {tchg0+2*tconv} {0.5+x1/2} {tchg0+2*tconv+2n} {0.5+x2/2}
 + {tchg0+3*tconv} {0.5+x2/2} {tchg0+3*tconv+2n} {0.5+x3/2}
 + {tchg0+4*tconv} {0.5+x3/2} {tchg0+4*tconv+2n} {0.5+x4/2}
-+ {tchg0+5*tconv} {0.5+x4/2} {tchg0+5*tconv+2n} {0.5+x5/2})
++ {tchg0+5*tconv} {0.5+x4/2} {tchg0+5*tconv+2n} {0.5+x5/2}
++ {tchg0+6*tconv} {0.5+x5/2} {tchg0+6*tconv+2n} {0.5+x0/2}
++ {tchg0+7*tconv} {0.5+x0/2} {tchg0+7*tconv+2n} {0.5+x1/2}
++ {tchg0+8*tconv} {0.5+x1/2} {tchg0+8*tconv+2n} {0.5+x2/2}
++ {tchg0+9*tconv} {0.5+x2/2} {tchg0+9*tconv+2n} {0.5+x3/2}
++ {tchg0+10*tconv} {0.5+x3/2} {tchg0+10*tconv+2n} {0.5+x4/2}
++ {tchg0+11*tconv} {0.5+x4/2} {tchg0+11*tconv+2n} {0.5+x5/2})
 vinn inn_src 0 pwl(0 {0.5-x0/2}
 + {tchg0+1*tconv} {0.5-x0/2} {tchg0+1*tconv+2n} {0.5-x1/2}
 + {tchg0+2*tconv} {0.5-x1/2} {tchg0+2*tconv+2n} {0.5-x2/2}
 + {tchg0+3*tconv} {0.5-x2/2} {tchg0+3*tconv+2n} {0.5-x3/2}
 + {tchg0+4*tconv} {0.5-x3/2} {tchg0+4*tconv+2n} {0.5-x4/2}
-+ {tchg0+5*tconv} {0.5-x4/2} {tchg0+5*tconv+2n} {0.5-x5/2})
++ {tchg0+5*tconv} {0.5-x4/2} {tchg0+5*tconv+2n} {0.5-x5/2}
++ {tchg0+6*tconv} {0.5-x5/2} {tchg0+6*tconv+2n} {0.5-x0/2}
++ {tchg0+7*tconv} {0.5-x0/2} {tchg0+7*tconv+2n} {0.5-x1/2}
++ {tchg0+8*tconv} {0.5-x1/2} {tchg0+8*tconv+2n} {0.5-x2/2}
++ {tchg0+9*tconv} {0.5-x2/2} {tchg0+9*tconv+2n} {0.5-x3/2}
++ {tchg0+10*tconv} {0.5-x3/2} {tchg0+10*tconv+2n} {0.5-x4/2}
++ {tchg0+11*tconv} {0.5-x4/2} {tchg0+11*tconv+2n} {0.5-x5/2})
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
+* Continuous conversion. Tracking is switched on during the sixth frame's
+* decisions, after its sampling, so that the first six frames are the
+* specification's and the next six each start with a vote.
+vtrack track_src 0 pwl(0 0 {tframe0+5.5*tconv} 0 {tframe0+5.5*tconv+200p} {vdd})
+rtrack track_src track 1k
+vcont cont 0 {vdd}
+vstart start 0 0
+
 xdut vinp vinn vcm vref vrefn vdd 0 clk rst_n
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid t4 t3 t2 t1 t0 cal_done trim_limit
++ track cont start busy
 + hazel_sar
 
 * outputs into the next stage's inputs
@@ -68,7 +85,7 @@ cload_d0 d0 0 5f
 .save v(xdut.xcmp.op) v(xdut.xcmp.on)
 .save i(vdd) i(vref) i(vrefn) i(vcm)
 
-.csparam tstop={tframe0 + 6*tconv + 150n}
+.csparam tstop={tframe0 + 12*tconv + 150n}
 .csparam vdd_level={vdd} vref_level={vref} vcm_level={vcm}
 
 .control

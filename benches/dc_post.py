@@ -3,6 +3,8 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from hazel import frames  # noqa: E402
@@ -14,15 +16,32 @@ PROBES = ["clk", "rst_n", "en", "smpt", "topp", "topn", "fbp5", "fbn5",
 
 
 def report(run, vdd):
-    """Prints the dc bench's figures from its records; returns the conversions and trim code."""
-    t, sig, result = frames.converter_run(run, "dc", PROBES, vdd, expected=6)
-    conversions = result["conversions"]
-    for k, conv in enumerate(conversions):
+    """Prints the dc bench's figures from its records; returns the first six conversions and
+    their trim code.
+
+    The first six frames are the specification's; the six after them repeat the
+    inputs with offset tracking on, and their figures carry the prefix track_.
+    """
+    # a tracking fault must not void the specification's figures, so those are
+    # read from the first six frames alone when the last six are missing
+    try:
+        t, sig, result = frames.converter_run(run, "dc", PROBES, vdd, expected=12)
+    except RecordError as error:
+        print(f"dc_post: tracked frames: {error}")
+        t, sig, result = frames.converter_run(run, "dc", PROBES, vdd, expected=6)
+    conversions = result["conversions"][:6]
+    tracked = result["conversions"][6:]
+    for k, conv in enumerate(conversions + tracked):
         print(f"conversion {k}: vin {conv['vin']:+.4f} V code {conv['code']} "
               f"ideal {conv['ideal']} error {conv['code'] - conv['ideal']:+d} "
               f"decisions {conv['decisions']} coarse {conv['coarse']}")
     errors = [abs(c["code"] - c["ideal"]) for c in conversions]
-    trim = sum(int(sig[f"t{b}"][-1] > vdd / 2) << b for b in range(5))
+
+    # the trim code as the sixth conversion sampled, before tracking could move it
+    def trim_at(instant):
+        return sum(int(np.interp(instant, t, sig[f"t{b}"]) > vdd / 2) << b for b in range(5))
+
+    trim = trim_at(conversions[-1]["sample_time"])
 
     print(f"error_lsb = {max(errors)}")
     print(f"first_code_us = {result['first_code_us']:.4f}")
@@ -32,7 +51,15 @@ def report(run, vdd):
     print(f"settle_fine_lsb = {max(c['settle_lsb'] for c in conversions):.4f}")
     print(f"settle_preamp_lsb = {max(c['settle_preamp_lsb'] for c in conversions):.4f}")
     print(f"trim_code = {trim}")
-    print(f"trim_limit = {int(sig['trim_limit'][-1] > vdd / 2)}")
+    print(f"trim_limit = {int(np.interp(conversions[-1]['sample_time'], t, sig['trim_limit']) > vdd / 2)}")
+
+    if len(tracked) == 6:
+        print(f"track_error_lsb = {max(abs(c['code'] - c['ideal']) for c in tracked)}")
+        print(f"track_code_change = {max(abs(a['code'] - b['code']) for a, b in zip(conversions, tracked))}")
+        print(f"track_decisions = {max(c['decisions'] for c in tracked)}")
+        print(f"track_trim_code = {trim_at(tracked[-1]['sample_time'])}")
+    else:
+        print("track_error_lsb = 1000")
     return conversions, trim
 
 

@@ -2,9 +2,8 @@
 
 .include $ROOT/spice/hazel_sar_ctrl.spice
 
-* timing: the trim search ends at the falling edge tframe0, as in the dc bench
-.param tclk=50n trst=210n
-.param tframe0={trst + 40n + 24*tclk}
+* the trim search ends at the falling edge tframe0
+.include $ROOT/benches/frame_timing.inc
 
 * bisection on the DACs' low references: 8 units of each side sit at vrefn,
 * so a step s moves the top plates apart by s*8Cu/Ctop, and a step on both

@@ -2,12 +2,7 @@
 .include $ROOT/spice/hazel_sar.spice
 .include $ROOT/spice/hazel_sar_ctrl.spice
 
-* frame timing
-* clk falls at k*50 ns; rst_n is released between edges and the first frame
-* starts tframe0 after it (reset synchroniser, settling wait, trim search)
-.param tclk=50n trst=210n
-.param tframe0={trst + 40n + 24*tclk}
-.param tconv=1u
+.include $ROOT/benches/frame_timing.inc
 
 * ripple 50 mVpp, 3 MHz, 2 ns edges
 .param fripple=3meg ripple=0.05 redge=2n
@@ -35,8 +30,14 @@ vinn inn_src 0 {0.5-xin/2}
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
+* continuous conversion without tracking
+vtrack track 0 0
+vcont cont 0 {vdd}
+vstart start 0 0
+
 xdut vinp vinn vcm vref vrefn vdd 0 clk rst_n
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid t4 t3 t2 t1 t0 cal_done trim_limit
++ track cont start busy
 + hazel_sar
 
 * outputs into the next stage's inputs

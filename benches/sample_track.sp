@@ -73,6 +73,19 @@ else
   echo "track_error_mv = $&track_error_mv"
 end
 
+* the same 125 ns after the step: in a tracking frame the top switch opens half a
+* clock before the end of the three sampling clocks that the vote clocks leave
+let c0 = 0
+let c15 = 0
+meas tran c0 find v(bot0) at=625n
+meas tran c15 find v(bot15) at=625n
+if (vs < 0.9 or c0 < 0.5 or c15 < 0.5)
+  echo "track_error_short_mv = 1e9"
+else
+  let track_error_short_mv = max(abs(c0 - vs), abs(c15 - vs))*1000
+  echo "track_error_short_mv = $&track_error_short_mv"
+end
+
 * time from the step for the last unit to come within 1/4 LSB
 let settle_ns = 1e9
 let tq = 0

@@ -4,6 +4,7 @@
 
 .subckt hazel_sar vinp vinn vcm vref vrefn vdd vss clk rst_n
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid t4 t3 t2 t1 t0 cal_done trim_limit
++ track cont start busy
 
 * bottom-plate sampling, P side
 xsp0 vinp botp0 ngp pgp vref vss sample_switch
@@ -63,14 +64,14 @@ xdacn topn botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7
 + drv_en fbn0 fbn1 fbn2 fbn3 fbn4 fbn5 vref vrefn vdd vss cdac
 
 * comparator with its trim bank
-xcmp topp topn clk en t4 t3 t2 t1 t0 cal_done cmp vref vdd vss comparator
+xcmp topp topn clk en pd t4 t3 t2 t1 t0 cal_done cmp vref vdd vss comparator
 
 * controller
-xctrl clk rst_n cmp smp smpt drv_en en
+xctrl clk rst_n cmp track cont start smp smpt drv_en en
 + ubp15 ubp14 ubp13 ubp12 ubp11 ubp10 ubp9 ubp8 ubp7 ubp6 ubp5 ubp4 ubp3 ubp2 ubp1 ubp0
 + ubn15 ubn14 ubn13 ubn12 ubn11 ubn10 ubn9 ubn8 ubn7 ubn6 ubn5 ubn4 ubn3 ubn2 ubn1 ubn0
 + fbp5 fbp4 fbp3 fbp2 fbp1 fbp0 fbn5 fbn4 fbn3 fbn2 fbn1 fbn0
-+ t4 t3 t2 t1 t0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid cal_done trim_limit
++ t4 t3 t2 t1 t0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid cal_done trim_limit busy pd
 + hazel_sar_ctrl
 
 * wire load estimates between cells: control lines running the length of
@@ -81,5 +82,6 @@ cw_smp smp vss 32f
 cw_drv drv_en vss 32f
 cw_clk clk vss 10f
 cw_cmp cmp vss 5f
+cw_pd pd vss 5f
 
 .ends hazel_sar

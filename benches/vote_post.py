@@ -1,0 +1,75 @@
+"""Figures of the vote bench: the first two votes of offset tracking against the start-up search."""
+
+import os
+import sys
+from collections import Counter
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from hazel.records import RecordError, crossings, load_wrdata  # noqa: E402
+
+PROBES = ["clk", "rst_n", "en", "cmp", "smpt", "cal_done", "t4", "t3", "t2", "t1", "t0", "topp", "topn"]
+
+# the latch decides at the rising edge and resets at the falling one
+READ_AFTER = 20e-9
+CODE_BEFORE = 5e-9
+
+
+def votes(t, sig, vdd):
+    """Trim code in use, and (probe code, decision, plate difference) for each vote after the search.
+
+    A decision after the search counts as a vote when the trim lines carry a
+    code other than the one most decisions use.
+    """
+    half = vdd / 2
+    done = crossings(t, sig["cal_done"], half, rising=True)
+    if len(done) == 0:
+        raise RecordError("the start-up search never ends")
+    rises = crossings(t, sig["clk"], half, rising=True)
+    rises = rises[(rises > done[0]) & (rises + READ_AFTER < t[-1])]
+    rises = rises[np.interp(rises, t, sig["en"]) > half]
+    if len(rises) == 0:
+        raise RecordError("no decision after the start-up search")
+
+    def code(at):
+        return sum(int(np.interp(at, t, sig[f"t{b}"]) > half) << b for b in range(5))
+
+    codes = [code(x - CODE_BEFORE) for x in rises]
+    trim = Counter(codes).most_common(1)[0][0]
+    found = []
+    for x, probe in zip(rises, codes):
+        if probe != trim:
+            decision = int(np.interp(x + READ_AFTER, t, sig["cmp"]) > half)
+            plates = float(np.interp(x, t, sig["topp"] - sig["topn"]))
+            found.append((probe, decision, plates))
+    return trim, found
+
+
+def main():
+    run = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        t, sig = load_wrdata(os.path.join(run, "vote_probe.txt"), PROBES)
+        trim, found = votes(t, sig, vdd)
+    except (RecordError, OSError) as error:
+        print(f"vote_post: {error}")
+        return 1
+
+    for k, (probe, decision, plates) in enumerate(found):
+        print(f"vote {k}: code {probe} decision {decision} plates {1e3 * plates:+.3f} mV")
+    up = [decision for probe, decision, _ in found if probe == trim + 1]
+    down = [decision for probe, decision, _ in found if probe == trim - 1]
+
+    # a 1 asks for a higher code, as in the start-up search, so the code above
+    # the one found must answer 0 and the code below 1
+    agrees = len(up) >= 1 and len(down) >= 1 and not any(up) and all(down)
+    print(f"trim_code = {trim}")
+    print(f"votes = {len(found)}")
+    print(f"vote_agrees = {int(agrees)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

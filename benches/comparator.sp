@@ -27,12 +27,12 @@ rclkl clksrcl clkl 1k
 * that the search unit balances the code: both latch nodes carry 16 units.
 * With cal_done high, code 16 is half a trim step off balance, which at the
 * fast crossings is more than the 1 mV input.
-xdut top_p top_n clk vdd vdd 0 0 0 0 0 out vref vdd 0 comparator
+xdut top_p top_n clk vdd 0 vdd 0 0 0 0 0 out vref vdd 0 comparator
 * wire to the controller, estimate
 cout out 0 5f
 
 * second copy at 1.055 V
-xlow top_p top_n clkl vlow vlow 0 0 0 0 0 outl vrefl vlow 0 comparator
+xlow top_p top_n clkl vlow 0 vlow 0 0 0 0 0 outl vrefl vlow 0 comparator
 coutl outl 0 5f
 
 .csparam vref_level={vref}

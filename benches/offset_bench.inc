@@ -39,7 +39,7 @@ xdacn topn hin hin hin hin hin hin hin hin lon lon lon lon lon lon lon lon
 xtp topp vcm smpt_top vdd 0 top_switch
 xtn topn vcm smpt_top vdd 0 top_switch
 
-xcmp topp topn clk en_cmp t4 t3 t2 t1 t0 cal_done cmp vref vdd 0 comparator
+xcmp topp topn clk en_cmp 0 t4 t3 t2 t1 t0 cal_done cmp vref vdd 0 comparator
 cw_cmp cmp 0 5f
 
 * The controller's clock stops once calibration is done: its conversion

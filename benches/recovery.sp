@@ -52,7 +52,7 @@ xtp topp vcm smpt vdd 0 top_switch
 xtn topn vcm smpt vdd 0 top_switch
 
 * comparator at mid trim code after calibration
-xcmp topp topn clk en vdd 0 0 0 0 vdd cmp vref vdd 0 comparator
+xcmp topp topn clk en 0 vdd 0 0 0 0 vdd cmp vref vdd 0 comparator
 * wire to the controller, estimate
 cw_cmp cmp 0 5f
 

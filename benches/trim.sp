@@ -32,7 +32,7 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-xdut top_p top_n clk en t4 t3 t2 t1 t0 vdd out vref vdd 0 comparator
+xdut top_p top_n clk en 0 t4 t3 t2 t1 t0 vdd out vref vdd 0 comparator
 * wire to the controller, estimate
 cout out 0 5f
 

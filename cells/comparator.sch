@@ -8,6 +8,7 @@ C {ipin.sym} -1200 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -1200 -370 0 0 {name=p2 lab=inn}
 C {ipin.sym} -1200 -340 0 0 {name=p3 lab=clk}
 C {ipin.sym} -1200 -310 0 0 {name=p4 lab=en}
+C {ipin.sym} -1200 -295 0 0 {name=p15 lab=pd}
 C {ipin.sym} -1200 -280 0 0 {name=p5 lab=t4}
 C {ipin.sym} -1200 -250 0 0 {name=p6 lab=t3}
 C {ipin.sym} -1200 -220 0 0 {name=p7 lab=t2}
@@ -18,9 +19,9 @@ C {opin.sym} -1200 -130 0 0 {name=p10 lab=out}
 C {iopin.sym} -1200 -100 0 0 {name=p11 lab=vref}
 C {iopin.sym} -1200 -70 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -1200 -40 0 0 {name=p13 lab=vss}
-T {bias} -900 -480 0 0 0.3 0.3 {}
+T {bias} -900 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -880 -360 0 0 {name=R1 w=0.5u l=330u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -880 -390 0 1 {name=l1 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -880 -390 0 1 {name=l1 sig_type=std_logic lab=bias_top}
 C {lab_pin.sym} -880 -330 0 1 {name=l2 sig_type=std_logic lab=nbias}
 T {about 170 kohm, 4 uA at typical. rppd because its spread over the corners
 is far smaller than that of rhigh. Folded in layout.} -810 -370 0 0 0.2 0.2 {}
@@ -30,6 +31,21 @@ C {lab_pin.sym} -880 -190 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -920 -220 0 0 {name=l5 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -880 -220 0 1 {name=l6 sig_type=std_logic lab=vss}
 T {long, so the mirror matches} -810 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -600 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -880 -630 0 1 {name=l401 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -880 -570 0 1 {name=l402 sig_type=std_logic lab=bias_top}
+C {lab_pin.sym} -920 -600 0 0 {name=l403 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -880 -600 0 1 {name=l404 sig_type=std_logic lab=vdd}
+T {Power-down switch. Wide, so that its on resistance is well under 1 % of R1
+and the bias current stays where it was. With pd at VDD its gate sits 0.2 V
+above its source at vref, which holds it well off.} -810 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -100 0 0 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 -130 0 1 {name=l405 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -880 -70 0 1 {name=l406 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -920 -100 0 0 {name=l407 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -880 -100 0 1 {name=l408 sig_type=std_logic lab=vss}
+T {Holds nbias and the tail off while pd is high. Minimum size, because it
+only discharges the mirror gates, and off it leaks picoamps beside 4 uA.} -810 -110 0 0 0.2 0.2 {}
 T {preamplifier} -300 -480 0 0 0.3 0.3 {}
 T {NMOS pair because its source sits 0.2 V above vss at 0.45 V common mode,
 where a PMOS pair leaves its tail no headroom at ss, -40 C, 1.055 V.

@@ -1,6 +1,6 @@
 # Drawn comparator with its trim bank, from the kit's Magic device generators
 
-set ports {inp inn clk en t4 t3 t2 t1 t0 cal_done out vref vdd vss}
+set ports {inp inn clk en pd t4 t3 t2 t1 t0 cal_done out vref vdd vss}
 
 # trim capacitors: name, source/drain net on latch node a, on node b, width, length, fingers;
 # the last pair is the fixed offset of half a step, switched on node b until calibration is done
@@ -143,12 +143,14 @@ set xp [row [list [pmos M13 2 0.13] [pmos M11 0.6 0.13] [pmos M8 0.6 0.13] [pmos
 set xn [row [list [nmos M14 1 0.13] [nmos M12 0.3 0.13] [nmos M10 0.6 0.13] [nmos M9 0.6 0.13]] $x -1 0]
 
 # preamplifier: input pair and loads in ABBA about their own centre, dummies at the ends;
-# the tail M2 is drawn as two halves in parallel, M2a and M2b
+# the tail M2 is drawn as two halves in parallel, M2a and M2b. The power-down switch
+# M40 and pull-down M41 sit at the outer left end, beyond the dummies and the tail.
 set centre [expr {min($xp, $xn) - 16.0}]
 row [list [nmos M4b 8 2] [nmos M3b 8 2] [nmos DN2 8 2] [nmos M2a 8 2]] [expr {$centre + 0.3}] 1 0
-row [list [nmos M4a 8 2] [nmos M3a 8 2] [nmos DN1 8 2] [nmos M1 4 2] [nmos M2b 8 2]] [expr {$centre - 0.3}] -1 0
+row [list [nmos M4a 8 2] [nmos M3a 8 2] [nmos DN1 8 2] [nmos M1 4 2] [nmos M2b 8 2] [nmos M41 0.3 0.13]] \
+    [expr {$centre - 0.3}] -1 0
 row [list [pmos M6b 4 0.25] [pmos M5b 4 0.25] [pmos DP2 4 0.25]] [expr {$centre + 0.3}] 1 100
-row [list [pmos M6a 4 0.25] [pmos M5a 4 0.25] [pmos DP1 4 0.25]] [expr {$centre - 0.3}] -1 100
+row [list [pmos M6a 4 0.25] [pmos M5a 4 0.25] [pmos DP1 4 0.25] [pmos M40 4 0.13]] [expr {$centre - 0.3}] -1 100
 
 # pins of every device, as label, x, y and kind (nD, nS, nG, pD, pS, pG or r)
 proc collect_pins {} {
@@ -181,8 +183,8 @@ proc connect {net args} {
     foreach spec $args { dict lappend nets $net $spec }
 }
 set nets {}
-connect vref R1.R1_0
-connect nbias R1.R1_11 M1.D M1.G M2a.G M2b.G
+connect vref M40.S
+connect nbias R1.R1_11 M1.D M1.G M2a.G M2b.G M41.D
 connect ptail M2a.D M2b.D M3a.S M3b.S M4a.S M4b.S
 connect inp M3a.G M3b.G
 connect inn M4a.G M4b.G
@@ -210,7 +212,7 @@ connect nqb M36.S M37.D
 connect out M38.D M39.D
 connect vdd M5a.S M5b.S M6a.S M6b.S DP*.* M7.S M8.S M11.S M13.S M15.S \
     M26.S M28.S M30.S M31.S M34.S M35.S M38.S PA*.S PB*.S
-connect vss M1.S M2a.S M2b.S DN*.* M10.S M12.S M14.S M20.S M21.S M22.S M23.S M24.S M25.S \
+connect vss M1.S M2a.S M2b.S M41.S DN*.* M10.S M12.S M14.S M20.S M21.S M22.S M23.S M24.S M25.S \
     M27.S M29.S M33.S M37.S M39.S NA*.S NB*.S
 foreach cap $trim_caps {
     lassign $cap bit net_a net_b
@@ -226,6 +228,9 @@ foreach driver $trim_drivers {
         connect $out_a PA$bit.D NA$bit.D
     }
 }
+# the power-down nets come last, so that they take their tracks after all the others
+connect bias_top M40.D R1.R1_0
+connect pd M40.G M41.G
 
 proc channel {kind} {
     return [dict get {nD c0 nS c0 r c0 ptap c0 nG c1 pG c1 pD c2 pS c2 ntap c2} $kind]

@@ -20,7 +20,8 @@ TOOLS = ["make", "yosys", "openroad"]
 
 TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 FORMATS = {"route_violations": "{:.0f}", "setup_slack_ns": "{:.3f}", "hold_slack_ns": "{:.3f}",
-           "area_um2": "{:.1f}", "power_uw": "{:.2f}", "cells": "{:.0f}", "flops": "{:.0f}",
+           "area_um2": "{:.1f}", "power_uw": "{:.2f}", "idle_power_uw": "{:.3f}",
+           "cells": "{:.0f}", "flops": "{:.0f}",
            "clock_gates": "{:.0f}"}
 
 
@@ -145,10 +146,10 @@ def metric(table, key, source):
         raise FlowError(f"{source}: {key} = {table[key]!r} is no number")
 
 
-def power(results, vcd, out, flow_home):
+def power(results, vcd, out, flow_home, name):
     """Total power in watts and the lines that tell how it splits and how much the VCD covered."""
     activity, span = read_activity(vcd, VCD_SCOPE)
-    script = out / "activity.tcl"
+    script = out / f"{name}_activity.tcl"
     with open(script, "w") as tcl:
         for name, (density, duty) in sorted(activity.items()):
             # set_power_activity takes transitions per ns
@@ -157,7 +158,7 @@ def power(results, vcd, out, flow_home):
     env = dict(os.environ,
                HAZEL_RESULTS=str(results), HAZEL_VCD=str(vcd), HAZEL_ACTIVITY=str(script),
                HAZEL_LIB=str(Path(flow_home) / "platforms" / PLATFORM / "lib" / TYPICAL_LIB))
-    log = out / "power.log"
+    log = out / f"{name}.log"
     run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "power.tcl")],
         log, out, env)
     text = log.read_text(errors="replace")
@@ -177,18 +178,35 @@ def power(results, vcd, out, flow_home):
         raise FlowError(f"{log}: the VCD below {VCD_SCOPE} matched no port or no register net")
 
     notes = [
-        f"power split: clock tree {groups['Clock'] * 1e6:.2f} uW, registers "
+        f"{name} split: clock tree {groups['Clock'] * 1e6:.2f} uW, registers "
         f"{groups['Sequential'] * 1e6:.2f} uW, logic {groups['Combinational'] * 1e6:.2f} uW",
-        f"activity: {span * 1e6:.2f} us of VCD, {ports.group(1)} port pins read by read_vcd, "
+        f"{name} activity: {span * 1e6:.2f} us of VCD, {ports.group(1)} port pins read by read_vcd, "
         f"{internal.group(1)} driver pins of named nets, {unannotated.group(1)} pins propagated",
     ]
     return groups["Total"], notes
+
+
+def workload(given, name, out):
+    """The VCD given, or a new one from the logic bench's workload of that name."""
+    if given:
+        vcd = given.resolve()
+    else:
+        vcd = out / f"logic_{name}.vcd"
+        env = dict(os.environ, SIGNOFF_DIR=str(out / f"logic_{name}"))
+        run([sys.executable, str(ROOT / "benches" / "logic_run.py"), "--vcd", str(vcd),
+             "--workload", name], out / f"logic_{name}.log", ROOT, env)
+    if not vcd.is_file():
+        raise FlowError(f"no VCD at {vcd}")
+    return vcd
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vcd", type=Path,
                         help="activity from this dump of tb_logic.dut, "
+                             "in place of a new logic-bench run")
+    parser.add_argument("--idle-vcd", type=Path,
+                        help="idle activity from this dump of tb_logic.dut, "
                              "in place of a new logic-bench run")
     args = parser.parse_args()
 
@@ -205,16 +223,10 @@ def main():
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    # switching activity from the logic bench, at 1 MS/s after calibration
-    if args.vcd:
-        vcd = args.vcd.resolve()
-    else:
-        vcd = out / "logic.vcd"
-        env = dict(os.environ, SIGNOFF_DIR=str(out / "logic"))
-        run([sys.executable, str(ROOT / "benches" / "logic_run.py"), "--vcd", str(vcd)],
-            out / "logic.log", ROOT, env)
-    if not vcd.is_file():
-        raise FlowError(f"no VCD at {vcd}")
+    # switching activity from the logic bench, at 1 MS/s after calibration and
+    # powered down with the clock running
+    vcd = workload(args.vcd, "power", out)
+    idle_vcd = workload(args.idle_vcd, "idle", out)
 
     run(["make", "-f", str(Path(flow_home) / "Makefile"),
          f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"HAZEL_ROOT={ROOT}",
@@ -236,8 +248,11 @@ def main():
         "hold_slack_ns": metric(final, "finish__timing__hold__ws", "6_report.json"),
         "area_um2": metric(final, "finish__design__instance__area__stdcell", "6_report.json"),
     }
-    total, notes = power(results, vcd, out, flow_home)
+    total, notes = power(results, vcd, out, flow_home, "power")
+    idle, idle_notes = power(results, idle_vcd, out, flow_home, "idle_power")
+    notes += idle_notes
     figures["power_uw"] = total * 1e6
+    figures["idle_power_uw"] = idle * 1e6
     figures["cells"] = metric(final, "finish__design__instance__count__stdcell", "6_report.json")
     figures["flops"] = metric(final, "finish__design__instance__count__class:sequential_cell",
                               "6_report.json")

@@ -1,4 +1,4 @@
-"""Controller logic bench and reset test in Icarus, or the power workload's VCD with --vcd."""
+"""Controller logic bench and reset test in Icarus, or a power workload's VCD with --vcd."""
 
 import argparse
 import os
@@ -134,10 +134,16 @@ def vcd_times(path):
     return int(stamps[0]) * unit, int(stamps[-1]) * unit
 
 
-def power(folder, vcd):
+WORKLOADS = {
+    "power": "conversions at 1 MS/s after calibration",
+    "idle": "conversions, powered down with the clock running",
+}
+
+
+def power(folder, vcd, workload):
     image = compile_bench(folder, "tb_logic", ["reference.sv", "tb_logic.sv"])
     vcd.unlink(missing_ok=True)
-    text = simulate(image, folder, "tb_logic_power.log", ["+workload=power", f"+vcd={vcd}"])
+    text = simulate(image, folder, f"tb_logic_{workload}.log", [f"+workload={workload}", f"+vcd={vcd}"])
     logic = summary(LOGIC_SUMMARY, text, "tb_logic")
     window = VCD_WINDOW.findall(text)
     if len(window) != 1:
@@ -151,7 +157,7 @@ def power(folder, vcd):
         raise RunError(f"{vcd} spans {first} to {last} ns, the conversions {start} to {end} ns")
 
     show(failure_lines(text), "tb_logic")
-    print(f"power workload: {logic['conversions']} conversions at 1 MS/s after calibration, "
+    print(f"{workload} workload: {logic['conversions']} {WORKLOADS[workload]}, "
           f"{logic['checks']} checks, {logic['failures']} failed")
     print(f"vcd: {vcd}")
     print(f"vcd_start_ns = {start:.3f}")
@@ -160,14 +166,16 @@ def power(folder, vcd):
 
 def work(folder, arguments):
     if arguments.vcd:
-        power(folder, arguments.vcd.resolve())
+        power(folder, arguments.vcd.resolve(), arguments.workload)
     else:
         regression(folder)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--vcd", type=Path, help="run the power workload only and dump the controller here")
+    parser.add_argument("--vcd", type=Path, help="run a power workload only and dump the controller here")
+    parser.add_argument("--workload", choices=sorted(WORKLOADS), default="power",
+                        help="with --vcd: 200 conversions of a sine (power), or powered down (idle)")
     arguments = parser.parse_args()
 
     for tool in ("iverilog", "vvp"):

@@ -3,7 +3,7 @@
 CTRL_DIR := build/ctrl
 CTRL_LIB := $(CTRL_DIR)/sar_ctrl_cosim.so
 CTRL_SOURCES := rtl/sar_ctrl_cosim.v rtl/sar_ctrl.sv
-CTRL_OUTPUTS := dout_a,21,0 dout_b,21,0 dout_c,21,0
+CTRL_OUTPUTS := dout_a,16,0 dout_b,16,0 dout_c,16,0 dout_d,16,0
 
 .PHONY: ctrl test-ctrl test-readout
 

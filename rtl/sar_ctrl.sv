@@ -3,14 +3,21 @@
 // conversion frames: sampling, a unit search that stops early once two
 // neighbouring decisions disagree, a half-unit move and seven binary fine
 // decisions. The fine range overlaps the coarse step by half a unit on each
-// side, so one wrong coarse decision near a unit boundary is corrected. Apart
-// from the two beat bits of the cycle count, every register that reaches the
-// netlist sits behind a clock gate that opens only when its group can change.
+// side, so one wrong coarse decision near a unit boundary is corrected. With
+// track high each frame opens with a vote on a neighbour of the trim code,
+// which moves the code after 16 equal votes, and with cont low the converter
+// powers down after every frame until start asks for the next one. Apart from
+// the beat bits of the cycle count and the input synchronisers, every register
+// that reaches the netlist sits behind a clock gate that opens only when its
+// group can change.
 
 module sar_ctrl (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        cmp,
+  input  logic        track,
+  input  logic        cont,
+  input  logic        start,
   output logic        smp,
   output logic        smpt,
   output logic        drv_en,
@@ -23,11 +30,16 @@ module sar_ctrl (
   output logic [9:0]  data,
   output logic        valid,
   output logic        cal_done,
-  output logic        trim_limit
+  output logic        trim_limit,
+  output logic        busy,
+  output logic        pd
 );
 
   localparam logic [1:0]  FIRST_BEAT    = 2'b00;
+  localparam logic [1:0]  VOTE_BEAT     = 2'b01;
+  localparam logic [1:0]  WAKE_BEAT     = 2'b11;
   localparam logic [1:0]  LAST_BEAT     = 2'b10;
+  localparam logic [2:0]  WAKE_QUARTER  = 3'd6;
   localparam logic [15:0] START_PATTERN = 16'h00ff;
 
   // Every gate takes the inverted clock, so a gated clock rises at a falling
@@ -61,6 +73,30 @@ module sar_ctrl (
 
   assign reset_n = reset_sync[1];
 
+  // mode input synchronisers, clocked on every falling edge because a gate
+  // enable taken from an asynchronous input could glitch
+  logic [1:0] track_sync;
+  logic [1:0] cont_sync;
+  logic [2:0] start_sync;
+  logic       track_level;
+  logic       cont_level;
+  logic       start_edge;
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      track_sync <= 2'b00;
+      cont_sync  <= 2'b00;
+      start_sync <= 3'b000;
+    end else begin
+      track_sync <= {track_sync[0], track};
+      cont_sync  <= {cont_sync[0], cont};
+      start_sync <= {start_sync[1:0], start};
+    end
+
+  assign track_level = track_sync[1];
+  assign cont_level  = cont_sync[1];
+  assign start_edge  = start_sync[1] && !start_sync[2];
+
   // frame state
   logic [1:0] beat;
   logic [2:0] quarter;
@@ -73,6 +109,13 @@ module sar_ctrl (
   logic [1:0] trial;
   logic [1:0] votes;
 
+  // tracking state, c being the trim code of the conversions
+  logic [4:0] trim_code;
+  logic       odd_frame;
+  logic [3:0] run_length;
+  logic       run_vote;
+  logic       vote_frame;
+
   // top switch opens half a cycle before the bottom plates
   logic smpt_frame;
   logic smpt_hold;
@@ -84,11 +127,17 @@ module sar_ctrl (
   logic before_sample_end;
   logic last_sample;
   logic last_settle;
+  logic first_vote;
+  logic last_vote;
+  logic last_wake;
 
   assign last_cycle        = quarter == 3'd4 && beat == LAST_BEAT;
   assign before_sample_end = quarter == 3'd0 && beat == LAST_BEAT;
   assign last_sample       = quarter == 3'd1 && beat == FIRST_BEAT;
   assign last_settle       = quarter == 3'd1 && beat == LAST_BEAT;
+  assign first_vote        = quarter == 3'd0 && beat == FIRST_BEAT;
+  assign last_vote         = quarter == 3'd0 && beat == VOTE_BEAT;
+  assign last_wake         = quarter == 3'd7 && beat == LAST_BEAT;
 
   // phases
   logic cal_end;
@@ -97,12 +146,28 @@ module sar_ctrl (
   logic coarse_search;
   logic fine_search;
   logic last_fine;
+  logic wake;
+  logic wake_end;
+  logic power_down;
+  logic frame_start;
+  logic probe_start;
+  logic vote_start;
+  logic vote_end;
+  logic deciding;
 
   assign cal_end       = !cal_done && en && trial == 2'd2 && trim_bit[0];
   assign frame_end     = cal_done && last_cycle;
   assign sample_end    = cal_done && last_sample;
-  assign coarse_search = cal_done && en && coarse;
-  assign fine_search   = cal_done && en && !coarse;
+  assign wake          = cal_done && pd && (start_edge || cont_level);
+  assign wake_end      = cal_done && last_wake;
+  assign power_down    = (cal_end || frame_end) && !cont_level;
+  assign frame_start   = ((cal_end || frame_end) && cont_level) || wake_end;
+  assign probe_start   = frame_start && track_level;
+  assign vote_start    = cal_done && vote_frame && first_vote;
+  assign vote_end      = cal_done && vote_frame && last_vote;
+  assign deciding      = cal_done && en && !vote_end;
+  assign coarse_search = deciding && coarse;
+  assign fine_search   = deciding && !coarse;
 
   // Every unit step before the stop goes the same way as the first, so the
   // raised P lines tell how far the search went and in which direction.
@@ -165,34 +230,51 @@ module sar_ctrl (
     trim_next = (keep_bit ? trim : trim & ~trim_bit) | (trim_bit >> 1);
   end
 
+  // neighbours of a trim code, clipped to the trim range
+  function automatic logic [4:0] neighbour(input logic [4:0] centre, input logic up);
+    if (up) neighbour = centre == 5'd31 ? centre : centre + 5'd1;
+    else    neighbour = centre == 5'd0 ? centre : centre - 5'd1;
+  endfunction
+
+  // the trim code after a vote that completes a run of 16
+  logic [4:0] stepped_code;
+
+  assign stepped_code = neighbour(trim_code, cmp);
+
   // gate enables
-  assign quarter_enable = !reset_n || cal_end || beat == LAST_BEAT;
+  assign quarter_enable = !reset_n || cal_end || wake || (beat == LAST_BEAT && !pd);
   assign flag_enable    = !reset_n || !cal_done || frame_end || valid || sample_end ||
                           (coarse_search && coarse_stop) || last_fine ||
-                          (cal_done && before_sample_end);
+                          (cal_done && before_sample_end) || wake || wake_end ||
+                          vote_start || vote_end;
   assign up_enable      = !reset_n || (frame_end && unit_p[8]) || (coarse_search && search_up);
   assign down_enable    = !reset_n || (frame_end && !unit_p[8]) || (coarse_search && !search_up);
   assign plus_enable    = !reset_n || frame_end || (fine_search && cmp);
   assign minus_enable   = !reset_n || frame_end || (fine_search && !cmp);
   assign code_enable    = !reset_n || frame_end;
-  assign trim_enable    = !reset_n || (!cal_done && en);
+  assign trim_enable    = !reset_n || (!cal_done && en) || probe_start || vote_end;
 
-  // cycle count, restarted when the calibration ends
+  // Cycle count, restarted when the calibration ends. Powered down, the count
+  // rests in quarter 6, which no frame uses. A wake restarts the beat at its
+  // third step, so quarters 6 and 7 count the six clocks of the wake wait and
+  // the count then wraps into the first quarter of a frame.
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n)     beat <= FIRST_BEAT;
     else if (cal_end) beat <= FIRST_BEAT;
+    else if (wake)    beat <= WAKE_BEAT;
     else              beat <= {beat[0], !beat[1]};
 
   always_ff @(posedge quarter_clk or negedge reset_n)
     if (!reset_n)                   quarter <= 3'd0;
+    else if (wake || power_down)    quarter <= WAKE_QUARTER;
     else if (cal_end || last_cycle) quarter <= 3'd0;
     else if (beat == LAST_BEAT)     quarter <= quarter + 3'd1;
 
   // decision count, read by the testbench
   always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n)            decisions <= 4'd0;
-    else if (sample_end)     decisions <= 4'd0;
-    else if (cal_done && en) decisions <= decisions + 4'd1;
+    if (!reset_n)        decisions <= 4'd0;
+    else if (sample_end) decisions <= 4'd0;
+    else if (deciding)   decisions <= decisions + 4'd1;
 
   // The top switch hold moves on the rising edge of clk, the falling edge of
   // the flag clock. That edge comes in the cycles after an open flag gate, so
@@ -201,7 +283,8 @@ module sar_ctrl (
     if (!reset_n) smpt_hold <= 1'b1;
     else          smpt_hold <= !sample_end;
 
-  // frame flags
+  // Frame flags. A tracked frame keeps the bottom plates driven and the
+  // sampling switches off through its two vote clocks.
   always_ff @(posedge flag_clk or negedge reset_n) begin
     if (!reset_n) begin
       coarse     <= 1'b0;
@@ -210,28 +293,48 @@ module sar_ctrl (
       drv_en     <= 1'b1;
       en         <= 1'b0;
       valid      <= 1'b0;
+      vote_frame <= 1'b0;
+      busy       <= 1'b0;
+      pd         <= 1'b0;
     end else if (!cal_done) begin
+      busy <= 1'b1;
 
       // settling wait, then the trim search
       if (!en) begin
         if (last_settle) en <= 1'b1;
       end else if (cal_end) begin
-        en     <= 1'b0;
-        smp    <= 1'b1;
-        drv_en <= 1'b0;
+        en         <= 1'b0;
+        smp        <= cont_level && !track_level;
+        drv_en     <= !cont_level || track_level;
+        vote_frame <= cont_level && track_level;
+        busy       <= cont_level;
+        pd         <= !cont_level;
       end
 
     end else begin
       valid <= 1'b0;
 
-      if (last_cycle) begin
-        // publish and start sampling
-        valid      <= 1'b1;
+      if (frame_end || wake_end) begin
+        // publish, then start a frame or power down
+        valid      <= frame_end;
         en         <= 1'b0;
         coarse     <= 1'b0;
-        smp        <= 1'b1;
         smpt_frame <= 1'b1;
-        drv_en     <= 1'b0;
+        smp        <= frame_start && !track_level;
+        drv_en     <= !frame_start || track_level;
+        vote_frame <= frame_start && track_level;
+        busy       <= frame_start;
+        pd         <= !frame_start;
+      end else if (wake) begin
+        busy <= 1'b1;
+        pd   <= 1'b0;
+      end else if (vote_start) begin
+        en <= 1'b1;
+      end else if (vote_end) begin
+        // vote taken, three tracking clocks
+        en     <= 1'b0;
+        smp    <= 1'b1;
+        drv_en <= 1'b0;
       end else if (last_sample) begin
         smp        <= 1'b0;
         smpt_frame <= 1'b0;
@@ -247,7 +350,10 @@ module sar_ctrl (
     end
   end
 
-  // offset trim, three comparisons a trim bit
+  // Offset trim, three comparisons a trim bit, then tracking. The lines carry
+  // the probe code from the start of a tracked frame to its vote and c
+  // otherwise. The run of equal votes clears when it reaches 16, also when c
+  // sits at a limit and cannot step.
   always_ff @(posedge trim_clk or negedge reset_n) begin
     if (!reset_n) begin
       trim_bit   <= 5'b10000;
@@ -256,6 +362,10 @@ module sar_ctrl (
       trim       <= 5'b10000;
       cal_done   <= 1'b0;
       trim_limit <= 1'b0;
+      trim_code  <= 5'b10000;
+      odd_frame  <= 1'b0;
+      run_length <= 4'd0;
+      run_vote   <= 1'b0;
     end else if (!cal_done && en) begin
       if (trial != 2'd2) begin
         trial <= trial + 2'd1;
@@ -268,8 +378,26 @@ module sar_ctrl (
         if (trim_bit[0]) begin
           cal_done   <= 1'b1;
           trim_limit <= trim_next == 5'd0 || trim_next == 5'd31;
+          trim_code  <= trim_next;
+          if (probe_start) trim <= neighbour(trim_next, !odd_frame);
         end
       end
+    end else if (vote_end) begin
+      odd_frame <= !odd_frame;
+      trim      <= trim_code;
+      if (run_length == 4'd0 || cmp != run_vote) begin
+        run_length <= 4'd1;
+        run_vote   <= cmp;
+      end else if (run_length != 4'd15) begin
+        run_length <= run_length + 4'd1;
+      end else begin
+        run_length <= 4'd0;
+        trim_code  <= stepped_code;
+        trim       <= stepped_code;
+        trim_limit <= stepped_code == 5'd0 || stepped_code == 5'd31;
+      end
+    end else if (probe_start) begin
+      trim <= neighbour(trim_code, !odd_frame);
     end
   end
 

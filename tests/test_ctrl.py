@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -123,8 +124,8 @@ def test_calibration_outvotes_one_upset(bench, tmp_path, comparison):
     assert trim["limit"] == "0"
 
 
-def test_cosim_netlist(tmp_path):
-    """The d_cosim subcircuit in ngspice, with an ideal comparator in the deck."""
+def cosim(tmp_path, deck):
+    """Runs a deck of tests/ctrl/ on the d_cosim subcircuit in tmp_path."""
     for tool in ("ngspice", "make"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
@@ -133,11 +134,24 @@ def test_cosim_netlist(tmp_path):
     # signoff puts the project's root for $ROOT, so the run does the same
     netlist = (ROOT / "spice" / "hazel_sar_ctrl.spice").read_text()
     (tmp_path / "hazel_sar_ctrl.spice").write_text(netlist.replace("$ROOT", str(ROOT)))
-    shutil.copy(ROOT / "tests" / "ctrl" / "cosim.sp", tmp_path)
-    result = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=tmp_path, capture_output=True,
+    shutil.copy(ROOT / "tests" / "ctrl" / deck, tmp_path)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True,
                             text=True, timeout=600)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     assert "Could not" not in result.stdout + result.stderr
+
+
+def record(path):
+    """Columns of a wrdata file with vector names, by name."""
+    rows = [line.split() for line in path.read_text().splitlines()]
+    names = rows[0]
+    values = np.array([[float(value) for value in row] for row in rows[1:]])
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def test_cosim_netlist(tmp_path):
+    """The d_cosim subcircuit in ngspice, with an ideal comparator in the deck."""
+    cosim(tmp_path, "cosim.sp")
 
     found = codes(tmp_path / "codes.txt")
     assert [code for _, code in found] == [612, 311, 889]
@@ -149,3 +163,35 @@ def test_cosim_netlist(tmp_path):
     assert round(last[names.index("v(trim)")]) == 19
     assert last[names.index("v(cal_done)")] > 1.0
     assert last[names.index("v(trim_limit)")] < 0.1
+    assert last[names.index("v(busy)")] > 1.0
+    assert last[names.index("v(pd)")] < 0.1
+
+
+def test_cosim_request(tmp_path):
+    """Two requests with tracking through the d_cosim subcircuit."""
+    cosim(tmp_path, "cosim_request.sp")
+
+    # start rises at 2 us and 4 us, 25 ns before a falling edge: two edges through the
+    # synchroniser, six clocks of wake wait and one frame of 20 clocks
+    found = codes(tmp_path / "codes.txt")
+    assert [code for _, code in found] == [612, 311]
+    for request, (time, _) in enumerate(found):
+        assert time == pytest.approx(3.4255e-6 + request * 2e-6, abs=1e-9)
+
+    lines = record(tmp_path / "modes.txt")
+    time = lines["time"]
+
+    def level(name, at):
+        return float(np.interp(at, time, lines[f"v({name})"]))
+
+    # powered down after the search and after each request, with the trim code kept
+    for at in (1.8e-6, 3.5e-6, 5.55e-6):
+        assert level("pd", at) > 1.1 and level("busy", at) < 0.1 and level("en", at) < 0.1
+        assert level("smpt", at) > 1.1
+        assert round(level("trim", at)) == 19
+    # awake through each request, with the probe code on the trim lines in the vote clocks
+    for at in (2.2e-6, 3.0e-6, 4.2e-6, 5.0e-6):
+        assert level("pd", at) < 0.1 and level("busy", at) > 1.1
+    assert round(level("trim", 2.5e-6)) == 20
+    assert round(level("trim", 4.5e-6)) == 18
+    assert round(level("trim", 2.6e-6)) == 19

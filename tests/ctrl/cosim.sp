@@ -35,20 +35,21 @@ bcmp cmp_source 0 v = {vdd}/2*(1 + tanh(20*((1 - v(smpt)/{vdd})*(v(level) - v(x)
 rcmp cmp_source cmp 1k
 ccmp cmp 0 10f
 
-xctrl clk rst_n cmp smp smpt drv_en en ubp15 ubp14 ubp13 ubp12 ubp11 ubp10 ubp9 ubp8
+* continuous mode: track low, cont high, start low
+xctrl clk rst_n cmp 0 vdd 0 smp smpt drv_en en ubp15 ubp14 ubp13 ubp12 ubp11 ubp10 ubp9 ubp8
 + ubp7 ubp6 ubp5 ubp4 ubp3 ubp2 ubp1 ubp0 ubn15 ubn14 ubn13 ubn12 ubn11 ubn10 ubn9 ubn8
 + ubn7 ubn6 ubn5 ubn4 ubn3 ubn2 ubn1 ubn0 fbp5 fbp4 fbp3 fbp2 fbp1 fbp0 fbn5 fbn4 fbn3
 + fbn2 fbn1 fbn0 t4 t3 t2 t1 t0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid cal_done trim_limit
-+ hazel_sar_ctrl
++ busy pd hazel_sar_ctrl
 
 .control
 set num_threads=1
-save clk cmp smp smpt en valid cal_done trim_limit level x trim d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+save clk cmp smp smpt en valid cal_done trim_limit busy pd level x trim d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 tran 1n 4.5u
 rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-wrdata frame.txt v(clk) v(smp) v(smpt) v(en) v(cmp) v(level) v(trim) v(cal_done) v(trim_limit)
+wrdata frame.txt v(clk) v(smp) v(smpt) v(en) v(cmp) v(level) v(trim) v(cal_done) v(trim_limit) v(busy) v(pd)
 .endc
 .end

@@ -4,11 +4,15 @@
 module tb_logic;
 
   localparam real PERIOD = 50.0;
+  localparam logic [15:0] START_PATTERN = 16'h00ff;
 
   logic        clk = 1'b1;
   logic        rst_n = 1'b1;
   logic        cmp = 1'b0;
-  logic        smp, smpt, drv_en, en, valid, cal_done, trim_limit;
+  logic        track = 1'b0;
+  logic        cont = 1'b1;
+  logic        start = 1'b0;
+  logic        smp, smpt, drv_en, en, valid, cal_done, trim_limit, busy, pd;
   logic [15:0] unit_p, unit_n;
   logic [5:0]  fine_p, fine_n;
   logic [4:0]  trim;
@@ -86,18 +90,24 @@ module tb_logic;
   logic [14:0] trim_upsets = '0;
   real         x = 0.0;
   logic [14:0] upsets = '0;
-  bit          armed = 1'b0;
+  bit          pending = 1'b0;
+  bit          active = 1'b0;
   bit          ready = 1'b0;
-  int          trim_found;
+  bit          scheduling = 1'b0;
   int          comparison_index;
   int          decision_index;
   int          coarse_seen;
   real         frame_start;
 
+  // planted votes, taken before the comparator's own answer
+  bit planted[$];
+  int votes_taken = 0;
+
   // comparator, deciding on the rising edge while en is high
   always @(posedge clk)
     if (rst_n === 1'b1 && en === 1'b1) begin
       if (cal_done !== 1'b1) answer_trim();
+      else if (scheduling && model.vote_clock()) answer_vote();
       else answer_conversion();
     end
 
@@ -131,7 +141,7 @@ module tb_logic;
     units = ones(unit_p) + ones(unit_n);
     if (units == 16) coarse_seen += 1;
     answer = model.decide(level, x, offset, trim_step, trim);
-    if (!armed) begin
+    if (!active) begin
       check(1'b0, $sformatf("decision at level %0d outside a conversion", level));
     end else if (n < model.count) begin
       check(known({unit_p, unit_n, fine_p, fine_n}) && level == model.levels[n],
@@ -139,8 +149,8 @@ module tb_logic;
       check(units == model.units[n] && thermometer(unit_p) && thermometer(unit_n),
             $sformatf("x %0.2f decision %0d with units %h %h, model total %0d", x, n, unit_p,
                       unit_n, model.units[n]));
-      check(trim === 5'(trim_found), $sformatf("decision %0d at trim %0d, found %0d", n, trim,
-                                               trim_found));
+      check(trim === 5'(model.centre), $sformatf("decision %0d at trim %0d, c %0d", n, trim,
+                                                 model.centre));
       answer ^= upsets[n];
     end else begin
       check(1'b0, $sformatf("x %0.2f decision %0d beyond the model's %0d", x, n, model.count));
@@ -149,47 +159,82 @@ module tb_logic;
     cmp <= answer;
   endtask
 
-  // frame schedule, counted from the cal_done edge
-  bit         tracking = 1'b0;
-  int         frame_cycle;
-  int         frames;
+  // The vote is taken at the probe code with both top plates at vcm and the
+  // DAC at its start pattern, as a comparison of the trim search.
+  task automatic answer_vote();
+    bit answer;
+
+    check(trim === 5'(model.probe()) && smpt === 1'b1 && smp === 1'b0 && drv_en === 1'b1,
+          $sformatf("vote at trim %0d with smpt %b smp %b drv_en %b, probe %0d", trim, smpt, smp,
+                    drv_en, model.probe()));
+    check(unit_p === START_PATTERN && unit_n === START_PATTERN && fine_p === 6'h3f &&
+          fine_n === 6'h3f,
+          $sformatf("vote with units %h %h fine %h %h", unit_p, unit_n, fine_p, fine_n));
+    if (planted.size() > 0) answer = planted.pop_front();
+    else answer = model.decide(0.0, 0.0, offset, trim_step, trim);
+    model.vote(answer);
+    votes_taken += 1;
+    cmp <= answer;
+  endtask
+
+  // frame schedule against the model, from the cal_done edge
   logic [9:0] held_data;
 
-  always @(negedge rst_n) tracking = 1'b0;
+  always @(negedge rst_n) scheduling = 1'b0;
 
   always @(negedge clk) begin
     #2;
     if (rst_n !== 1'b1) begin
-      tracking = 1'b0;
-    end else if (!tracking && cal_done === 1'b1) begin
-      tracking = 1'b1;
-      frame_cycle = 0;
-      frames = 0;
-      held_data = data;
-      check_schedule();
-    end else if (tracking) begin
-      frame_cycle += 1;
-      if (frame_cycle == 20) begin
-        frame_cycle = 0;
-        frames += 1;
+      scheduling = 1'b0;
+      model.clear_inputs();
+    end else begin
+      if (!scheduling && cal_done === 1'b1) begin
+        scheduling = 1'b1;
+        model.begin_tracking(model.trim_code);
+        model.begin_schedule();
+        held_data = data;
+      end else if (scheduling) begin
+        model.step_schedule();
       end
-      check_schedule();
+      if (scheduling) begin
+        if (model.published) active = 1'b0;
+        if (pending && model.phase == model.FRAME && model.clock == model.SAMPLE_CLOCKS) begin
+          // the trim code of the decisions is known once the vote is in
+          model.convert(x, offset, trim_step, model.centre, upsets);
+          pending = 1'b0;
+          active = 1'b1;
+        end
+        check_schedule();
+      end
+      model.take_inputs(track, cont, start);
     end
   end
 
   task automatic check_schedule();
     bit sampling;
     bit deciding;
-    bit publishing;
+    bit holding;
+    bit asleep;
 
-    sampling = frame_cycle < 5;
-    deciding = armed && frame_cycle >= 5 && frame_cycle < 5 + model.count;
-    publishing = frame_cycle == 0 && frames > 0;
-    check(smp === sampling && smpt === sampling && drv_en === !sampling && en === deciding &&
-          valid === publishing,
-          $sformatf("frame cycle %0d with smp %b smpt %b drv_en %b en %b valid %b", frame_cycle,
-                    smp, smpt, drv_en, en, valid));
-    if (!publishing)
+    sampling = model.sampling();
+    deciding = active && model.deciding(model.count);
+    holding = model.phase != model.FRAME || model.clock < model.SAMPLE_CLOCKS;
+    asleep = model.phase == model.ASLEEP;
+    check(smp === sampling && smpt === holding && drv_en === !sampling &&
+          en === (model.vote_clock() || deciding) && valid === model.published &&
+          busy === !asleep && pd === asleep,
+          $sformatf("%s clock %0d with smp %b smpt %b drv_en %b en %b valid %b busy %b pd %b",
+                    model.phase.name(), model.clock, smp, smpt, drv_en, en, valid, busy, pd));
+    check(trim === 5'(model.trim_lines()) &&
+          trim_limit === (model.centre == 0 || model.centre == 31),
+          $sformatf("%s clock %0d with trim %0d limit %b, model %0d, c %0d", model.phase.name(),
+                    model.clock, trim, trim_limit, model.trim_lines(), model.centre));
+    if (holding)
+      check(unit_p === START_PATTERN && unit_n === START_PATTERN && fine_p === 6'h3f &&
+            fine_n === 6'h3f,
+            $sformatf("%s clock %0d with units %h %h fine %h %h", model.phase.name(), model.clock,
+                      unit_p, unit_n, fine_p, fine_n));
+    if (!model.published)
       check(data === held_data, $sformatf("data %0d changed to %0d without valid", held_data, data));
     held_data = data;
   endtask
@@ -197,9 +242,10 @@ module tb_logic;
   // the top plates open on the rising edge before the bottom plates
   always @(posedge clk) begin
     #2;
-    if (tracking && rst_n === 1'b1 && (frame_cycle == 3 || frame_cycle == 4))
-      check(smpt === (frame_cycle == 3) && smp === 1'b1,
-            $sformatf("rising edge in frame cycle %0d with smpt %b smp %b", frame_cycle, smpt, smp));
+    if (scheduling && rst_n === 1'b1 && model.phase == model.FRAME &&
+        (model.clock == 3 || model.clock == 4))
+      check(smpt === (model.clock == 3) && smp === 1'b1,
+            $sformatf("rising edge in frame clock %0d with smpt %b smp %b", model.clock, smpt, smp));
   end
 
   // Reset is asserted and released between clock edges, at phases that differ
@@ -209,8 +255,10 @@ module tb_logic;
     int edges;
     int first_comparison;
 
-    armed = 1'b0;
+    pending = 1'b0;
+    active = 1'b0;
     ready = 1'b0;
+    planted.delete();
     #(7 + 11 * (calibrations % 4));
     rst_n = 1'b0;
     offset = run_offset;
@@ -231,6 +279,10 @@ module tb_logic;
       edges += 1;
       if (en === 1'b1 && first_comparison < 0) first_comparison = edges;
     end
+    frame_start = $realtime;
+
+    // the schedule takes the cal_done edge a little later
+    #2;
 
     check(first_comparison == 10,
           $sformatf("en rose %0d falling edges after release, expected 10", first_comparison));
@@ -238,51 +290,63 @@ module tb_logic;
           $sformatf("cal_done %b after %0d falling edges, expected 25", cal_done, edges));
     check(comparison_index == model.comparisons,
           $sformatf("%0d comparisons, model %0d", comparison_index, model.comparisons));
-    check(trim === 5'(model.trim_code), $sformatf("offset %0.2f step %0.2f upsets %b: trim %0d, model %0d",
-                                                   run_offset, run_step, run_upsets, trim,
-                                                   model.trim_code));
+    check(trim === 5'(model.trim_lines()) && model.centre == model.trim_code,
+          $sformatf("offset %0.2f step %0.2f upsets %b: trim %0d, model %0d", run_offset, run_step,
+                    run_upsets, trim, model.trim_code));
     check(trim_limit === model.trim_limit,
           $sformatf("trim_limit %b at trim %0d, model %b", trim_limit, trim, model.trim_limit));
     if (expected_trim >= 0) begin
-      check(trim === 5'(expected_trim),
+      check(model.centre == expected_trim,
             $sformatf("offset %0.2f: trim %0d, expected %0d", run_offset, trim, expected_trim));
       check(trim_limit === (expected_trim == 0 || expected_trim == 31),
             $sformatf("trim_limit %b at expected trim %0d", trim_limit, expected_trim));
     end
 
-    trim_found = trim;
-    frame_start = $realtime;
     ready = cal_done === 1'b1;
   endtask
 
   // One conversion, set up at the start of its frame and checked at its
   // valid. A negative tolerance compares with the model alone.
   task automatic convert(input real value, input logic [14:0] frame_upsets, input int tolerance);
-    int cycles;
-
     if (!ready) begin
       check(1'b0, $sformatf("conversion of %0.2f not run, the controller is not converting", value));
       return;
     end
 
+    set_up(value, frame_upsets);
+    await_valid(25);
+    check(valid === 1'b1 && $realtime - frame_start == 20 * PERIOD,
+          $sformatf("x %0.2f: valid %b after %0.1f ns, expected %0.1f", value, valid,
+                    $realtime - frame_start, 20 * PERIOD));
+    check_code(value, frame_upsets, tolerance);
+  endtask
+
+  // The decisions are checked against the model, which takes the conversion
+  // at the first decision of the next frame.
+  task automatic set_up(input real value, input logic [14:0] frame_upsets);
     x = value;
     upsets = frame_upsets;
     decision_index = 0;
     coarse_seen = 0;
-    model.convert(value, offset, trim_step, trim_found, frame_upsets);
-    armed = 1'b1;
+    pending = 1'b1;
+  endtask
+
+  task automatic await_valid(input int limit);
+    int cycles;
 
     cycles = 0;
     do begin
       @(negedge clk);
       #1;
       cycles += 1;
-    end while (valid !== 1'b1 && cycles < 25);
+    end while (valid !== 1'b1 && cycles < limit);
     conversions += 1;
+  endtask
 
-    check(valid === 1'b1 && $realtime - frame_start == 20 * PERIOD,
-          $sformatf("x %0.2f: valid %b after %0.1f ns, expected %0.1f", value, valid,
-                    $realtime - frame_start, 20 * PERIOD));
+  task automatic check_code(input real value, input logic [14:0] frame_upsets, input int tolerance);
+    check(valid === 1'b1 && !pending,
+          $sformatf("x %0.2f: valid %b, conversion still waiting for its frame %b", value, valid,
+                    pending));
     check(data === 10'(model.code), $sformatf("x %0.2f upsets %b: code %0d, model %0d", value,
                                                 frame_upsets, data, model.code));
     check(decision_index == model.count && decision_index <= 15,
@@ -364,6 +428,7 @@ module tb_logic;
     real         run_offset;
     real         run_step;
     logic [14:0] run_upsets;
+    real         value;
 
     begin_case("noisy votes");
     for (int n = 0; n < 15; n++) begin
@@ -377,7 +442,9 @@ module tb_logic;
       run_step = $dist_uniform(seed, 80, 125) / 100.0;
       for (int n = 0; n < 15; n++) run_upsets[n] = $dist_uniform(seed, 0, 3) == 0;
       restart(run_offset, run_step, run_upsets, -1);
-      convert($dist_uniform(seed, -50000, 50000) / 100.0, '0, -1);
+      // Icarus 13 crashes on a $dist_uniform call in the argument list
+      value = $dist_uniform(seed, -50000, 50000) / 100.0;
+      convert(value, '0, -1);
     end
     end_case();
   endtask
@@ -390,6 +457,337 @@ module tb_logic;
     restart(-20.0, 1.0, '0, 0);
     convert(0.5, '0, -1);
     convert(300.5, '0, -1);
+    end_case();
+  endtask
+
+  // Offset tracking. The probes sit one trim step either side of c, so an
+  // offset 0.3 LSB from c votes 0 at c+1 and 1 at c-1 and leaves c alone.
+  task automatic tracking_steady();
+    int  seed;
+    real value;
+
+    begin_case("tracking, steady offset");
+    seed = 7213;
+    track = 1'b1;
+    restart(0.3, 1.0, '0, 16);
+    for (int i = 0; i < 80; i++) begin
+      value = $dist_uniform(seed, -51000, 51000) / 100.0 + 0.5;
+      convert(value, '0, 1);
+    end
+    check(model.centre == 16 && votes_taken > 0, $sformatf("c %0d after a steady offset", model.centre));
+    restart(-7.7, 1.0, '0, 8);
+    for (int i = 0; i < 40; i++) begin
+      value = $dist_uniform(seed, -51000, 51000) / 100.0 + 0.5;
+      convert(value, '0, 1);
+    end
+    check(model.centre == 8, $sformatf("c %0d after a steady offset, trimmed at 8", model.centre));
+    track = 1'b0;
+    end_case();
+  endtask
+
+  // An offset step moves every vote one way until c has followed it.
+  task automatic tracking_one_sided();
+    int first_step;
+    int frames;
+
+    begin_case("tracking, one-sided votes");
+    track = 1'b1;
+    restart(0.3, 1.0, '0, 16);
+    offset = 4.3;
+    first_step = -1;
+    for (frames = 0; frames < 100; frames++) begin
+      convert(33.5 - frames, '0, -1);
+      if (first_step < 0 && model.centre != 16) first_step = frames;
+    end
+    check(model.centre == 20 && first_step == 15,
+          $sformatf("offset 4.3: c %0d, first step after %0d votes", model.centre, first_step + 1));
+
+    // From above, c stops at the first code whose probes disagree.
+    offset = -3.7;
+    for (frames = 0; frames < 160; frames++) convert(-250.5 + 3 * frames, '0, -1);
+    check(model.centre == 13, $sformatf("offset -3.7: c %0d, expected 13", model.centre));
+
+    // to both ends of the trim range, where the probe is clipped
+    offset = 40.0;
+    for (frames = 0; frames < 330; frames++) convert(100.5, '0, -1);
+    check(model.centre == 31 && trim_limit === 1'b1,
+          $sformatf("offset 40: c %0d, trim_limit %b", model.centre, trim_limit));
+    offset = -40.0;
+    for (frames = 0; frames < 520; frames++) convert(-100.5, '0, -1);
+    check(model.centre == 0 && trim_limit === 1'b1,
+          $sformatf("offset -40: c %0d, trim_limit %b", model.centre, trim_limit));
+    offset = 0.3;
+    for (frames = 0; frames < 270; frames++) convert(0.5, '0, -1);
+    check(model.centre == 16 && trim_limit === 1'b0,
+          $sformatf("offset 0.3: c %0d, trim_limit %b", model.centre, trim_limit));
+    track = 1'b0;
+    end_case();
+  endtask
+
+  // votes taken from a list instead of the comparator
+  task automatic plant(input int count, input bit value);
+    repeat (count) planted.push_back(value);
+  endtask
+
+  // a negative expected code leaves c to the model alone
+  task automatic run_planted(input int expected, input string what);
+    while (planted.size() > 0 && ready) convert(-0.5, '0, -1);
+    if (expected >= 0)
+      check(model.centre == expected, $sformatf("%s: c %0d, expected %0d", what, model.centre,
+                                                expected));
+  endtask
+
+  task automatic tracking_planted();
+    int seed;
+
+    begin_case("tracking, planted votes");
+    seed = 5501;
+    track = 1'b1;
+    restart(0.3, 1.0, '0, 16);
+
+    // runs of 15 never step, and the last vote starts a run of ones
+    plant(15, 1'b1);
+    plant(1, 1'b0);
+    plant(14, 1'b0);
+    plant(1, 1'b1);
+    run_planted(16, "runs of 15");
+    plant(15, 1'b1);
+    run_planted(17, "a run of 16 ones");
+    plant(17, 1'b0);
+    run_planted(16, "17 zeros");
+    plant(15, 1'b0);
+    run_planted(15, "15 more zeros");
+    plant(31, 1'b1);
+    run_planted(16, "31 ones");
+    plant(1, 1'b1);
+    run_planted(17, "one more");
+
+    // alternating, as at a steady offset
+    for (int i = 0; i < 60; i++) plant(1, i % 2);
+    run_planted(17, "alternating votes");
+
+    // noisy around zero, and one-sided with some noise
+    for (int i = 0; i < 400; i++) planted.push_back($dist_uniform(seed, 0, 1));
+    run_planted(-1, "noisy votes");
+    for (int i = 0; i < 300; i++) planted.push_back($dist_uniform(seed, 0, 99) < 95);
+    run_planted(-1, "votes mostly 1");
+    for (int i = 0; i < 300; i++) planted.push_back($dist_uniform(seed, 0, 99) < 5);
+    run_planted(-1, "votes mostly 0");
+    track = 1'b0;
+    end_case();
+  endtask
+
+  // Track changes at random clocks and phases, also near the frame start, and
+  // counts from the next frame on.
+  bit toggle_track = 1'b0;
+  int toggle_seed = 9029;
+
+  always @(negedge clk)
+    if (toggle_track && $dist_uniform(toggle_seed, 0, 24) == 0) begin
+      #($dist_uniform(toggle_seed, 4, 46));
+      track = !track;
+    end
+
+  task automatic tracking_toggled();
+    begin_case("tracking switched on and off");
+    restart(2.3, 1.0, '0, 18);
+    offset = 3.3;
+    toggle_track = 1'b1;
+    for (int i = 0; i < 300; i++) convert(-480.5 + 3.2 * i, '0, -1);
+    toggle_track = 1'b0;
+    #(PERIOD) track = 1'b0;
+    convert(0.5, '0, -1);
+    convert(0.5, '0, -1);
+    check(model.centre == 19, $sformatf("offset 3.3: c %0d, expected 19", model.centre));
+    end_case();
+  endtask
+
+  // The mode inputs change during the trim search, which ignores them.
+  task automatic search_ignores_modes();
+    int seed;
+
+    begin_case("mode inputs during the trim search");
+    seed = 3301;
+    for (int run = 0; run < 8; run++) begin
+      fork
+        restart(-2.7 + run, 1.0, '0, 13 + run);
+        begin
+          @(posedge rst_n);
+          repeat (18) begin
+            @(negedge clk);
+            #($dist_uniform(seed, 4, 46));
+            case ($dist_uniform(seed, 0, 2))
+              0: track = !track;
+              1: cont = !cont;
+              default: start = !start;
+            endcase
+          end
+          track = run % 2;
+          cont = 1'b1;
+          start = 1'b0;
+        end
+      join
+      convert(-40.5, '0, 1);
+      convert(40.5, '0, 1);
+    end
+    track = 1'b0;
+    end_case();
+  endtask
+
+  // One request. Start rises `phase` ns after a falling edge and falls after
+  // `hold` clocks. With `again` above zero it rises once more, that many clocks
+  // after the first edge, while busy, and must be ignored.
+  task automatic request(input real value, input logic [14:0] frame_upsets, input int tolerance,
+                         input real phase, input int hold, input int again);
+    real rise;
+    real first_edge;
+
+    set_up(value, frame_upsets);
+    @(negedge clk);
+    first_edge = $realtime + PERIOD;
+    #(phase);
+    check(pd === 1'b1 && busy === 1'b0 && valid === 1'b0,
+          $sformatf("request of %0.2f with pd %b busy %b valid %b", value, pd, busy, valid));
+    start = 1'b1;
+    rise = $realtime;
+    fork
+      begin
+        #(hold * PERIOD) start = 1'b0;
+        if (again > 0) begin
+          #((again - hold) * PERIOD) start = 1'b1;
+          #(2 * PERIOD) start = 1'b0;
+        end
+      end
+    join_none
+
+    // three edges through the synchroniser, six to wake, one frame
+    await_valid(40);
+    check(valid === 1'b1 && $realtime - 1.0 - first_edge == 28 * PERIOD &&
+          $realtime - rise <= 2000.0,
+          $sformatf("x %0.2f: valid %b %0.1f ns after start, %0.1f ns after its first edge",
+                    value, valid, $realtime - rise, $realtime - 1.0 - first_edge));
+    check_code(value, frame_upsets, tolerance);
+  endtask
+
+  // powered down, no valid and no wake
+  task automatic idle(input int clocks);
+    repeat (clocks) begin
+      @(negedge clk);
+      #1;
+      check(pd === 1'b1 && busy === 1'b0 && valid === 1'b0 && en === 1'b0,
+            $sformatf("idle with pd %b busy %b valid %b en %b", pd, busy, valid, en));
+    end
+  endtask
+
+  task automatic requests();
+    int  seed;
+    real value;
+    int  gap;
+    int  again[5] = '{4, 9, 20, 25, 26};
+
+    begin_case("conversion on request");
+    seed = 6151;
+    cont = 1'b0;
+    restart(0.3, 1.0, '0, 16);
+    idle(10);
+
+    // phases across the clock, gaps from none upwards
+    for (int i = 0; i < 24; i++) begin
+      value = $dist_uniform(seed, -51000, 51000) / 100.0 + 0.5;
+      request(value, '0, 1, 3.0 + 2.0 * i, 1 + i % 3, 0);
+      gap = i % 4 == 0 ? 0 : $dist_uniform(seed, 1, 30);
+      idle(gap);
+    end
+
+    // A second start while busy, in the wake wait, the frame and its last
+    // clocks. One that reaches the synchroniser's second stage at the valid
+    // edge is still ignored.
+    foreach (again[i]) begin
+      request(-300.5 + 40 * i, '0, 1, 17.0, 1, again[i]);
+      idle(40);
+    end
+
+    // start held high through the request
+    request(123.5, '0, 1, 31.0, 45, 0);
+    idle(30);
+    #(PERIOD) check(start === 1'b0, "start still high");
+    idle(10);
+
+    // upsets in a request frame, and the trim code kept through power-down
+    request(64.2, 15'(1) << 1, 1, 12.0, 1, 0);
+    idle(100);
+    request(-64.2, 15'(1) << 1, 1, 40.0, 1, 0);
+    check(model.centre == 16 && trim === 5'd16, $sformatf("trim %0d after power-down", trim));
+    cont = 1'b1;
+    end_case();
+  endtask
+
+  task automatic requests_tracked();
+    int  seed;
+    real value;
+    int  gap;
+
+    begin_case("conversion on request with tracking");
+    seed = 1187;
+    cont = 1'b0;
+    track = 1'b1;
+    restart(0.3, 1.0, '0, 16);
+    offset = 3.3;
+    for (int i = 0; i < 60; i++) begin
+      value = $dist_uniform(seed, -50000, 50000) / 100.0;
+      request(value, '0, -1, 5.0 + i % 40, 1, 0);
+      gap = $dist_uniform(seed, 0, 12);
+      idle(gap);
+    end
+    check(model.centre == 19, $sformatf("offset 3.3 with requests: c %0d, expected 19", model.centre));
+    plant(16, 1'b0);
+    for (int i = 0; i < 16; i++) request(0.5, '0, -1, 21.0, 1, 0);
+    check(model.centre == 18, $sformatf("16 planted zeros: c %0d, expected 18", model.centre));
+    track = 1'b0;
+    cont = 1'b1;
+    end_case();
+  endtask
+
+  // Cont rising while powered down starts continuous frames after the wake
+  // wait, and cont falling lets the running frame finish.
+  task automatic cont_switched();
+    begin_case("continuous frames switched by cont");
+    cont = 1'b0;
+    restart(0.3, 1.0, '0, 16);
+    for (int run = 0; run < 6; run++) begin
+      track = run % 3 == 2;
+      idle(3 + run);
+      set_up(-200.5 + 70 * run, '0);
+      #(5.0 + 7 * run) cont = 1'b1;
+      await_valid(40);
+      check_code(-200.5 + 70 * run, '0, 1);
+      for (int i = 0; i < 4; i++) convert(-100.5 + 50 * i, '0, 1);
+      set_up(300.5 - 11 * run, '0);
+      #(3.0 + 9 * run) cont = 1'b0;
+      await_valid(25);
+      check_code(300.5 - 11 * run, '0, 1);
+      // a request right after cont fell
+      request(-5.5 * run, '0, 1, 20.0, 1, 0);
+    end
+
+    // cont rising during a request keeps the frames running
+    request(10.5, '0, 1, 20.0, 1, 0);
+    set_up(20.5, '0);
+    @(negedge clk);
+    #10 start = 1'b1;
+    repeat (12) @(negedge clk);
+    #10 cont = 1'b1;
+    start = 1'b0;
+    await_valid(40);
+    check_code(20.5, '0, 1);
+    convert(30.5, '0, 1);
+    set_up(40.5, '0);
+    #10 cont = 1'b0;
+    await_valid(25);
+    check_code(40.5, '0, 1);
+    idle(20);
+    track = 1'b0;
+    cont = 1'b1;
     end_case();
   endtask
 
@@ -410,6 +808,23 @@ module tb_logic;
     end_case();
   endtask
 
+  // Powered down with the clock running, cont low and no start.
+  task automatic idle_workload(input string vcd_file, input int clocks);
+    real start;
+
+    begin_case("idle workload");
+    $dumpfile(vcd_file);
+    cont = 1'b0;
+    restart(0.01, 1.0, '0, 16);
+    idle(4);
+    start = $realtime;
+    $dumpvars(0, tb_logic.dut);
+    idle(clocks);
+    $dumpflush;
+    $display("vcd window %0.3f ns to %0.3f ns, %0d conversions", start, $realtime, 0);
+    end_case();
+  endtask
+
   initial begin
     string workload;
     string vcd_file;
@@ -421,12 +836,26 @@ module tb_logic;
         $finish;
       end
       power_workload(vcd_file, 200);
+    end else if (workload == "idle") begin
+      if (!$value$plusargs("vcd=%s", vcd_file)) begin
+        $display("FAIL idle workload without +vcd=PATH");
+        $finish;
+      end
+      idle_workload(vcd_file, 400);
     end else begin
       full_scale_sweep();
       coarse_upsets();
       trim_range();
       noisy_votes();
       trim_limits();
+      tracking_steady();
+      tracking_one_sided();
+      tracking_planted();
+      tracking_toggled();
+      search_ignores_modes();
+      requests();
+      requests_tracked();
+      cont_switched();
     end
 
     $display("summary conversions %0d calibrations %0d checks %0d failures %0d", conversions,

@@ -10,7 +10,10 @@ module tb_reset;
   logic        clk = 1'b1;
   logic        rst_n = 1'b1;
   logic        cmp;
-  logic        smp, smpt, drv_en, en, valid, cal_done, trim_limit;
+  logic        track = 1'b0;
+  logic        cont = 1'b1;
+  logic        start = 1'b0;
+  logic        smp, smpt, drv_en, en, valid, cal_done, trim_limit, busy, pd;
   logic [15:0] unit_p, unit_n;
   logic [5:0]  fine_p, fine_n;
   logic [4:0]  trim;
@@ -82,11 +85,13 @@ module tb_reset;
     inspect(point, "valid", valid, 1, 0, in_reset);
     inspect(point, "cal_done", cal_done, 1, 0, in_reset);
     inspect(point, "trim_limit", trim_limit, 1, 0, in_reset);
+    inspect(point, "busy", busy, 1, 0, in_reset);
+    inspect(point, "pd", pd, 1, 0, in_reset);
   endtask
 
   // Waits on falling edges, as every output changes there, and returns just
   // after the edge on which the condition first holds.
-  typedef enum {EN_HIGH, CAL_DONE_HIGH, VALID_HIGH} condition_t;
+  typedef enum {EN_HIGH, CAL_DONE_HIGH, VALID_HIGH, BUSY_HIGH} condition_t;
 
   task automatic await(input string point, input condition_t condition, input int limit);
     int edges;
@@ -102,6 +107,7 @@ module tb_reset;
         EN_HIGH:       holds = en === 1'b1;
         CAL_DONE_HIGH: holds = cal_done === 1'b1;
         VALID_HIGH:    holds = valid === 1'b1;
+        BUSY_HIGH:     holds = busy === 1'b1;
       endcase
     end
     if (!holds) begin
@@ -138,84 +144,165 @@ module tb_reset;
   endtask
 
   function automatic int unknown_outputs();
-    logic [65:0] outputs;
+    logic [67:0] outputs;
     outputs = {smp, smpt, drv_en, en, unit_p, unit_n, fine_p, fine_n, trim, data, valid, cal_done,
-               trim_limit};
+               trim_limit, busy, pd};
     unknown_outputs = 0;
-    for (int i = 0; i < 66; i++) unknown_outputs += outputs[i] !== 1'b0 && outputs[i] !== 1'b1;
+    for (int i = 0; i < 68; i++) unknown_outputs += outputs[i] !== 1'b0 && outputs[i] !== 1'b1;
   endfunction
 
-  initial begin
-    // power-up, clock running and reset not yet asserted
-    #130;
-    $display("before the first reset %0d of 66 output bits are unknown", unknown_outputs());
-    reset_here("power-up", 3, 12.0);
+  // a start pulse of two clocks, away from the falling edges
+  task automatic pulse_start();
+    @(negedge clk);
+    #13 start = 1'b1;
+    repeat (2) @(negedge clk);
+    #13 start = 1'b0;
+  endtask
+
+  // Continuous frames, with or without tracking. The first run starts from
+  // power-up, the later ones from a reset in the last frame of the run before.
+  task automatic continuous_points(input string mode, input bit first);
+    if (first) begin
+      // power-up, clock running and reset not yet asserted
+      #130;
+      $display("before the first reset %0d of 68 output bits are unknown", unknown_outputs());
+      reset_here({mode, "power-up"}, 3, 12.0);
+    end else begin
+      reset_here({mode, "mode change"}, 2, 17.0);
+    end
 
     // calibration: settling wait, a pulse with no falling edge in it
     repeat (2) @(negedge clk);
     #13;
-    confirm("settling wait", en === 1'b0 && cal_done === 1'b0);
-    observe("settling wait, running", 1'b0);
-    reset_here("settling wait", 0, 20.0);
+    confirm({mode, "settling wait"}, en === 1'b0 && cal_done === 1'b0);
+    observe({mode, "settling wait, running"}, 1'b0);
+    reset_here({mode, "settling wait"}, 0, 20.0);
 
     // calibration: mid trim search, with the clock high
-    await("trim search", EN_HIGH, 20);
+    await({mode, "trim search"}, EN_HIGH, 20);
     repeat (7) @(posedge clk);
     #10;
-    confirm("trim search", en === 1'b1 && cal_done === 1'b0);
-    observe("trim search, running", 1'b0);
-    reset_here("trim search", 2, 31.0);
+    confirm({mode, "trim search"}, en === 1'b1 && cal_done === 1'b0);
+    observe({mode, "trim search, running"}, 1'b0);
+    reset_here({mode, "trim search"}, 2, 31.0);
 
     // calibration: last vote taken, before the edge that would count it
-    await("last vote", EN_HIGH, 20);
+    await({mode, "last vote"}, EN_HIGH, 20);
     repeat (15) @(posedge clk);
     #7;
-    confirm("last vote", en === 1'b1 && cal_done === 1'b0);
-    observe("last vote, running", 1'b0);
-    reset_here("last vote", 4, 9.0);
+    confirm({mode, "last vote"}, en === 1'b1 && cal_done === 1'b0);
+    observe({mode, "last vote, running"}, 1'b0);
+    reset_here({mode, "last vote"}, 4, 9.0);
 
     // conversion: sampling
     x = 210.5;
-    await("sampling", CAL_DONE_HIGH, 40);
+    await({mode, "sampling"}, CAL_DONE_HIGH, 40);
     repeat (2) @(negedge clk);
     #30;
-    confirm("sampling", smp === 1'b1 && en === 1'b0 && cal_done === 1'b1);
-    observe("sampling, running", 1'b0);
-    reset_here("sampling", 2, 22.0);
+    confirm({mode, "sampling"}, smp === 1'b1 && en === 1'b0 && cal_done === 1'b1);
+    observe({mode, "sampling, running"}, 1'b0);
+    reset_here({mode, "sampling"}, 2, 22.0);
 
     // conversion: coarse search, an input that keeps it going for eight decisions
     x = 470.5;
-    await("coarse search", CAL_DONE_HIGH, 40);
-    await("coarse search", VALID_HIGH, 25);
+    await({mode, "coarse search"}, CAL_DONE_HIGH, 40);
+    await({mode, "coarse search"}, VALID_HIGH, 25);
     repeat (8) @(negedge clk);
     #17;
-    confirm("coarse search", en === 1'b1 && ones(unit_p) + ones(unit_n) == 16);
-    observe("coarse search, running", 1'b0);
-    reset_here("coarse search", 3, 40.0);
+    confirm({mode, "coarse search"}, en === 1'b1 && ones(unit_p) + ones(unit_n) == 16);
+    observe({mode, "coarse search, running"}, 1'b0);
+    reset_here({mode, "coarse search"}, 3, 40.0);
 
     // conversion: fine search
     x = -100.3;
-    await("fine search", CAL_DONE_HIGH, 40);
-    await("fine search", VALID_HIGH, 25);
+    await({mode, "fine search"}, CAL_DONE_HIGH, 40);
+    await({mode, "fine search"}, VALID_HIGH, 25);
     repeat (11) @(negedge clk);
     #37;
-    confirm("fine search", en === 1'b1 && ones(unit_p) + ones(unit_n) == 17);
-    observe("fine search, running", 1'b0);
-    reset_here("fine search", 2, 6.0);
+    confirm({mode, "fine search"}, en === 1'b1 && ones(unit_p) + ones(unit_n) == 17);
+    observe({mode, "fine search, running"}, 1'b0);
+    reset_here({mode, "fine search"}, 2, 6.0);
 
     // conversion: the cycle in which valid is high
     x = 33.5;
-    await("valid cycle", CAL_DONE_HIGH, 40);
-    await("valid cycle", VALID_HIGH, 25);
+    await({mode, "valid cycle"}, CAL_DONE_HIGH, 40);
+    await({mode, "valid cycle"}, VALID_HIGH, 25);
     #20;
-    confirm("valid cycle", valid === 1'b1);
-    observe("valid cycle, running", 1'b0);
-    reset_here("valid cycle", 2, 15.0);
+    confirm({mode, "valid cycle"}, valid === 1'b1);
+    observe({mode, "valid cycle, running"}, 1'b0);
+    reset_here({mode, "valid cycle"}, 2, 15.0);
 
     // recovery to a full conversion
-    await("recovery", CAL_DONE_HIGH, 40);
-    await("recovery", VALID_HIGH, 25);
-    observe("recovery, first valid", 1'b0);
+    await({mode, "recovery"}, CAL_DONE_HIGH, 40);
+    await({mode, "recovery"}, VALID_HIGH, 25);
+    observe({mode, "recovery, first valid"}, 1'b0);
+  endtask
+
+  // Conversion on request, with or without tracking: powered down, in the
+  // wake wait, at the start of the request frame, in its decisions and in the
+  // clock in which it powers down again.
+  task automatic request_points(input string mode);
+    reset_here({mode, "mode change"}, 3, 33.0);
+
+    await({mode, "powered down"}, CAL_DONE_HIGH, 40);
+    repeat (5) @(negedge clk);
+    #21;
+    confirm({mode, "powered down"}, pd === 1'b1 && busy === 1'b0 && en === 1'b0);
+    observe({mode, "powered down, running"}, 1'b0);
+    reset_here({mode, "powered down"}, 2, 26.0);
+
+    await({mode, "wake wait"}, CAL_DONE_HIGH, 40);
+    pulse_start();
+    await({mode, "wake wait"}, BUSY_HIGH, 10);
+    repeat (3) @(negedge clk);
+    #9;
+    confirm({mode, "wake wait"}, busy === 1'b1 && pd === 1'b0 && en === 1'b0 && smp === 1'b0);
+    observe({mode, "wake wait, running"}, 1'b0);
+    reset_here({mode, "wake wait"}, 0, 35.0);
+
+    await({mode, "frame start"}, CAL_DONE_HIGH, 40);
+    pulse_start();
+    await({mode, "frame start"}, BUSY_HIGH, 10);
+    repeat (7) @(negedge clk);
+    #30;
+    confirm({mode, "frame start"}, busy === 1'b1 && (track ? en === 1'b1 : smp === 1'b1));
+    observe({mode, "frame start, running"}, 1'b0);
+    reset_here({mode, "frame start"}, 1, 4.0);
+
+    x = -300.7;
+    await({mode, "request decisions"}, CAL_DONE_HIGH, 40);
+    pulse_start();
+    await({mode, "request decisions"}, BUSY_HIGH, 10);
+    repeat (16) @(negedge clk);
+    #28;
+    confirm({mode, "request decisions"}, en === 1'b1 && smpt === 1'b0);
+    observe({mode, "request decisions, running"}, 1'b0);
+    reset_here({mode, "request decisions"}, 2, 11.0);
+
+    await({mode, "power-down"}, CAL_DONE_HIGH, 40);
+    pulse_start();
+    await({mode, "power-down"}, VALID_HIGH, 40);
+    #14;
+    confirm({mode, "power-down"}, valid === 1'b1 && pd === 1'b1 && busy === 1'b0);
+    observe({mode, "power-down, running"}, 1'b0);
+    reset_here({mode, "power-down"}, 3, 8.0);
+
+    // recovery to a full request
+    await({mode, "recovery"}, CAL_DONE_HIGH, 40);
+    pulse_start();
+    await({mode, "recovery"}, VALID_HIGH, 40);
+    observe({mode, "recovery, first valid"}, 1'b0);
+  endtask
+
+  initial begin
+    continuous_points("continuous: ", 1'b1);
+    track = 1'b1;
+    continuous_points("tracking: ", 1'b0);
+    track = 1'b0;
+    cont = 1'b0;
+    request_points("request: ");
+    track = 1'b1;
+    request_points("request with tracking: ");
 
     $display("summary resets %0d observations %0d bits %0d unknown_bits %0d value_failures %0d missed_points %0d",
              resets, observations, observed_bits, unknown_bits, value_failures, missed_points);

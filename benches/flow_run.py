@@ -146,10 +146,10 @@ def metric(table, key, source):
         raise FlowError(f"{source}: {key} = {table[key]!r} is no number")
 
 
-def power(results, vcd, out, flow_home, name):
+def power(results, vcd, out, flow_home, label):
     """Total power in watts and the lines that tell how it splits and how much the VCD covered."""
     activity, span = read_activity(vcd, VCD_SCOPE)
-    script = out / f"{name}_activity.tcl"
+    script = out / f"{label}_activity.tcl"
     with open(script, "w") as tcl:
         for name, (density, duty) in sorted(activity.items()):
             # set_power_activity takes transitions per ns
@@ -158,7 +158,7 @@ def power(results, vcd, out, flow_home, name):
     env = dict(os.environ,
                HAZEL_RESULTS=str(results), HAZEL_VCD=str(vcd), HAZEL_ACTIVITY=str(script),
                HAZEL_LIB=str(Path(flow_home) / "platforms" / PLATFORM / "lib" / TYPICAL_LIB))
-    log = out / f"{name}.log"
+    log = out / f"{label}.log"
     run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "power.tcl")],
         log, out, env)
     text = log.read_text(errors="replace")
@@ -178,9 +178,9 @@ def power(results, vcd, out, flow_home, name):
         raise FlowError(f"{log}: the VCD below {VCD_SCOPE} matched no port or no register net")
 
     notes = [
-        f"{name} split: clock tree {groups['Clock'] * 1e6:.2f} uW, registers "
+        f"{label} split: clock tree {groups['Clock'] * 1e6:.2f} uW, registers "
         f"{groups['Sequential'] * 1e6:.2f} uW, logic {groups['Combinational'] * 1e6:.2f} uW",
-        f"{name} activity: {span * 1e6:.2f} us of VCD, {ports.group(1)} port pins read by read_vcd, "
+        f"{label} activity: {span * 1e6:.2f} us of VCD, {ports.group(1)} port pins read by read_vcd, "
         f"{internal.group(1)} driver pins of named nets, {unannotated.group(1)} pins propagated",
     ]
     return groups["Total"], notes
@@ -249,7 +249,7 @@ def main():
         "area_um2": metric(final, "finish__design__instance__area__stdcell", "6_report.json"),
     }
     total, notes = power(results, vcd, out, flow_home, "power")
-    idle, idle_notes = power(results, idle_vcd, out, flow_home, "idle_power")
+    idle, idle_notes = power(results, idle_vcd, out, flow_home, "idle")
     notes += idle_notes
     figures["power_uw"] = total * 1e6
     figures["idle_power_uw"] = idle * 1e6

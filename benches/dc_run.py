@@ -58,12 +58,10 @@ def model_codes(setup, conversions, trim):
     """Model codes for the sampled inputs, nominal capacitors, trim code from the transistors."""
     dac = blocks.dac(setup)
     trip = blocks.trip_points(setup, [blocks.Condition("found", trim)])["found"]
-    params = model.Parameters(
-        vref=setup.vref, vcm=setup.vcm, units=dac.units, fine=dac.fine, top=dac.top,
-        unit_areas=np.ones(model.UNITS), fine_areas=np.ones(model.FINE_PLATES),
-        trim_codes=[trim], trim_trips=[trip], cal_done_shift=0.0, supply_slope=0.0,
-        offset_mean=0.0, offset_sigma=0.0, comparator_noise=0.0, ktc_noise=0.0,
-        switch_volts=np.array([0.0, setup.vref]), switch_ohms=np.zeros(2))
+    # the trip is taken with cal_done high, so no shift is added to it
+    comparator = blocks.Comparator(trim_codes=[trim], trim_trips=[trip], cal_done_shift=0.0,
+                                   supply_slope=0.0, offset_mean=0.0, offset_sigma=0.0)
+    params = blocks.parameters(setup, dac, comparator)
     nominal = model.nominal(params)
     nominal.trim = trim
     vin = np.array([conv["vin"] for conv in conversions])

@@ -101,6 +101,30 @@ def energy_plot(spec, out):
     save(figure, out / "dac_energy.png", run)
 
 
+def tracking_plot(spec, out):
+    """Trim code and trimmed offset after a 3 mV offset step, from the model bench's run at tt.
+
+    The record is the slowest recovery over the 20 mismatch draws and both
+    signs of the step (model_tracking.txt of that run).
+    """
+    run = spec / "model" / "tt_1p20V_27C"
+    record = np.loadtxt(run / "model_tracking.txt")
+    if record.ndim != 2 or record.shape[1] != 3:
+        raise SystemExit(f"plots: {run / 'model_tracking.txt'} is not a table of three columns")
+    shown = (record[:, 0] >= -40) & (record[:, 0] <= 200)
+    conversion, code, offset = record[shown].T
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 3.8), sharex=True)
+    top.step(conversion, code, where="post", lw=1)
+    top.set_ylabel("trim code c")
+    bottom.step(conversion, offset, where="post", lw=1)
+    for bound in (-1, 1):
+        bottom.axhline(bound, color="grey", lw=0.6, ls="--")
+    bottom.set_ylabel("trimmed offset (LSB)")
+    bottom.set_xlabel("conversion after the 3 mV offset step")
+    top.set_title("Offset tracking recovery, model at tt_1p20V_27C")
+    save(figure, out / "tracking_recovery.png", run)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="spec folder of a sign-off run")
@@ -112,6 +136,7 @@ def main():
     model_plots(arguments.model or arguments.spec, arguments.out)
     trim_plot(arguments.trim or arguments.spec, arguments.out)
     energy_plot(arguments.dc or arguments.spec, arguments.out)
+    tracking_plot(arguments.model or arguments.spec, arguments.out)
     return 0
 
 

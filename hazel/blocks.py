@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hazel import model
+
 BOLTZMANN = 1.380649e-23
 UNITS = 16
 FINE_PLATES = 6
@@ -72,9 +74,13 @@ def run_ngspice(folder, name, text, expect=()):
     if result.returncode != 0 or failures:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}: "
                               + "; ".join(failures[:3]))
+    return read_figures(log, name, expect)
 
+
+def read_figures(text, name, expect=()):
+    """The 'name = number' lines of a log, each expected one present and finite."""
     figures = {}
-    for line in log.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             try:
@@ -155,16 +161,33 @@ class Dac:
     def array(self):
         return float(self.units.sum() + self.fine.sum())
 
+    @classmethod
+    def from_figures(cls, figures):
+        names = [f"c_u{k}_ff" for k in range(UNITS)] + [f"c_f{k}_ff" for k in range(FINE_PLATES)]
+        values = _figures(figures, "dac", names + ["c_top_ff"])
+        return cls(
+            units=np.array(values[:UNITS]) * 1e-15,
+            fine=np.array(values[UNITS:-1]) * 1e-15,
+            top=values[-1] * 1e-15,
+        )
+
+
+def _figures(figures, name, keys):
+    """Values of keys in a figure table, failing on a missing or unreadable one."""
+    missing = [key for key in keys if key not in figures]
+    if missing:
+        raise SimulationError(f"{name}: no figure {', '.join(missing)}")
+    values = [figures[key] for key in keys]
+    bad = [key for key, value in zip(keys, values)
+           if not isinstance(value, (int, float)) or not math.isfinite(value)]
+    if bad:
+        raise SimulationError(f"{name}: {', '.join(f'{key} = {figures[key]}' for key in bad)}")
+    return values
 
 
 def dac(setup):
     body, expect = _dac_body(setup)
-    figures = run_deck(setup, "dac", body, expect=expect)
-    return Dac(
-        units=np.array([figures[f"c_u{k}_ff"] for k in range(UNITS)]) * 1e-15,
-        fine=np.array([figures[f"c_f{k}_ff"] for k in range(FINE_PLATES)]) * 1e-15,
-        top=figures["c_top_ff"] * 1e-15,
-    )
+    return Dac.from_figures(run_deck(setup, "dac", body, expect=expect))
 
 
 # sampling switch
@@ -206,12 +229,17 @@ def switch(setup):
 
 # comparator noise
 
+NOISE_FIGURES = ["preamp_gain", "noise_uv", "vref_ua", "vdd_ua"]
+
+
 def comparator_noise(setup):
     """Input-referred rms noise of the comparator from .noise of its preamplifier.
 
     ngspice has no periodic noise analysis, so this is the preamplifier's
     output noise at rest, integrated over its whole band and divided by its
     low-frequency gain. The latch's own noise is left out, which is an estimate.
+    The same deck reads the bias currents from vref and VDD at the operating
+    point, latch clock low.
     """
     body = "\n".join([
         f"vdd vdd 0 {setup.vdd}",
@@ -226,6 +254,12 @@ def comparator_noise(setup):
         "let gain = abs(v(xcmp.op) - v(xcmp.on))",
         "set gain_kept = $&gain",
         "destroy all",
+        "op",
+        "let vref_ua = -1e6*vref#branch",
+        "let vdd_ua = -1e6*vdd#branch",
+        "echo \"vref_ua = $&vref_ua\"",
+        "echo \"vdd_ua = $&vdd_ua\"",
+        "destroy all",
         "noise v(xcmp.op,xcmp.on) vinp dec 10 1k 100g",
         "setplot noise2",
         "let out_rms = onoise_total",
@@ -234,8 +268,7 @@ def comparator_noise(setup):
         "echo \"noise_uv = $&in_rms\"",
         ".endc",
     ])
-    figures = run_deck(setup, "noise", body, expect=["preamp_gain", "noise_uv"])
-    return figures["noise_uv"] * 1e-6, figures["preamp_gain"]
+    return run_deck(setup, "noise", body, expect=NOISE_FIGURES)
 
 
 # comparator trip points
@@ -312,13 +345,19 @@ def _trip_body(setup, conditions):
     return "\n".join(lines)
 
 
-def trip_points(setup, conditions, name="trip", header=None):
-    """Comparator trip points in volts at its inputs, loaded by both arrays."""
+def trip_figures(setup, conditions, name="trip", header=None):
+    """The trip deck's printed figures, trip_NAME_mv for each condition."""
     expect = [f"trip_{condition.name}_mv" for condition in conditions]
     figures = run_deck(setup, name, _trip_body(setup, conditions), header=header, expect=expect)
     edges = [c.name for c in conditions if figures.get(f"trip_{c.name}_edge")]
     if edges:
         raise SimulationError(f"{name}: trip point at the window's edge for {', '.join(edges)}")
+    return figures
+
+
+def trip_points(setup, conditions, name="trip", header=None):
+    """Comparator trip points in volts at its inputs, loaded by both arrays."""
+    figures = trip_figures(setup, conditions, name, header)
     return {c.name: figures[f"trip_{c.name}_mv"] * 1e-3 for c in conditions}
 
 
@@ -355,13 +394,14 @@ class Comparator:
     offset_draws: list = field(default_factory=list)
     noise: float = 0.0         # input-referred rms, estimate from .noise
     preamp_gain: float = 0.0
+    bias_power: float = 0.0    # static power from vref and VDD, latch clock low
 
 
 TRIM_CODES = [0, 16, 31]
 
 
-def comparator(setup, seeds, ripple=0.025):
-    conditions = [
+def comparator_conditions(ripple):
+    return [
         Condition("code0", 0, cal_done=False, window=40e-3),
         Condition("code16", 16, cal_done=False),
         Condition("code31", 31, cal_done=False, window=40e-3),
@@ -369,27 +409,43 @@ def comparator(setup, seeds, ripple=0.025):
         Condition("high16", 16, supply_offset=ripple, steps=12),
         Condition("low16", 16, supply_offset=-ripple, steps=12),
     ]
-    trips = trip_points(setup, conditions)
 
-    draws = []
-    for seed in seeds:
-        header = mismatch_header(setup, seed)
-        draw = trip_points(setup, [Condition("mc", 16, cal_done=False, window=12e-3)],
-                           name=f"trip_seed{seed}", header=header)
-        draws.append(draw["mc"] - trips["code16"])
-    noise, gain = comparator_noise(setup)
 
+def comparator_from(figures, vdd, vref, ripple, draws=()):
+    """Comparator figures from the trip and noise decks' printed figures (mV, uV, uA).
+
+    draws are the mismatch draws' trip points at code 16, cal_done low, in volts.
+    """
+    names = [f"trip_{condition.name}_mv" for condition in comparator_conditions(ripple)]
+    trips = {condition.name: value * 1e-3 for condition, value
+             in zip(comparator_conditions(ripple), _figures(figures, "trip", names))}
+    gain, noise_uv, vref_ua, vdd_ua = _figures(figures, "noise", NOISE_FIGURES)
+    offsets = [draw - trips["code16"] for draw in draws]
     return Comparator(
         trim_codes=TRIM_CODES,
         trim_trips=[trips[f"code{code}"] for code in TRIM_CODES],
         cal_done_shift=trips["done16"] - trips["code16"],
         supply_slope=(trips["high16"] - trips["low16"]) / (2 * ripple),
-        offset_mean=float(np.mean(draws)) if draws else 0.0,
-        offset_sigma=float(np.std(draws, ddof=1)) if len(draws) > 1 else 0.0,
-        offset_draws=draws,
-        noise=noise,
+        offset_mean=float(np.mean(offsets)) if offsets else 0.0,
+        offset_sigma=float(np.std(offsets, ddof=1)) if len(offsets) > 1 else 0.0,
+        offset_draws=offsets,
+        noise=noise_uv * 1e-6,
         preamp_gain=gain,
+        bias_power=1e-6 * (vref * vref_ua + vdd * vdd_ua),
     )
+
+
+def comparator(setup, seeds, ripple=0.025):
+    conditions = comparator_conditions(ripple)
+    figures = trip_figures(setup, conditions)
+    draws = []
+    for seed in seeds:
+        header = mismatch_header(setup, seed)
+        draw = trip_points(setup, [Condition("mc", 16, cal_done=False, window=12e-3)],
+                           name=f"trip_seed{seed}", header=header)
+        draws.append(draw["mc"])
+    figures.update(comparator_noise(setup))
+    return comparator_from(figures, setup.vdd, setup.vref, ripple, draws)
 
 
 def ktc_noise(setup, dac_figures):
@@ -402,6 +458,89 @@ def ktc_noise(setup, dac_figures):
     kelvin = setup.temp + 273.15
     side = math.sqrt(BOLTZMANN * kelvin * dac_figures.top) / dac_figures.array
     return math.sqrt(2) * side
+
+
+# model parameters
+
+def parameters(setup, dac, comparator, switch=None, areas=None, ripple=0.0):
+    """The model's parameters at the setup's corner from block results.
+
+    Without a switch the sampling switch is ideal, and without areas every
+    plate has 1 um2 (for runs that draw no mismatch).
+    """
+    switch = switch or Switch(volts=np.array([0.0, setup.vref]), ohms=np.zeros(2))
+    unit_areas, fine_areas = areas if areas is not None else (np.ones(UNITS), np.ones(FINE_PLATES))
+    _check_blocks(dac, comparator, switch, unit_areas, fine_areas)
+    return model.Parameters(
+        vref=setup.vref,
+        vcm=setup.vcm,
+        units=np.asarray(dac.units, dtype=float),
+        fine=np.asarray(dac.fine, dtype=float),
+        top=float(dac.top),
+        unit_areas=np.asarray(unit_areas, dtype=float),
+        fine_areas=np.asarray(fine_areas, dtype=float),
+        trim_codes=list(comparator.trim_codes),
+        trim_trips=list(comparator.trim_trips),
+        cal_done_shift=comparator.cal_done_shift,
+        supply_slope=comparator.supply_slope,
+        offset_mean=comparator.offset_mean,
+        offset_sigma=comparator.offset_sigma,
+        comparator_noise=comparator.noise,
+        ktc_noise=ktc_noise(setup, dac),
+        switch_volts=np.asarray(switch.volts, dtype=float),
+        switch_ohms=np.asarray(switch.ohms, dtype=float),
+        ripple=ripple,
+        bias_power=comparator.bias_power,
+    )
+
+
+def _check_blocks(dac, comparator, switch, unit_areas, fine_areas):
+    problems = []
+
+    def finite(name, values, positive=False, least=None):
+        values = np.atleast_1d(np.asarray(values, dtype=float))
+        if not np.all(np.isfinite(values)):
+            problems.append(f"{name} is not finite")
+        elif positive and not np.all(values > 0):
+            problems.append(f"{name} is not positive")
+        elif least is not None and not np.all(values >= least):
+            problems.append(f"{name} is below {least}")
+
+    if np.shape(dac.units) != (UNITS,) or np.shape(dac.fine) != (FINE_PLATES,):
+        problems.append(f"the DAC has {np.size(dac.units)} units and "
+                        f"{np.size(dac.fine)} fine plates")
+    else:
+        finite("a DAC capacitance", np.concatenate([dac.units, dac.fine, [dac.top]]), positive=True)
+        if dac.top < dac.array * (1 - 1e-9):
+            problems.append("the top plate is smaller than its plates")
+
+    codes, trips = list(comparator.trim_codes), list(comparator.trim_trips)
+    if not codes or len(codes) != len(trips):
+        problems.append(f"{len(codes)} trim codes for {len(trips)} trip points")
+    elif any(code not in range(32) for code in codes) or np.any(np.diff(codes) <= 0):
+        problems.append(f"trim codes {codes} are not rising within 0 to 31")
+    else:
+        finite("a trip point", trips)
+        # a higher code raises the trip point, and both trim loops rely on it
+        if np.any(np.diff(trips) <= 0):
+            problems.append(f"trip points {trips} do not rise with the trim code")
+    finite("the cal_done shift, supply slope or offset mean",
+           [comparator.cal_done_shift, comparator.supply_slope, comparator.offset_mean])
+    finite("the offset sigma, noise or bias power",
+           [comparator.offset_sigma, comparator.noise, comparator.bias_power], least=0.0)
+
+    if np.size(switch.volts) < 2 or np.size(switch.volts) != np.size(switch.ohms):
+        problems.append("the switch table has fewer than two rows or ragged columns")
+    else:
+        finite("a switch voltage", switch.volts)
+        finite("a switch resistance", switch.ohms, least=0.0)
+    if np.shape(unit_areas) != (UNITS,) or np.shape(fine_areas) != (FINE_PLATES,):
+        problems.append("the capacitor areas do not match the DAC")
+    else:
+        finite("a capacitor area", np.concatenate([unit_areas, fine_areas]), positive=True)
+
+    if problems:
+        raise SimulationError("model parameters: " + "; ".join(problems))
 
 
 # drawn capacitor areas, for the kit's mismatch law

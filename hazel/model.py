@@ -37,6 +37,17 @@ CAP_MISMATCH_UM = 0.01
 # sampling clocks
 CLOCK = 50e-9
 FIRST_DECISION = 5.5 * CLOCK
+FRAME_CLOCKS = 20
+FRAME = FRAME_CLOCKS * CLOCK
+
+# tracking: the vote is decided in the second of the frame's two vote clocks
+VOTE_DECISION = 1.5 * CLOCK
+TRACK_COUNT = 16
+TRIM_MAX = (1 << TRIM_BITS) - 1
+
+# conversion on request
+SYNC_STAGES = 2
+WAKE_CLOCKS = 6
 
 
 @dataclass
@@ -62,6 +73,7 @@ class Parameters:
     switch_ohms: np.ndarray
     ripple: float = 0.0             # VDD ripple amplitude (half of peak to peak)
     ripple_frequency: float = 3e6
+    bias_power: float = 0.0         # comparator's static power from vref and VDD, in watt
 
     @property
     def attenuation(self):
@@ -170,14 +182,15 @@ def tracking(params, vin, slope):
 
 
 def convert(params, dac, vinp, vinn, rng=None, start_times=None, slopes=None, noisy=True,
-            states=None):
+            states=None, trims=None):
     """Codes for sampled single-ended inputs, as the controller finds them.
 
     slopes gives dv/dt of (vinp, vinn) at the sampling instant for the switch's
     tracking error; start_times the sampling instants for the ripple's phase.
     states, a list, receives the unit counts and fine plates of both sides
-    after sampling and after every decision. Returns codes and the number of
-    coarse and of all decisions.
+    after sampling and after every decision. trims gives each conversion's
+    trim code where tracking moves it, else all use dac.trim. Returns codes
+    and the number of coarse and of all decisions.
     """
     vinp = np.asarray(vinp, dtype=float)
     vinn = np.asarray(vinn, dtype=float)
@@ -193,7 +206,7 @@ def convert(params, dac, vinp, vinn, rng=None, start_times=None, slopes=None, no
         vinp = vinp + sampled_noise[0]
         vinn = vinn + sampled_noise[1]
 
-    trip = params.trip(dac.trim, cal_done=True)
+    trip = params.trip(dac.trim if trims is None else np.asarray(trims), cal_done=True)
     units_p = np.full(count, START_UNITS)
     units_n = np.full(count, START_UNITS)
     fine_p = np.full(count, (1 << FINE_PLATES) - 1)
@@ -256,26 +269,141 @@ def convert(params, dac, vinp, vinn, rng=None, start_times=None, slopes=None, no
     return codes, coarse_count, decisions
 
 
+# background offset tracking
+
+@dataclass
+class Tracker:
+    """The controller's tracking state: trim code c, frame parity and the vote counter.
+
+    Each frame's vote probes c+1 (even frames) or c-1 (odd frames). The
+    counter counts consecutive equal votes, and at 16 it clears and c steps
+    one code up for votes of 1 or down for votes of 0, within 0 to 31. The
+    two probes alternate, so a step needs both neighbours on one side of zero.
+    """
+
+    code: int
+    frame: int = 0
+    count: int = 0
+    last: bool = False
+    steps: int = 0
+    reversals: int = 0
+    direction: int = 0
+
+    def probe(self):
+        return int(np.clip(self.code + (1 if self.frame % 2 == 0 else -1), 0, TRIM_MAX))
+
+    def vote(self, answer):
+        """Takes one vote and returns the trim code for the frame's conversion."""
+        answer = bool(answer)
+        self.count = self.count + 1 if self.count and answer == self.last else 1
+        self.last = answer
+        self.frame += 1
+        if self.count == TRACK_COUNT:
+            self.count = 0
+            direction = 1 if answer else -1
+            code = int(np.clip(self.code + direction, 0, TRIM_MAX))
+            if code != self.code:
+                self.steps += 1
+                self.reversals += self.direction == -direction
+                self.direction = direction
+                self.code = code
+        return self.code
+
+
+def track(params, dac, tracker, frames, rng, start=0.0, noisy=True):
+    """Trim code of each of the next frames' conversions with tracking on.
+
+    The vote is taken with cal_done high, the DAC still and both top plates
+    at vcm, so the comparator sees no input, only its trip point at the probe
+    code, its offset, the supply and its noise. The frame's conversion uses
+    the code after its vote.
+    """
+    codes = np.empty(frames, dtype=int)
+    zero = np.zeros(1)
+    for frame in range(frames):
+        time = np.array([start + frame * FRAME + VOTE_DECISION])
+        trip = params.trip(tracker.probe(), cal_done=True)
+        codes[frame] = tracker.vote(decide(params, dac, zero, trip, time, rng, noisy)[0])
+    dac.trim = tracker.code
+    dac.trim_limit = tracker.code in (0, TRIM_MAX)
+    return codes
+
+
+def trimmed_offset(params, dac, codes):
+    """Offset left at the comparator on each conversion's code, in converter LSB."""
+    return (params.trip(np.asarray(codes), cal_done=True) + dac.offset) / (LSB * params.attenuation)
+
+
+def recovery(offsets, bound=1.0):
+    """Conversions until the offset is within the bound for the rest of the record.
+
+    0 when it never leaves the bound, None when the last conversion is still outside.
+    """
+    outside = np.flatnonzero(np.abs(offsets) > bound)
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(offsets) - 1:
+        return None
+    return int(outside[-1]) + 1
+
+
+# conversion on request
+
+def request_latency(phase=1.0, clock=CLOCK):
+    """Time from a rising start to valid, with the clock's next rising edge phase clocks later.
+
+    The edge passes the two-flip-flop synchroniser (busy rises and pd falls as
+    the second stage takes it), the wake wait lets the preamplifier's bias
+    settle, and one frame converts, valid rising at its end. phase near 1 is
+    the worst case, start just after a rising edge.
+    """
+    return (phase + SYNC_STAGES - 1 + WAKE_CLOCKS + FRAME_CLOCKS) * clock
+
+
+def request_energy(params, conversion_energy, clock=CLOCK):
+    """Energy of one requested conversion: one frame's conversion energy plus the wake.
+
+    conversion_energy is one frame's energy (from reference_energy and the
+    comparator's bias for the frame); the wake wait adds the bias alone.
+    """
+    return conversion_energy + params.bias_power * WAKE_CLOCKS * clock
+
+
 def ideal_code(vin):
     return np.clip(np.floor(np.asarray(vin) / LSB) + CODES // 2, 0, CODES - 1).astype(int)
 
 
 # records for the figures
 
-def sine_record(params, dac, samples=4096, cycles=2039, rate=1e6, amplitude_dbfs=-0.5, seed=0,
-                noisy=True):
-    """Codes of a coherent sine, centred on vcm of the input (0.5 V)."""
-    rng = np.random.default_rng(seed)
+def sine_inputs(samples, frequency, rate=1e6, amplitude_dbfs=-0.5):
+    """Sampled single-ended inputs of a sine about 0.5 V, their slopes and sampling times."""
     amplitude = FULL_SCALE / 2 * 10 ** (amplitude_dbfs / 20)
-    frequency = cycles * rate / samples
     times = np.arange(samples) / rate
     phase = 2 * np.pi * frequency * times
     vin = amplitude * np.sin(phase)
     slope = amplitude * 2 * np.pi * frequency * np.cos(phase)
     common = 0.5
-    codes, _, _ = convert(params, dac, common + vin / 2, common - vin / 2, rng=rng,
-                          start_times=times, slopes=(slope / 2, -slope / 2), noisy=noisy)
+    return common + vin / 2, common - vin / 2, (slope / 2, -slope / 2), times
+
+
+def sine_record(params, dac, samples=4096, cycles=2039, rate=1e6, amplitude_dbfs=-0.5, seed=0,
+                noisy=True):
+    """Codes of a coherent sine, centred on vcm of the input (0.5 V)."""
+    rng = np.random.default_rng(seed)
+    frequency = cycles * rate / samples
+    vinp, vinn, slopes, times = sine_inputs(samples, frequency, rate, amplitude_dbfs)
+    codes, _, _ = convert(params, dac, vinp, vinn, rng=rng, start_times=times, slopes=slopes,
+                          noisy=noisy)
     return codes, frequency
+
+
+def tracked_record(params, dac, tracker, vinp, vinn, rng, slopes=None, noisy=True):
+    """Codes and trim codes of consecutive frames at 1 MS/s with tracking on."""
+    trims = track(params, dac, tracker, len(vinp), rng, noisy=noisy)
+    times = np.arange(len(vinp)) * FRAME
+    codes, _, _ = convert(params, dac, vinp, vinn, rng=rng, start_times=times, slopes=slopes,
+                          noisy=noisy, trims=trims)
+    return codes, trims
 
 
 def ramp_record(params, dac, per_code=32):

@@ -10,24 +10,25 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hazel import fft, inl, model  # noqa: E402
+from hazel import blocks, fft, inl, model  # noqa: E402
 
 UNIT = 70e-15
 STEP = 1e-3
+SETUP = blocks.Setup(folder=ROOT, header=Path("none"), netlist=Path("none"), vdd=1.2, vref=1.0,
+                     vcm=0.5, temp=27.0)
 
 
 def ideal(**changes):
-    params = model.Parameters(
-        vref=1.0, vcm=0.5,
-        units=np.full(model.UNITS, UNIT),
-        fine=UNIT / 32 * 2.0 ** np.arange(model.FINE_PLATES),
-        top=16 * UNIT + 63 * UNIT / 32,
-        unit_areas=np.full(model.UNITS, 46.0), fine_areas=np.full(model.FINE_PLATES, 46.0),
-        trim_codes=[0, 31], trim_trips=[-16 * STEP, 15 * STEP],
-        cal_done_shift=0.0, supply_slope=0.0, offset_mean=0.0, offset_sigma=0.0,
-        comparator_noise=0.0, ktc_noise=0.0,
-        switch_volts=np.array([0.0, 1.0]), switch_ohms=np.zeros(2))
-    return replace(params, **changes)
+    """Known numbers: 70 fF units with no parasitic, a trim of 1 mV a code, no noise, ideal switch."""
+    dac = blocks.Dac(units=np.full(model.UNITS, UNIT),
+                     fine=UNIT / 32 * 2.0 ** np.arange(model.FINE_PLATES),
+                     top=16 * UNIT + 63 * UNIT / 32)
+    comparator = blocks.Comparator(trim_codes=[0, 31], trim_trips=[-16 * STEP, 15 * STEP],
+                                   cal_done_shift=0.0, supply_slope=0.0, offset_mean=0.0,
+                                   offset_sigma=0.0)
+    areas = np.full(model.UNITS, 46.0), np.full(model.FINE_PLATES, 46.0)
+    params = blocks.parameters(SETUP, dac, comparator, areas=areas)
+    return replace(params, ktc_noise=0.0, **changes)
 
 
 def converted(params, dac, lsb):

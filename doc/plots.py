@@ -104,8 +104,11 @@ def energy_plot(spec, out):
 def tracking_plot(spec, out):
     """Trim code and trimmed offset after a 3 mV offset step, from the model bench's run at tt.
 
-    The record is the slowest recovery over the 20 mismatch draws and both
-    signs of the step (model_tracking.txt of that run).
+    The record (model_tracking.txt) is the slowest recovery over the 20
+    mismatch draws and both signs of the step. The committed
+    doc/tracking_recovery.png comes from the run of
+    `signoff sim signoff/hazel_sar.toml model --corner tt_1p20V_27C` on the
+    drawn cells' extractions.
     """
     run = spec / "model" / "tt_1p20V_27C"
     record = np.loadtxt(run / "model_tracking.txt")

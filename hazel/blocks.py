@@ -242,6 +242,9 @@ def comparator_noise(setup):
     point, latch clock low.
     """
     body = "\n".join([
+        # With equal inputs the output latch would settle midway at the operating
+        # point and draw a crowbar current, so it is set to one state.
+        f".nodeset v(xcmp.q)=0 v(xcmp.qb)={setup.vdd}",
         f"vdd vdd 0 {setup.vdd}",
         f"vref vref 0 {setup.vref}",
         f"vinp inp 0 dc {setup.vcm} ac 0.5",

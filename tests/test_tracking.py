@@ -134,8 +134,10 @@ def test_known_figures_give_the_parameters():
     assert params.units.shape == (16,) and params.fine.shape == (6,)
     assert params.attenuation == pytest.approx(0.885, abs=0.005)
     assert params.trim_codes == [0, 16, 31]
-    assert 0.5 < params.trim_step() / (model.LSB * params.attenuation) < 1
-    assert params.bias_power > 0
+    assert params.trim_step() / (model.LSB * params.attenuation) == pytest.approx(0.5756, abs=1e-4)
+    assert params.comparator_noise == pytest.approx(187.254e-6)
+    assert params.cal_done_shift == pytest.approx(0.468750e-3)
+    assert params.bias_power == pytest.approx(1.0 * 4.04565e-6 + 1.2 * 18.9002e-6)
 
 
 @pytest.mark.parametrize("change", [
@@ -144,7 +146,7 @@ def test_known_figures_give_the_parameters():
     ("noise_uv = ", "noise_uv_total = "),
     ("c_top_ff = 1443.36", "c_top_ff = 1443,36"),
     ("trip_done16_mv = 0.410156", "trip_done16_mv = nan"),
-    ("vref_ua = 4.0", "vref_ua = -inf"),
+    ("vref_ua = 4.04565", "vref_ua = -inf"),
 ], ids=["missing unit", "misnamed trip", "misnamed noise", "garbled value", "nan", "infinite"])
 def test_missing_or_garbled_figure_fails(change):
     text = KNOWN.read_text()

@@ -9,6 +9,14 @@ with units C_k at bottom level b_k, fine plates F_j at f_j, and C_top the whole
 top-plate node. The comparator answers 1 when v_top,p - v_top,n plus its
 noise lies above its trip point, which depends on the trim code, on cal_done
 and on VDD. The controller's search runs on those answers as in the RTL.
+
+With offset tracking on, each frame first takes one vote at zero input on a
+probe code p, c+1 in even frames and c-1 in odd ones,
+
+    vote = 1 when noise > trip(p, cal_done high) + offset,
+
+and sixteen equal votes in a row step the conversions' code c by one
+towards the votes (up for ones).
 """
 
 from dataclasses import dataclass, replace

@@ -20,10 +20,14 @@ def request_figures(t, sig, conversions, vdd):
     """Latency of each request and the busy and power-down levels around it."""
     half = vdd / 2
     starts = crossings(t, sig["start"], half, rising=True)
-    busy_rises = crossings(t, sig["busy"], half, rising=True)
-    busy_falls = crossings(t, sig["busy"], half, rising=False)
     if len(starts) != REQUESTS:
         raise RecordError(f"{len(starts)} start edges found, {REQUESTS} expected")
+
+    # busy is also high through the start-up search, before the first request
+    busy_rises = crossings(t, sig["busy"], half, rising=True)
+    busy_falls = crossings(t, sig["busy"], half, rising=False)
+    busy_rises = busy_rises[busy_rises > starts[0]]
+    busy_falls = busy_falls[busy_falls > starts[0]]
     if len(busy_rises) != REQUESTS or len(busy_falls) != REQUESTS:
         raise RecordError(f"busy rose {len(busy_rises)} and fell {len(busy_falls)} times, "
                           f"{REQUESTS} expected")

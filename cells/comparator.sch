@@ -36,16 +36,16 @@ C {lab_pin.sym} -880 -630 0 1 {name=l401 sig_type=std_logic lab=vref}
 C {lab_pin.sym} -880 -570 0 1 {name=l402 sig_type=std_logic lab=bias_top}
 C {lab_pin.sym} -920 -600 0 0 {name=l403 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -880 -600 0 1 {name=l404 sig_type=std_logic lab=vdd}
-T {Power-down switch. Wide, so that its on resistance is well under 1 % of R1
-and the bias current stays where it was. With pd at VDD its gate sits 0.2 V
-above its source at vref, which holds it well off.} -810 -610 0 0 0.2 0.2 {}
+T {Power-down switch. Wide, so that its on resistance lowers the bias current
+by only 0.4 %. With pd at VDD its gate sits above its source at vref, so it is
+held off at every corner.} -810 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -100 0 0 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 -130 0 1 {name=l405 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -880 -70 0 1 {name=l406 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -920 -100 0 0 {name=l407 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -880 -100 0 1 {name=l408 sig_type=std_logic lab=vss}
 T {Holds nbias and the tail off while pd is high. Minimum size, because it
-only discharges the mirror gates, and off it leaks picoamps beside 4 uA.} -810 -110 0 0 0.2 0.2 {}
+only discharges the mirror gates and its leakage must not steal bias current.} -810 -110 0 0 0.2 0.2 {}
 T {preamplifier} -300 -480 0 0 0.3 0.3 {}
 T {NMOS pair because its source sits 0.2 V above vss at 0.45 V common mode,
 where a PMOS pair leaves its tail no headroom at ss, -40 C, 1.055 V.

@@ -7,7 +7,7 @@ hazel_sar request: calibration, power-down, then three DC inputs converted one r
 * requests treq apart from tstart0, a little after a falling clock edge; each
 * input is set while the converter is powered down before its request
 .param tidle={tframe0 + 300n} tidle_end={tframe0 + 600n}
-.param tstart0={tframe0 + 710n} treq=1.7u tpulse=100n
+.param tstart0={tframe0 + 710n} treq=1.55u tpulse=100n
 .param x0=-0.90 x1=0.2496 x2=0.93
 
 * supplies and references, each with its own return

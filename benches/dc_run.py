@@ -16,8 +16,6 @@ from hazel.records import RecordError, load_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "dc.sp"
 FRAME = 1e-6
-# the top plates are released 4.5 clocks into a frame, with or without a vote
-SAMPLE_DELAY = 225e-9
 
 
 def expand(text):
@@ -48,9 +46,7 @@ def dac_energy(setup, conversions):
     for conv in conversions:
         start = conv["sample_time"]
         quiet = (t > start - 200e-9) & (t < start - 20e-9)
-        # up to the frame's end, so that the next frame's vote clocks, which
-        # drive the plates back to the start pattern, are not counted here
-        frame = (t >= start - 20e-9) & (t <= start - SAMPLE_DELAY + FRAME)
+        frame = (t >= start - 20e-9) & (t <= start - 20e-9 + FRAME)
         if quiet.sum() < 3 or frame.sum() < 10:
             raise RecordError(f"dc_supply.txt does not cover the frame sampled at {start:.4g} s")
         steady = np.trapezoid(current[quiet], t[quiet]) / (t[quiet][-1] - t[quiet][0])

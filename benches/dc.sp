@@ -21,8 +21,8 @@ rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
 rrst rst_src rst_n 1k
 
-* inputs change in the middle of the previous conversion's decisions, and
-* the six repeat from the seventh frame on
+* inputs change in the middle of the previous conversion's decisions; the
+* seventh frame repeats the sixth input, and the six inputs follow again
 .param tchg0={tframe0 - 0.4u}
 vinp inp_src 0 pwl(0 {0.5+x0/2}
 + {tchg0+1*tconv} {0.5+x0/2} {tchg0+1*tconv+2n} {0.5+x1/2}
@@ -30,31 +30,32 @@ vinp inp_src 0 pwl(0 {0.5+x0/2}
 + {tchg0+3*tconv} {0.5+x2/2} {tchg0+3*tconv+2n} {0.5+x3/2}
 + {tchg0+4*tconv} {0.5+x3/2} {tchg0+4*tconv+2n} {0.5+x4/2}
 + {tchg0+5*tconv} {0.5+x4/2} {tchg0+5*tconv+2n} {0.5+x5/2}
-+ {tchg0+6*tconv} {0.5+x5/2} {tchg0+6*tconv+2n} {0.5+x0/2}
-+ {tchg0+7*tconv} {0.5+x0/2} {tchg0+7*tconv+2n} {0.5+x1/2}
-+ {tchg0+8*tconv} {0.5+x1/2} {tchg0+8*tconv+2n} {0.5+x2/2}
-+ {tchg0+9*tconv} {0.5+x2/2} {tchg0+9*tconv+2n} {0.5+x3/2}
-+ {tchg0+10*tconv} {0.5+x3/2} {tchg0+10*tconv+2n} {0.5+x4/2}
-+ {tchg0+11*tconv} {0.5+x4/2} {tchg0+11*tconv+2n} {0.5+x5/2})
++ {tchg0+7*tconv} {0.5+x5/2} {tchg0+7*tconv+2n} {0.5+x0/2}
++ {tchg0+8*tconv} {0.5+x0/2} {tchg0+8*tconv+2n} {0.5+x1/2}
++ {tchg0+9*tconv} {0.5+x1/2} {tchg0+9*tconv+2n} {0.5+x2/2}
++ {tchg0+10*tconv} {0.5+x2/2} {tchg0+10*tconv+2n} {0.5+x3/2}
++ {tchg0+11*tconv} {0.5+x3/2} {tchg0+11*tconv+2n} {0.5+x4/2}
++ {tchg0+12*tconv} {0.5+x4/2} {tchg0+12*tconv+2n} {0.5+x5/2})
 vinn inn_src 0 pwl(0 {0.5-x0/2}
 + {tchg0+1*tconv} {0.5-x0/2} {tchg0+1*tconv+2n} {0.5-x1/2}
 + {tchg0+2*tconv} {0.5-x1/2} {tchg0+2*tconv+2n} {0.5-x2/2}
 + {tchg0+3*tconv} {0.5-x2/2} {tchg0+3*tconv+2n} {0.5-x3/2}
 + {tchg0+4*tconv} {0.5-x3/2} {tchg0+4*tconv+2n} {0.5-x4/2}
 + {tchg0+5*tconv} {0.5-x4/2} {tchg0+5*tconv+2n} {0.5-x5/2}
-+ {tchg0+6*tconv} {0.5-x5/2} {tchg0+6*tconv+2n} {0.5-x0/2}
-+ {tchg0+7*tconv} {0.5-x0/2} {tchg0+7*tconv+2n} {0.5-x1/2}
-+ {tchg0+8*tconv} {0.5-x1/2} {tchg0+8*tconv+2n} {0.5-x2/2}
-+ {tchg0+9*tconv} {0.5-x2/2} {tchg0+9*tconv+2n} {0.5-x3/2}
-+ {tchg0+10*tconv} {0.5-x3/2} {tchg0+10*tconv+2n} {0.5-x4/2}
-+ {tchg0+11*tconv} {0.5-x4/2} {tchg0+11*tconv+2n} {0.5-x5/2})
++ {tchg0+7*tconv} {0.5-x5/2} {tchg0+7*tconv+2n} {0.5-x0/2}
++ {tchg0+8*tconv} {0.5-x0/2} {tchg0+8*tconv+2n} {0.5-x1/2}
++ {tchg0+9*tconv} {0.5-x1/2} {tchg0+9*tconv+2n} {0.5-x2/2}
++ {tchg0+10*tconv} {0.5-x2/2} {tchg0+10*tconv+2n} {0.5-x3/2}
++ {tchg0+11*tconv} {0.5-x3/2} {tchg0+11*tconv+2n} {0.5-x4/2}
++ {tchg0+12*tconv} {0.5-x4/2} {tchg0+12*tconv+2n} {0.5-x5/2})
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
-* Continuous conversion. Tracking is switched on during the sixth frame's
-* decisions, after its sampling, so that the first six frames are the
-* specification's and the next six each start with a vote.
-vtrack track_src 0 pwl(0 0 {tframe0+5.5*tconv} 0 {tframe0+5.5*tconv+200p} {vdd})
+* Continuous conversion. The first seven frames run without tracking, so that
+* the first six are the specification's and the sixth is followed by a frame
+* of the same kind; tracking is switched on during the seventh, and the six
+* frames after it each start with a vote.
+vtrack track_src 0 pwl(0 0 {tframe0+6.5*tconv} 0 {tframe0+6.5*tconv+200p} {vdd})
 rtrack track_src track 1k
 vcont cont 0 {vdd}
 vstart start 0 0
@@ -85,7 +86,7 @@ cload_d0 d0 0 5f
 .save v(xdut.xcmp.op) v(xdut.xcmp.on)
 .save i(vdd) i(vref) i(vrefn) i(vcm)
 
-.csparam tstop={tframe0 + 12*tconv + 150n}
+.csparam tstop={tframe0 + 13*tconv + 150n}
 .csparam vdd_level={vdd} vref_level={vref} vcm_level={vcm}
 
 .control

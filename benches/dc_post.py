@@ -19,19 +19,20 @@ def report(run, vdd):
     """Prints the dc bench's figures from its records; returns the first six conversions and
     their trim code.
 
-    The first six frames are the specification's; the six after them repeat the
-    inputs with offset tracking on, and their figures carry the prefix track_.
+    The first six frames are the specification's. The seventh is one more frame of
+    the same kind, and the six after it repeat the inputs with offset tracking
+    on; their figures carry the prefix track_.
     """
     # a tracking fault must not void the specification's figures, so those are
     # read from the first six frames alone when the last six are missing
     try:
-        t, sig, result = frames.converter_run(run, "dc", PROBES, vdd, expected=12)
+        t, sig, result = frames.converter_run(run, "dc", PROBES, vdd, expected=13)
     except RecordError as error:
         print(f"dc_post: tracked frames: {error}")
         t, sig, result = frames.converter_run(run, "dc", PROBES, vdd, expected=6)
     conversions = result["conversions"][:6]
-    tracked = result["conversions"][6:]
-    for k, conv in enumerate(conversions + tracked):
+    tracked = result["conversions"][7:]
+    for k, conv in enumerate(result["conversions"]):
         print(f"conversion {k}: vin {conv['vin']:+.4f} V code {conv['code']} "
               f"ideal {conv['ideal']} error {conv['code'] - conv['ideal']:+d} "
               f"decisions {conv['decisions']} coarse {conv['coarse']}")

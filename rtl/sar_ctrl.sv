@@ -7,9 +7,9 @@
 // track high each frame opens with a vote on a neighbour of the trim code,
 // which moves the code after 16 equal votes, and with cont low the converter
 // powers down after every frame until start asks for the next one. Apart from
-// the beat bits of the cycle count and the input synchronisers, every register
-// that reaches the netlist sits behind a clock gate that opens only when its
-// group can change.
+// the start and cont synchronisers, every register that reaches the netlist
+// sits behind a clock gate that opens only when its group can change, and all
+// of those gates sit behind one more that shuts while powered down.
 
 module sar_ctrl (
   input  logic        clk,
@@ -47,21 +47,24 @@ module sar_ctrl (
   // reset, because Verilator applies an asynchronous reset that is low from
   // time zero only at a clock edge.
   logic clk_n;
+  logic run_clk;
   logic quarter_clk, flag_clk, up_clk, down_clk, plus_clk, minus_clk, code_clk;
   logic trim_clk;
+  logic run_enable;
   logic quarter_enable, flag_enable, up_enable, down_enable, plus_enable;
   logic minus_enable, code_enable, trim_enable;
 
   assign clk_n = ~clk;
 
-  clock_gate quarter_gate (.clock(clk_n), .enable(quarter_enable), .gated(quarter_clk));
-  clock_gate flag_gate    (.clock(clk_n), .enable(flag_enable),    .gated(flag_clk));
-  clock_gate up_gate      (.clock(clk_n), .enable(up_enable),      .gated(up_clk));
-  clock_gate down_gate    (.clock(clk_n), .enable(down_enable),    .gated(down_clk));
-  clock_gate plus_gate    (.clock(clk_n), .enable(plus_enable),    .gated(plus_clk));
-  clock_gate minus_gate   (.clock(clk_n), .enable(minus_enable),   .gated(minus_clk));
-  clock_gate code_gate    (.clock(clk_n), .enable(code_enable),    .gated(code_clk));
-  clock_gate trim_gate    (.clock(clk_n), .enable(trim_enable),    .gated(trim_clk));
+  clock_gate run_gate     (.clock(clk_n),   .enable(run_enable),     .gated(run_clk));
+  clock_gate quarter_gate (.clock(run_clk), .enable(quarter_enable), .gated(quarter_clk));
+  clock_gate flag_gate    (.clock(run_clk), .enable(flag_enable),    .gated(flag_clk));
+  clock_gate up_gate      (.clock(run_clk), .enable(up_enable),      .gated(up_clk));
+  clock_gate down_gate    (.clock(run_clk), .enable(down_enable),    .gated(down_clk));
+  clock_gate plus_gate    (.clock(run_clk), .enable(plus_enable),    .gated(plus_clk));
+  clock_gate minus_gate   (.clock(run_clk), .enable(minus_enable),   .gated(minus_clk));
+  clock_gate code_gate    (.clock(run_clk), .enable(code_enable),    .gated(code_clk));
+  clock_gate trim_gate    (.clock(run_clk), .enable(trim_enable),    .gated(trim_clk));
 
   // reset release synchroniser, clocked with the trim registers
   logic [1:0] reset_sync;
@@ -73,8 +76,10 @@ module sar_ctrl (
 
   assign reset_n = reset_sync[1];
 
-  // mode input synchronisers, clocked on every falling edge because a gate
-  // enable taken from an asynchronous input could glitch
+  // Mode input synchronisers. Start and cont are taken on every falling edge,
+  // because the converter wakes on them and a gate enable taken from an
+  // asynchronous input could glitch. Track is read only at frame starts, six
+  // clocks or more after a wake.
   logic [1:0] track_sync;
   logic [1:0] cont_sync;
   logic [2:0] start_sync;
@@ -84,14 +89,16 @@ module sar_ctrl (
 
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
-      track_sync <= 2'b00;
       cont_sync  <= 2'b00;
       start_sync <= 3'b000;
     end else begin
-      track_sync <= {track_sync[0], track};
       cont_sync  <= {cont_sync[0], cont};
       start_sync <= {start_sync[1:0], start};
     end
+
+  always_ff @(posedge run_clk or negedge reset_n)
+    if (!reset_n) track_sync <= 2'b00;
+    else          track_sync <= {track_sync[0], track};
 
   assign track_level = track_sync[1];
   assign cont_level  = cont_sync[1];
@@ -241,7 +248,8 @@ module sar_ctrl (
 
   assign stepped_code = neighbour(trim_code, cmp);
 
-  // gate enables
+  // gate enables, the run gate also open for the clock that clears valid
+  assign run_enable     = !reset_n || !pd || wake || valid;
   assign quarter_enable = !reset_n || cal_end || wake || (beat == LAST_BEAT && !pd);
   assign flag_enable    = !reset_n || !cal_done || frame_end || valid || sample_end ||
                           (coarse_search && coarse_stop) || last_fine ||
@@ -258,7 +266,7 @@ module sar_ctrl (
   // rests in quarter 6, which no frame uses. A wake restarts the beat at its
   // third step, so quarters 6 and 7 count the six clocks of the wake wait and
   // the count then wraps into the first quarter of a frame.
-  always_ff @(negedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n)     beat <= FIRST_BEAT;
     else if (cal_end) beat <= FIRST_BEAT;
     else if (wake)    beat <= WAKE_BEAT;

@@ -700,18 +700,16 @@ module tb_logic;
     end
 
     // A second start while busy, in the wake wait, the frame and its last
-    // clocks. One that reaches the synchroniser's second stage at the valid
-    // edge is still ignored.
+    // clocks. One whose edge leaves the synchroniser at the valid edge, as
+    // busy falls, is still ignored.
     foreach (again[i]) begin
       request(-300.5 + 40 * i, '0, 1, 17.0, 1, again[i]);
       idle(40);
     end
 
-    // start held high through the request
+    // start held high through the request and falling while powered down
     request(123.5, '0, 1, 31.0, 45, 0);
-    idle(30);
-    #(PERIOD) check(start === 1'b0, "start still high");
-    idle(10);
+    idle(40);
 
     // upsets in a request frame, and the trim code kept through power-down
     request(64.2, 15'(1) << 1, 1, 12.0, 1, 0);

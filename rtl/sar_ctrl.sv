@@ -79,13 +79,16 @@ module sar_ctrl (
   // Mode input synchronisers. Start and cont are taken on every falling edge,
   // because the converter wakes on them and a gate enable taken from an
   // asynchronous input could glitch. Track is read only at frame starts, six
-  // clocks or more after a wake.
+  // clocks or more after a wake. A start edge counts only while powered down,
+  // and at power-down the later start stages are set, so that a start that
+  // rose while busy is not taken afterwards.
   logic [1:0] track_sync;
   logic [1:0] cont_sync;
   logic [2:0] start_sync;
   logic       track_level;
   logic       cont_level;
   logic       start_edge;
+  logic       power_down;
 
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -93,7 +96,7 @@ module sar_ctrl (
       start_sync <= 3'b000;
     end else begin
       cont_sync  <= {cont_sync[0], cont};
-      start_sync <= {start_sync[1:0], start};
+      start_sync <= power_down ? {2'b11, start} : {start_sync[1:0], start};
     end
 
   always_ff @(posedge run_clk or negedge reset_n)
@@ -155,7 +158,6 @@ module sar_ctrl (
   logic last_fine;
   logic wake;
   logic wake_end;
-  logic power_down;
   logic frame_start;
   logic probe_start;
   logic vote_start;

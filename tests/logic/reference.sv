@@ -149,7 +149,9 @@ module sar_reference;
 
   // Frame schedule, stepped at every falling edge from the end of the trim
   // search. Each mode input passes two synchroniser stages before it is read,
-  // and start counts only as a rising edge at the second stage.
+  // and start counts only as a rising edge at the second stage while powered
+  // down. Powering down sets the second stage and the one after it, so start
+  // must be seen low after that edge before a rise counts.
   typedef enum {ASLEEP, WAKING, FRAME} phase_t;
 
   localparam int WAKE_CLOCKS = 6;
@@ -161,6 +163,7 @@ module sar_reference;
   int       clock;
   bit       tracked;
   bit       published;
+  bit       slept;
   bit [1:0] track_seen;
   bit [1:0] cont_seen;
   bit [2:0] start_seen;
@@ -169,15 +172,18 @@ module sar_reference;
     track_seen = '0;
     cont_seen = '0;
     start_seen = '0;
+    slept = 1'b0;
   endtask
 
   task automatic take_inputs(input bit track_in, input bit cont_in, input bit start_in);
     track_seen = {track_seen[0], track_in};
     cont_seen = {cont_seen[0], cont_in};
     start_seen = {start_seen[1:0], start_in};
+    if (slept) start_seen[2:1] = 2'b11;
   endtask
 
   task automatic enter(input phase_t next);
+    slept = next == ASLEEP;
     phase = next;
     clock = 0;
     tracked = next == FRAME && track_seen[1];
@@ -191,6 +197,7 @@ module sar_reference;
 
   task automatic step_schedule();
     published = 1'b0;
+    slept = 1'b0;
     case (phase)
       FRAME:
         if (clock == FRAME_CLOCKS - 1) begin

@@ -683,7 +683,7 @@ module tb_logic;
     int  seed;
     real value;
     int  gap;
-    int  again[5] = '{4, 9, 20, 25, 26};
+    int  again[7] = '{4, 9, 20, 25, 26, 27, 28};
 
     begin_case("conversion on request");
     seed = 6151;
@@ -700,8 +700,7 @@ module tb_logic;
     end
 
     // A second start while busy, in the wake wait, the frame and its last
-    // clocks. One whose edge leaves the synchroniser at the valid edge, as
-    // busy falls, is still ignored.
+    // clocks, the last two still high as busy falls.
     foreach (again[i]) begin
       request(-300.5 + 40 * i, '0, 1, 17.0, 1, again[i]);
       idle(40);

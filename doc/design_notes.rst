@@ -220,6 +220,17 @@ Trim units sharing one mismatch draw
    it. Every unit is now its own instance (xschem instance arrays), as the
    drawn units are, and that sample's step fell to 1.5 mV.
 
+Power-down leaves the tail's leakage
+   With ``pd`` high a PMOS switch (4/0.13 µm) cuts the bias resistor off
+   vref and a small NMOS pulls the mirror's gate to vss. What the comparator
+   still draws is the leakage of the long, low-threshold tail (16/2 µm) with
+   its gate at vss: 7.3 nA at tt, 2.1 nA at ss, −40 °C and 204 nA at ff,
+   85 °C (comparator_pd bench, extracted). A switch in the tail's path would
+   stop it, but the tail has only about 60 mV of headroom at ss, −40 °C, so
+   the ff figure is reported and not bound. The switch costs 0.4 % of the
+   bias current. It moved the decision time by at most 0.012 ns and left the
+   ff trim step at 0.912 LSB.
+
 Layout
 ------
 
@@ -452,6 +463,14 @@ dc bench needs the corner's header for its model
    the command had written the deck as it was. The command now inlines the
    deck's ``$ROOT`` includes and fills in ``$ROOT`` itself.
 
+Comparator bias read with the output latch midway
+   The noise deck's operating point left the comparator's output latch
+   midway with equal inputs, and its crowbar current put the bias at 97 µA
+   from VDD at ff against 19 µA at tt, so the first model run printed a
+   request energy of 174 pJ at ff. The deck now sets the latch with a
+   nodeset, as the trip deck does, and the ff figure is 22.4 µA. Noise, gain
+   and SNDR did not move.
+
 Benches and simulator
 ---------------------
 
@@ -638,4 +657,14 @@ Controller devices cut the time-step control
    0.033 LSB, which is one step of the bench's bisection. In the eighth the
    search sat on a tie between codes 16 and 17 and ended one code apart
    (−0.52 against +0.47 LSB). The runs took 31 to 40 % less time.
+
+Tracked frames in the dc bench
+   The six DC inputs with offset tracking on are converted in the dc bench's
+   own run, after the specification's six frames, because the start-up
+   search is a fifth of a short run and the dc runs are the first that CI
+   starts. Tracking is switched on after a seventh frame of the specification's
+   kind. When the vote frames followed the sixth conversion at once, its
+   energy from vref rose from 5.2 to 6.1 pJ at typical, because the bench
+   reads each frame up to the next one's sampling and a vote frame drives the
+   plates back to the starting pattern there.
 

@@ -79,7 +79,7 @@ Ports
    * - t4 … t0
      - out
      - CMOS
-     - trim code found by the calibration
+     - trim code of the conversions, found by the calibration and moved by tracking
    * - cal_done
      - out
      - CMOS
@@ -87,7 +87,23 @@ Ports
    * - trim_limit
      - out
      - CMOS
-     - the trim search ended at code 0 or 31, so the offset may lie beyond the trim range
+     - the trim code is 0 or 31, so the offset may lie beyond the trim range
+   * - cont
+     - in
+     - CMOS, synchronised inside
+     - high for continuous conversion, low for conversion on request
+   * - start
+     - in
+     - CMOS, synchronised inside
+     - a rising edge requests one conversion while cont is low
+   * - track
+     - in
+     - CMOS, synchronised inside
+     - high for background offset tracking
+   * - busy
+     - out
+     - CMOS
+     - high through the trim search and from an accepted start until its code is out
 
 Timing
 ------

@@ -158,12 +158,14 @@ model MODEL_DRAWS=100 MODEL_SAMPLES=65536 MODEL_STARTS=50` for a long
 spectrum and the calibration from 50 starts of each draw. `make flow` takes
 the controller through the stock OpenROAD flow into `build/flow/`, and
 `make plots` redraws the datasheet's curves from the last `signoff run`.
-Three longer runs stay outside CI. `make crossings` runs the block benches
+Four longer runs stay outside CI. `make crossings` runs the block benches
 at the corner crossings and `make mismatch` runs the whole converter over
 eight mismatch samples at ss and at ff; both print the table that `signoff
 sim` leaves, with signoff's own status for every row. `make recovery`
 checks the preamplifier's recovery after a full-scale run of coarse
-decisions. `make layout-png` redraws the pictures of the drawn cells. `bash .ci/run` installs what the project needs, builds from
+decisions, and `make track-recovery` records offset tracking's recovery
+after a 3 mV offset step on transistors (100 frames of the comparator's
+assembly at typical). `make layout-png` redraws the pictures of the drawn cells. `bash .ci/run` installs what the project needs, builds from
 source and runs `make test`.
 
 ### Tools
@@ -193,7 +195,11 @@ source and runs `make test`.
 | rst_n | in | active low; the offset trim runs at every release |
 | d9 … d0 | out | code, offset binary, new once a conversion |
 | valid | out | high for one clock when the code is new |
-| t4 … t0, cal_done, trim_limit | out | trim code found, calibration finished, trim search ended at code 0 or 31 |
+| t4 … t0, cal_done, trim_limit | out | trim code in use, calibration finished, trim code at 0 or 31 |
+| cont | in | high: continuous conversion; low: one conversion on each rising start, powered down in between |
+| start | in | rising edge requests a conversion while cont is low; ignored while busy |
+| track | in | high: background offset tracking, a vote at the start of every frame |
+| busy | out | high through the start-up search and from an accepted start until its code is out |
 
 ## Repository
 

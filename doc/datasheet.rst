@@ -126,6 +126,66 @@ bit and the majority kept, and starts converting. The first ``valid`` pulse
 comes 2.24 µs after the release at every corner (dc bench, transistors,
 CI run of commit 4b77787).
 
+Modes
+-----
+
+Two static inputs set how the converter runs. With ``cont`` high and
+``track`` low it converts continuously as described above, and every row
+of the specification is measured that way. The other two modes serve a
+housekeeping converter that is idle most of the time and must hold its
+offset while the die warms up during reception.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``cont``
+     - ``track``
+     - Operation
+   * - 1
+     - 0
+     - continuous conversion, one code a microsecond
+   * - 1
+     - 1
+     - continuous conversion with background offset tracking
+   * - 0
+     - 0 or 1
+     - one conversion on each rising ``start``, powered down in between,
+       with a vote in each requested frame when ``track`` is high
+
+``cont``, ``track`` and ``start`` pass through two-flip-flop synchronisers,
+so they can change at any time, and a change of ``cont`` or ``track`` takes
+effect at the next frame. The trim search runs at every reset release in
+every mode, and ``busy`` is high through it.
+
+Offset tracking
+   With ``track`` high each frame starts with two vote clocks. The top
+   switches hold both plates at vcm, the sampling switches stay off and the
+   drivers hold the DAC at its starting pattern, so the comparator sees its
+   inputs shorted as in the trim search, and no input slope reaches it. The
+   trim lines carry a neighbour of the conversion code c, c+1 in even frames
+   and c−1 in odd ones, and the comparator decides once at the end of the
+   second clock. The lines then return to c, the bottom plates track the
+   input for the remaining three clocks, and the conversion follows as
+   usual, so the frame stays 20 clocks long. t4 … t0 show the probed code
+   during the vote clocks. A vote of 1 at c+1 means that the offset lies
+   above that code's trip point, and a vote of 0 at c−1 that it lies below
+   that one. A counter counts equal votes in a row, and c steps by one
+   towards them when the count reaches 16, that is when both neighbours
+   have answered the same way eight times each. While the offset lies
+   between the trip points of c−1 and c+1 the votes alternate and c stays.
+   The counter clears on every step and on reset.
+
+Conversion on request
+   With ``cont`` low the converter powers down after the trim search and
+   after every code. The preamplifier's bias is switched off at vref, the
+   comparator's latch clock stops, the top switches hold the plates at vcm
+   and the DAC holds its starting pattern, while the clock keeps running. A
+   rising ``start`` raises ``busy``, powers the comparator up, waits six
+   clocks for its bias and runs one frame. The code comes out with its
+   ``valid`` pulse as in continuous mode, ``busy`` falls and the converter
+   powers down again. A ``start`` while ``busy`` is high is ignored, and the
+   trim code is kept, so no new search runs.
+
 Electrical characteristics
 --------------------------
 

@@ -44,11 +44,15 @@ cw_cmp cmp 0 5f
 * The controller's clock stops once calibration is done: its conversion
 * frames after that drive nothing here and cost a fifth of the run.
 bclk_ctrl clk_ctrl 0 v = v(clk)*(1 - min(max(v(cal_done)/{vdd}, 0), 1))
-xctrl clk_ctrl rst_n cmp smp smpt drv_en en
+* continuous conversion without tracking
+vtrack track 0 0
+vcont cont 0 {vdd}
+vstart start 0 0
+xctrl clk_ctrl rst_n cmp track cont start smp smpt drv_en en
 + up15 up14 up13 up12 up11 up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
 + un15 un14 un13 un12 un11 un10 un9 un8 un7 un6 un5 un4 un3 un2 un1 un0
 + fp5 fp4 fp3 fp2 fp1 fp0 fn5 fn4 fn3 fn2 fn1 fn0
-+ tc4 tc3 tc2 tc1 tc0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid cal_done trim_limit
++ tc4 tc3 tc2 tc1 tc0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid cal_done trim_limit busy pd
 + hazel_sar_ctrl
 
 * trim lines follow the controller; for the untrimmed offset of the same

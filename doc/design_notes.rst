@@ -66,6 +66,29 @@ Few pins annotated from the RTL activity
    outputs, gated clocks and gate enables. The rest is propagated by
    OpenSTA.
 
+Idle power of the controller with its clock running
+   The first cut of the power-down drew 20.9 µW in the controller, because
+   the beat counter, the mode synchronisers and all eight gate latches ran
+   on the free-running clock. One more clock gate in front of every group's
+   gate now shuts while the converter is powered down, kept open for the
+   clock that clears ``valid``, which gives 7.7 µW (flow bench, typical
+   library). Clocking the synchronisers only where their levels are read
+   saved 4 µW in continuous mode but raised the idle figure to 9.6 µW, and
+   was dropped because the converter is meant to sit idle most of the time.
+   The synchronisers and the beat counter still run on every clock in
+   continuous mode, which took the controller from 41.0 to 54.5 µW there.
+
+A start just before power-down was taken
+   A ``start`` that rose up to two clocks before ``busy`` fell still woke the
+   converter after its code, although it came while ``busy`` was high. The
+   synchroniser's later stages are now set at power-down, so only an edge
+   seen low after it counts, and the logic bench covers the case.
+
+Icarus stopped on a random value in a task's arguments
+   vvp crashed on a ``$dist_uniform`` call written inside a task's argument
+   list once the bench's convert task changed. The value now goes through a
+   local variable.
+
 Sampling switches and DAC
 -------------------------
 

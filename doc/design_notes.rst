@@ -11,8 +11,8 @@ Controller and co-simulation
 One wide output vector does not load
    The d_cosim bridge that ``ngspice vlnggen`` writes tests each output bit
    with ``1 << i`` on a plain ``int``, so a 66-bit output port cannot work.
-   The wrapper now drives three 22-bit vectors. Verilator keeps ports of equal
-   width in declaration order, and ``mk/ctrl.mk`` checks the generated order
+   The wrapper now drives four 17-bit vectors (three of 22 bits before the
+   mode outputs). Verilator keeps ports of equal width in declaration order, and ``mk/ctrl.mk`` checks the generated order
    against the netlist's.
 
 vlnggen reports success after a failed compile

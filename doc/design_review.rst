@@ -186,8 +186,9 @@ A second review read the plan for the work past the specification (the
 drawn DAC and switches, the drawn core, the modes) against the built
 design, by hand and without simulation. Its findings are numbered from R13
 in that review, so the numbers below are its own and are not the entries
-R13 to R16 above. The first four belong to the modes, which are not built
-yet, and wait for them.
+R13 to R16 above. R13, R15 and R16 belong to the tracking and request
+modes, which are now built; R14 belongs to the averaged mode, which is
+not.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +207,13 @@ yet, and wait for them.
      - Long records use the model at three corners and the counter's
        sequences go in the logic bench. The transistor versions are make
        targets with recorded results, and CI keeps short transistor runs.
-     - Waiting for the modes.
+     - Model rows ``track_recovery``, ``track_sine_steps`` and
+       ``track_dc_steps`` at three corners; logic bench cases with planted
+       vote patterns; in transistors the vote bench (two frames of the
+       comparator's assembly) and the dc bench's six tracked frames, and the
+       request bench (three requests), at three corners; ``make
+       track-recovery`` outside CI. CI time is in
+       ``doc/simulation_time.rst``.
    * - R14
      - medium
      - A dither of 0 to 0.75 LSB spans one LSB, so a code 1.22 LSB wide
@@ -224,14 +231,20 @@ yet, and wait for them.
      - The vote is taken with the DAC held still: two clocks at the start
        of each frame with the top switches closed and the sampling switches
        off, then three clocks of tracking.
-     - Waiting for the tracking mode.
+     - Model row ``track_sine_steps`` (a −0.5 dBFS sine at fs/3 + 500 Hz,
+       1,000 conversions, at most one step, three corners); the sampling
+       network's own row ``track_short`` (a 1 V step through 1 kΩ settled
+       within 0.49 mV 125 ns after it, three corners, extracted).
    * - R16
      - medium
      - A sign-counting loop with a step much larger than the comparator's
        noise cycles between the two trim codes either side of zero.
      - Convert on one code and probe its neighbours in alternate frames,
        stepping only when both agree over 16 votes.
-     - Waiting for the tracking mode.
+     - Logic bench cases with steady, noisy and one-sided vote patterns
+       against the reference model; model rows ``track_dc_steps`` and
+       ``track_sine_steps`` (1,000 conversions with noise, at most one step,
+       three corners); the planted fault ``track_probe_held``.
    * - R17
      - low
      - The plan allowed 168 fF of top-plate parasitic a side, but the fine

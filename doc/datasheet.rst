@@ -346,7 +346,7 @@ Area
 
 Area is reported and not bound. Every analog cell is drawn, and each figure
 below is the area that ``signoff run`` of the cell's own configuration
-reports for its layout (CI run of commit 8af3189), times the number of
+reports for its layout (CI run of commit 950c10e), times the number of
 instances. The cells are not yet
 placed together, so the total leaves out the wiring between them.
 

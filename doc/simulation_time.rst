@@ -107,6 +107,18 @@ of which ``make test`` took 1686 s (28.1 minutes). The 60 offset runs took
 ripple runs were again slower than in the first run (dc 588 to 617 s, the
 off-centre ripple runs 532 to 591 s).
 
+The sampling switch was then redrawn with one NMOS finger and two PMOS
+fingers, three extracted transistors instead of six, which took about 16 %
+off a run of the whole converter (the first 3.6 µs of a ripple run at ss,
+−40 °C: 200 CPU s against 239 s, both started together on an otherwise idle
+machine). A fifth run, in a fresh clone of commit 950c10e, passed with
+``SIGNOFF PASS`` on all six configurations in 1634 s, of which ``make test``
+took 1598 s (26.6 minutes). The converter's rows took 1280 s: the dc runs
+472 to 521 s, the ripple runs 331 to 340 s and the off-centre ripple runs
+394 to 497 s. Its planted faults took 299 s, against 191 s in the fourth
+run. A worker of ours was running its own benches on one or two cores
+through the first ten minutes of this run.
+
 The converter's runs start in the order of its rows, with the locked rows
 first, so the four off-centre ripple runs (400 to 580 s each) start last,
 about 1050 s into the run, and set its end while most cores stand idle.

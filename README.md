@@ -126,12 +126,12 @@ Every analog leaf cell is drawn by a short Magic script of its own in
 `layout/` and passes the kit's DRC deck and LVS in its own configuration:
 the comparator with its trim bank (8,669 µm²), one side's capacitor array
 (3,392 µm²), one side's DAC drivers (2,253 µm²), the sampling switch
-(193 µm², 32 of them), its gate driver and the top-plate switch. Each
+(188 µm², 32 of them), its gate driver and the top-plate switch. Each
 configuration also holds one row on its cell alone, simulated on the
 extraction at the three corners: the array's unit and fine-span error from
 an ac run, the drivers' settling, the sampling network's tracking and the
 top switch's common-mode step at opening. The areas are signoff's figures
-in the CI run of commit 8af3189, and they and the layout pictures are in the
+in the CI run of commit 950c10e, and they and the layout pictures are in the
 datasheet.
 
 ![drawn capacitor array](doc/cdac_array_layout.png)

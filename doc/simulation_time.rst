@@ -116,8 +116,8 @@ machine). A fifth run, in a fresh clone of commit 950c10e, passed with
 took 1598 s (26.6 minutes). The converter's rows took 1280 s: the dc runs
 472 to 521 s, the ripple runs 331 to 340 s and the off-centre ripple runs
 394 to 497 s. Its planted faults took 299 s, against 191 s in the fourth
-run. A worker of ours was running its own benches on one or two cores
-through the first ten minutes of this run.
+run. Our controller work was still running its own benches on about one
+core during the first part of this run, so the times are on the high side.
 
 The converter's runs start in the order of its rows, with the locked rows
 first, so the four off-centre ripple runs (400 to 580 s each) start last,

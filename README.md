@@ -5,7 +5,9 @@ the housekeeping converter of a low-power radio and digitises the battery
 voltage, the RSSI and the on-die temperature sensor. It runs from the 1.2 V
 supply that it shares with the digital baseband, so code stability under
 supply ripple is its headline figure, and it trims its own comparator offset
-every time it leaves reset.
+every time it leaves reset. Besides continuous conversion it can track its
+offset in the background, with one comparator vote in every frame, and
+convert on request, powered down between codes.
 
 ```
            sample_driver
@@ -80,7 +82,36 @@ are the project's own rows, in its configurations, and not locked.
 | Output bits unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Router violations of the controller | 0 | 0 | | | flow bench, OpenROAD |
 | Worst setup / hold slack, slow and fast corners, 5 % derate | 0 ns | 3.69 / 0.097 ns | | | flow bench, OpenROAD |
-| Controller power at 1 MS/s, typical library | (40 µW, aim) | 41.0 µW | | | flow bench, OpenSTA with the logic bench's activity |
+| Controller power at 1 MS/s, typical library | (40 µW, aim) | 54.5 µW | | | flow bench, OpenSTA with the logic bench's activity, run 6 |
+
+The rows of the two modes, all ours, come from the sixth CI run, on the
+branch `modes-int` at commit 0b3e82c (every analog cell extracted; the model
+rows from block runs of the same extractions). That branch also passed
+every row above, with the same figures within a few hundredths of an LSB.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Largest code error, the six DC inputs with offset tracking on | 2 LSB | 1 | 1 | 1 | dc bench, tracked frames |
+| Largest code change against the same inputs without tracking | | 0 | 1 | 1 | dc bench |
+| First votes at c+1 and c−1 answer towards the search's code | 1 | 1 | 1 | 1 | vote bench |
+| Conversions to recover within 1 LSB after a 3 mV offset step, worst of 20 draws | 200 | 31 | 47 | 57 | model bench |
+| Trimmed offset after recovery, last 500 of 1,000 conversions | 1 LSB | 0.61 | 0.40 | 0.85 | model bench |
+| Steps of c over 1,000 conversions of a sine near fs/3 / at DC | 1 / 1 | 0 / 0 | 0 / 0 | 0 / 0 | model bench |
+| Sampling network, 1 V step settled 125 ns after it | 0.49 mV | 0.006 mV | 0.001 mV | 0.025 mV | sample_track bench, own configuration |
+| Current from VDD, vref and vcm, powered down | 100 nA (tt) | 43 nA | 10 nA | 1.63 µA | request bench |
+| First code after start, largest of three requests | 2 µs | 1.44 µs | 1.44 µs | 1.44 µs | request bench |
+| Largest code error, three inputs one request at a time | 2 LSB | 1 | 0 | 1 | request bench |
+| Energy of one request, start to the next start 1.55 µs later | | 45.3 pJ | 36.1 pJ | 57.9 pJ | request bench |
+| Comparator current powered down / wake-up to a correct ±1 mV decision | 20 nA (tt) / 300 ns | 7.3 nA / 28 ns | 2.1 nA / 30 ns | 204 nA / 28 ns | comparator_pd bench, own configuration |
+| Controller power powered down, clock running | | 7.7 µW | | | flow bench, OpenSTA with an idle workload |
+
+With the modes' transistor runs `make test` took 40.7 minutes in that run
+(with a long record of ours on one core beside it), against 26.6 minutes
+without them, which is over the 30-minute aim, so this work is kept apart
+from the main line until CI fits again. `doc/simulation_time.rst` gives the
+split.
+At ff, 85 °C the powered-down current is leakage, mostly from vref, and
+only the typical corner is bound.
 
 The array's figures are from `signoff run signoff/cdac_array.toml` on
 commit 4b77787 plus the fix of its rows' reasons (in that CI run the array's

@@ -186,6 +186,67 @@ Conversion on request
    powers down again. A ``start`` while ``busy`` is high is ignored, and the
    trim code is kept, so no new search runs.
 
+The figures of the modes come from the sixth CI run, on the branch
+``modes-int`` at commit 0b3e82c, with every analog cell extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - First ``valid`` after a rising ``start``
+     - 1.44 µs
+     - 1.44 µs
+     - 1.44 µs
+     - transistors, request bench (limit 2 µs)
+   * - Current from VDD, vref and vcm, powered down, clock running
+     - 43 nA
+     - 10 nA
+     - 1.63 µA
+     - transistors, request bench (limit 100 nA at tt)
+   * - Energy of one request, from ``start`` to 1.55 µs later
+     - 45.3 pJ
+     - 36.1 pJ
+     - 57.9 pJ
+     - transistors, request bench, analog part only
+   * - Controller, powered down with the clock running
+     - 7.7 µW
+     -
+     -
+     - OpenROAD flow, typical library
+   * - Code error of three requested conversions, largest
+     - 1 LSB
+     - 0 LSB
+     - 1 LSB
+     - transistors, request bench (limit 2 LSB)
+   * - Code error of the six DC inputs with tracking on, largest
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - transistors, dc bench (limit 2 LSB)
+   * - Conversions to recover within 1 LSB after a 3 mV offset step
+     - 31
+     - 47
+     - 57
+     - model, worst of 20 draws (limit 200)
+   * - Steps of c over 1,000 conversions, sine near fs/3 and DC
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - model, worst of 20 draws (limit 1)
+
+The powered-down current at tt is 14 nA from VDD, 27 nA from vref and
+2 nA into vcm. At ff, 85 °C it is leakage, 1.41 µA of it from vref, where
+the DAC drivers and the sampling switches' wells sit. The comparator's own
+share is its tail's leakage, 7.3 nA at tt and 204 nA at ff (comparator_pd
+bench). With the clock running at 20 MHz the controller's 7.7 µW is most
+of the idle power: at 1 kS/s of requests the analog part averages about
+45 nW, so a system that stops the clock between requests saves most of
+it.
+
 Electrical characteristics
 --------------------------
 
@@ -388,12 +449,12 @@ Power
      - 44.4 µW
      - transistors, dc bench (limit 250 µW at tt)
    * - Controller
-     - 41.0 µW
+     - 54.5 µW
      -
      -
      - OpenROAD flow, typical library (1.2 V, 25 °C), routed parasitics
    * - Whole converter
-     - 76.0 µW
+     - 89.5 µW
      -
      -
      -
@@ -409,21 +470,23 @@ activity of 200 conversions of the logic bench's power workload at 1 MS/s.
 The VCD is an RTL dump, so it annotates the ports and, through the drivers
 of nets of the same name, 194 pins in all, including the register outputs,
 the gated clocks and the gate enables. The other pins get OpenSTA's
-propagated activity. Of the 41.0 µW, 10.6 µW is the clock tree with its
-gates, 20.0 µW the registers and 10.4 µW the logic and port buffers. Each
-register group has its own clock gate (sg13g2_lgcp_1) that opens only in
-the cycles where the group can change, which took the controller from
-217 µW to 41 µW. Our aim for the controller was 40 µW, so it stays 1 µW
-above it. With the ENOB of the model at typical (9.67 bit), the whole
-converter's figure of merit P/(2^ENOB fs) is 93 fJ a conversion step.
+propagated activity. Each register group has its own clock gate
+(sg13g2_lgcp_1) that opens only in the cycles where the group can change,
+which took the controller from 217 µW to 41 µW before the modes. The mode
+synchronisers and the beat counter run on every clock, and the tracking
+counter and request logic added 313 cells, which brought it to 54.5 µW in
+continuous mode (sixth CI run), against our aim of 40 µW. With the ENOB of
+the model at typical (9.66 bit), the whole converter's figure of merit
+P/(2^ENOB fs) is 110 fJ a conversion step.
 
 Area
 ----
 
 Area is reported and not bound. Every analog cell is drawn, and each figure
 below is the area that ``signoff run`` of the cell's own configuration
-reports for its layout (CI run of commit 950c10e), times the number of
-instances. The cells are not yet
+reports for its layout (CI run of commit 950c10e, and for the comparator
+with its power-down switch the sixth CI run, on ``modes-int``), times the
+number of instances. The cells are not yet
 placed together, so the total leaves out the wiring between them.
 
 .. list-table::
@@ -434,9 +497,9 @@ placed together, so the total leaves out the wiring between them.
      - Instances
      - Area
    * - Comparator with its trim bank
-     - 221.6 × 39.5 µm
+     - 223.7 × 39.7 µm
      - 1
-     - 8,669 µm²
+     - 8,873 µm²
    * - Capacitor array, one side (``cdac_array``)
      - 58.2 × 58.2 µm
      - 2
@@ -460,14 +523,14 @@ placed together, so the total leaves out the wiring between them.
    * - Controller
      - 
      - 1
-     - 9,373 µm², the standard-cell area of the routed design from the
-       OpenROAD flow (666 cells, 84 flip-flops, 8 clock gates); the flow's
-       die at 40 % core utilisation is 32,957 µm²
+     - 13,191 µm², the standard-cell area of the routed design from the
+       OpenROAD flow (979 cells, 105 flip-flops, 9 clock gates); the flow's
+       die at 40 % core utilisation is 43,982 µm²
    * - Whole converter
      -
      -
-     - about 35,600 µm² of cells before the wiring between them (about
-       59,100 µm² with the flow's die)
+     - about 39,600 µm² of cells before the wiring between them (about
+       70,100 µm² with the flow's die)
 
 The sampling switch is drawn with few, wide fingers (one in the NMOS, two
 in the PMOS, side by side), which makes it taller than a compact layout of
@@ -508,6 +571,13 @@ Curves
    Comparator trip point against trim code at each corner, with cal_done low
    as during the search (trim bench, extracted comparator).
    CI run of commit 4b77787.
+
+.. figure:: tracking_recovery.png
+
+   Offset tracking after a 3 mV step of the comparator's offset: the trim
+   code c and the trimmed offset against conversion number (model at
+   typical, parameters from block runs of the extracted cells, from a
+   ``signoff sim`` of the model bench at tt on the modes' work).
 
 .. figure:: dac_energy.png
 

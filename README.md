@@ -155,7 +155,7 @@ votes before its sine and ramp records.
 
 Every analog leaf cell is drawn by a short Magic script of its own in
 `layout/` and passes the kit's DRC deck and LVS in its own configuration:
-the comparator with its trim bank (8,669 µm²), one side's capacitor array
+the comparator with its trim bank (8,873 µm² with its power-down switch), one side's capacitor array
 (3,392 µm²), one side's DAC drivers (2,253 µm²), the sampling switch
 (188 µm², 32 of them), its gate driver and the top-plate switch. Each
 configuration also holds one row on its cell alone, simulated on the

@@ -119,6 +119,37 @@ took 1598 s (26.6 minutes). The converter's rows took 1280 s: the dc runs
 run. Our controller work was still running its own benches on about one
 core during the first part of this run, so the times are on the high side.
 
+The two modes then added their transistor runs: six tracked frames and one
+more frame of the specification's kind in the dc bench's own run (14.6 µs
+of the whole converter in place of 7.6 µs), the request bench (6.86 µs
+at each corner), the vote bench (two frames of the comparator's assembly)
+and the comparator's power-down bench in its own configuration. A sixth
+run, in a fresh clone of the branch ``modes-int`` at commit 0b3e82c,
+passed with ``SIGNOFF PASS`` on all six configurations, but ``make test``
+took 2439 s (40.7 minutes). The converter's rows took 2027 s and its three
+planted faults 383 s. ``make track-recovery`` ran beside it on one core,
+and the flow takes two, so every run was about a third slower than in the
+fifth run (offset runs 79 s on average against 55 s). The wall times of
+its runs add up to 15,864 s against 9,010 s in the fifth run: the dc runs
+3,736 s against 1,491 s, the request runs 1,081 s, the vote runs 250 s, and
+the rest in proportion to the slower machine. Scaled by the fifth run's
+ratio of rows time to run time, a clean run would take about 34 minutes,
+so the modes stay off the main line.
+
+The levers we see, each with its cost, are:
+
+* The trim bank's 62 unit capacitors are MOS devices of minimum width, each
+  a PSP evaluation in every run of the comparator, a third of the
+  transistors of the offset bench and a sixth of the whole converter's.
+  Fewer, wider devices would need the bits re-sized for the width effect
+  and the trim step (0.91 LSB at ff against our 1 LSB) checked again.
+* A sampling switch drawn with one PMOS finger as well (two transistors)
+  took 29 % off a converter run instead of 16 %, but the 36 µm finger needs
+  a well tap at both ends and the cell grows from 8.2 × 22.7 to
+  8.2 × 41.0 µm, 13 % more area for the converter.
+* The request bench could follow the tracked frames in the dc bench's run
+  and share its start-up search, at the cost of a run of about 20 µs.
+
 The converter's runs start in the order of its rows, with the locked rows
 first, so the four off-centre ripple runs (400 to 580 s each) start last,
 about 1050 s into the run, and set its end while most cores stand idle.

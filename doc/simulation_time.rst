@@ -139,7 +139,7 @@ so the modes stay off the main line.
 The levers we see, each with its cost, are:
 
 * The trim bank's 62 unit capacitors are MOS devices of minimum width, each
-  a PSP evaluation in every run of the comparator, a third of the
+  a PSP evaluation in every run of the comparator, two fifths of the
   transistors of the offset bench and a sixth of the whole converter's.
   Fewer, wider devices would need the bits re-sized for the width effect
   and the trim step (0.91 LSB at ff against our 1 LSB) checked again.

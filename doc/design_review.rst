@@ -212,7 +212,8 @@ not.
        vote patterns; in transistors the vote bench (two frames of the
        comparator's assembly) and the dc bench's six tracked frames, and the
        request bench (three requests), at three corners; ``make
-       track-recovery`` outside CI. CI time is in
+       track-recovery`` outside CI (at tt: three steps, settled 47 frames
+       after a 3 mV step). CI time is in
        ``doc/simulation_time.rst``.
    * - R14
      - medium

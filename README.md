@@ -111,7 +111,12 @@ without them, which is over the 30-minute aim, so this work is kept apart
 from the main line until CI fits again. `doc/simulation_time.rst` gives the
 split.
 At ff, 85 °C the powered-down current is leakage, mostly from vref, and
-only the typical corner is bound.
+only the typical corner is bound. The transistor record of `make
+track-recovery` at tt (100 frames of the comparator's assembly with tracking
+on, run beside the sixth CI run on commit 0b3e82c) steps the vcm of the N
+side's top switch by 3 mV after two frames. The trim code then went from 16
+to 15, 14 and 13, 15, 31 and 47 frames after the step, and held 13 through
+the remaining 51 frames.
 
 The array's figures are from `signoff run signoff/cdac_array.toml` on
 commit 4b77787 plus the fix of its rows' reasons (in that CI run the array's

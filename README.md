@@ -86,6 +86,10 @@ The array's figures are from `signoff run signoff/cdac_array.toml` on
 commit 4b77787 plus the fix of its rows' reasons (in that CI run the array's
 configuration stopped on its rows, which lacked the reason that tells
 signoff the array has no supply); every other figure is from the CI run.
+The fifth CI run, on commit 950c10e with the sampling switch redrawn with
+fewer fingers, gave the same codes, trim figures and decision times, power
+within 0.1 µW, SNDR 59.995, 59.776 and 59.515 dB and INL 0.546, 0.567 and
+0.589 LSB.
 
 The code error of 1 LSB comes from the inputs that lie within a third of
 an LSB of a code transition (−0.3753, −0.0006 and +0.2496 V, for example),

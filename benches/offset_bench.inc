@@ -108,12 +108,16 @@ let t_hi = vector(4)
 let s_lo = vector(4)
 let s_hi = vector(4)
 let bracketed = vector(4)
+let wanted = vector(4)
+let wanted[0] = 1
+let wanted[1] = 1 - cm
+let wanted[2] = cm
+let wanted[3] = cm
 let shift = 0
 let t_edge = tf0
 let frame = 0
 while frame < 4
-  let wanted = (frame eq 0) | ((frame eq 1) & (cm eq 0)) | ((frame ge 2) & (cm eq 1))
-  if wanted
+  if wanted[frame]
     let center = 0
     let span = span_trimmed
     let steps_needed = 7
@@ -256,8 +260,7 @@ let index = vector(length(time))
 let trip = vector(4)
 let frame = 0
 while frame < 4
-  let wanted = (frame eq 0) | ((frame eq 1) & (cm eq 0)) | ((frame ge 2) & (cm eq 1))
-  if wanted
+  if wanted[frame]
     let tl = t_lo[frame]
     let k = vecmax((time le tl)*index)
     let vd_lo = vdiff[k] + (tl - time[k])/(time[k+1] - time[k])*(vdiff[k+1] - vdiff[k])

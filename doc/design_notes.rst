@@ -105,9 +105,9 @@ Supply ripple away from mid-scale
    fingers' lower threshold brought the variation to 0.069 ns (switch
    sweep, ss, −40 °C, schematic and extracted alike). The switch is now
    drawn with one NMOS finger of 20 µm beside two PMOS fingers of 18 µm,
-   three extracted transistors instead of six, which takes about 29 % off
-   every run of the whole converter (a 3.6 µs ripple run at ss, −40 °C
-   with the switch's fingers merged: 176 s of CPU against 248 s). The
+   three extracted transistors instead of six, which takes about 16 % off
+   every run of the whole converter (the first 3.6 µs of a ripple run at
+   ss, −40 °C: 200 CPU s against 239 s, both started together). The
    variation is 0.076 ns (switch sweep on the extraction, ss, −40 °C,
    1.08 V).
 
@@ -419,6 +419,11 @@ Converter ran twice as long with the extracted switches
    It is now drawn with one NMOS finger beside two PMOS fingers, three
    transistors in 8.2 × 22.7 µm (96 in the converter).
 
+Lone gate pad under the Metal1 area rule
+   Drawn with one NMOS finger, the switch's ngate pad had only 0.36 µm of
+   Metal1 around its single contact, 0.076 µm² against the 0.09 µm² of rule
+   M1.d. A lone pad now gets 0.5 µm of Metal1.
+
 Model
 -----
 
@@ -639,3 +644,8 @@ Controller devices cut the time-step control
    search sat on a tie between codes 16 and 17 and ended one code apart
    (−0.52 against +0.47 LSB). The runs took 31 to 40 % less time.
 
+Skipped offset frames still measured
+   When the common-mode frames moved to a deck of their own, the first
+   offset_cm run stopped on "argument out of range for divide": the bench
+   still read trip points for the frames it had skipped, whose times were
+   zero. The deck now marks the frames it runs once and reads only those.

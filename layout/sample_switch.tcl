@@ -4,8 +4,8 @@ set ports {vin bot ngate pgate vref vss}
 set pitch 8.2
 
 # total width, length and fingers as in the schematic. Magic extracts every finger as
-# a transistor of its own, and the 32 switches are a third of the converter's
-# transistors, so they are drawn with as few fingers as the pitch allows.
+# a transistor of its own, and 32 switches sit in every converter simulation, so
+# they are drawn with few fingers.
 set nmos_w 20.0
 set nmos_l 0.4
 set nmos_nf 1

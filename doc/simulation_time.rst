@@ -117,7 +117,11 @@ took 1598 s (26.6 minutes). The converter's rows took 1280 s: the dc runs
 472 to 521 s, the ripple runs 331 to 340 s and the off-centre ripple runs
 394 to 497 s. Its planted faults took 299 s, against 191 s in the fourth
 run. Our controller work was still running its own benches on about one
-core during the first part of this run, so the times are on the high side.
+core during the first part of this run, so the times are on the high side. A seventh run, in a fresh clone of commit 3183fe9 (the offset bench's
+frame selection written once, and documents), passed with ``SIGNOFF PASS``
+on all six configurations in 1710 s, of which ``make test`` took 1673 s
+(27.9 minutes), with nothing else running. Its converter rows took 1446 s
+and its planted faults 210 s.
 
 The converter's runs start in the order of its rows, with the locked rows
 first, so the four off-centre ripple runs (400 to 580 s each) start last,

@@ -40,7 +40,8 @@ coutl outl 0 5f
 .control
 set num_threads=1
 save vdd clk clkl out outl top_p top_n xdut.op xdut.on vdd#branch vref#branch
-tran 20p 150n
+* steps of at most 50 ps: the decision times agree within 5 ps with 20 ps steps
+tran 20p 150n 0 50p
 
 meas tran vsup find v(vdd) at=1n
 let half = vsup/2

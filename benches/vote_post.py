@@ -47,6 +47,17 @@ def votes(t, sig, vdd):
     return trim, found
 
 
+def agrees(trim, found):
+    """Whether the votes on both neighbours point back to the search's code.
+
+    A 1 asks for a higher code, as in the start-up search, so the code above
+    the one found must answer 0 and the code below 1.
+    """
+    up = [decision for probe, decision, _ in found if probe == trim + 1]
+    down = [decision for probe, decision, _ in found if probe == trim - 1]
+    return len(up) >= 1 and len(down) >= 1 and not any(up) and all(down)
+
+
 def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -59,15 +70,9 @@ def main():
 
     for k, (probe, decision, plates) in enumerate(found):
         print(f"vote {k}: code {probe} decision {decision} plates {1e3 * plates:+.3f} mV")
-    up = [decision for probe, decision, _ in found if probe == trim + 1]
-    down = [decision for probe, decision, _ in found if probe == trim - 1]
-
-    # a 1 asks for a higher code, as in the start-up search, so the code above
-    # the one found must answer 0 and the code below 1
-    agrees = len(up) >= 1 and len(down) >= 1 and not any(up) and all(down)
     print(f"trim_code = {trim}")
     print(f"votes = {len(found)}")
-    print(f"vote_agrees = {int(agrees)}")
+    print(f"vote_agrees = {int(agrees(trim, found))}")
     return 0
 
 

@@ -124,7 +124,7 @@ synchroniser and eight clocks for the top plates to settle at vcm. It then
 searches the five trim bits from the top, with three comparisons for each
 bit and the majority kept, and starts converting. The first ``valid`` pulse
 comes 2.24 µs after the release at every corner (dc bench, transistors,
-CI run of commit 4b77787).
+eighth CI run).
 
 Modes
 -----
@@ -186,8 +186,9 @@ Conversion on request
    powers down again. A ``start`` while ``busy`` is high is ignored, and the
    trim code is kept, so no new search runs.
 
-The figures of the modes come from the sixth CI run, on the branch
-``modes-int`` at commit 0b3e82c, with every analog cell extracted.
+The figures of the modes come from the eighth CI run, with every analog
+cell extracted. The sixth CI run, on the branch that brought the modes in,
+gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +256,7 @@ ss (1.08 V, −40 °C, worst-case passives) and ff (1.32 V, 85 °C, best-case
 passives), with references of 0 and 1.0 V, vcm at 0.5 V and a 20 MHz clock.
 Min and max are the extremes over those corners, and typical is tt, except
 where a row names fewer corners. Every figure comes from the ``signoff run``
-of the CI run of commit 4b77787. "Transistors" means ngspice with every
+of the eighth CI run, of commit 15e1be2. "Transistors" means ngspice with every
 analog cell extracted from its drawn layout. "Model" means the Python model of ``hazel/model.py`` with its
 parameters from block runs at the same corner in that run. One LSB is
 1.953 mV at the input.
@@ -294,7 +295,7 @@ parameters from block runs at the same corner in that run. One LSB is
      -
    * - Code error, six DC inputs
      - after calibration
-     - 1
+     - 0
      - 1
      - 1
      - LSB
@@ -308,30 +309,30 @@ parameters from block runs at the same corner in that run. One LSB is
      - model and transistors, dc bench
    * - SNDR
      - 497.8 kHz, −0.5 dBFS, worst of 20 mismatch draws, 50 mVpp 3 MHz VDD ripple
-     - 59.5
-     - 60.0
-     - 60.0
+     - 59.6
+     - 59.9
+     - 59.9
      - dB
      - model
    * - ENOB
      - same
-     - 9.59
-     - 9.67
-     - 9.67
+     - 9.60
+     - 9.66
+     - 9.66
      - bit
      -  model
    * - SFDR
      - same, lowest of the draws
-     - 71.6
-     - 71.7
-     - 71.7
+     - 71.2
+     - 71.5
+     - 71.5
      - dB
      - model
    * - INL, largest of the draws
      - endpoint fit
      -
-     - 0.55
-     - 0.59
+     - 0.52
+     - 0.60
      - LSB
      - model
    * - DNL, largest of the draws
@@ -348,23 +349,37 @@ parameters from block runs at the same corner in that run. One LSB is
      -
      -
      - model
+   * - INL of the arrays alone
+     - extracted capacitances, ideal comparator, noiseless ramp
+     -
+     - 0.21
+     - 0.26
+     - LSB
+     - model, array bench
+   * - DNL of the arrays alone
+     - same
+     -
+     - 0.09
+     - 0.13
+     - LSB
+     - model, array bench
    * - Offset after calibration
      - inputs shorted, 20-run mismatch set a corner
-     - −0.55
+     - −0.50
      -
      - +0.50
      - LSB
      - transistors, offset bench
    * - Comparator offset before trim
      - same runs, at the comparator
-     - −2.39
+     - −2.30
      -
-     - +2.76
+     - +3.55
      - mV
      - transistors, offset bench
    * - Trim step, largest
      - input-referred
-     - 0.41
+     - 0.39
      - 0.66
      - 0.91
      - LSB
@@ -373,7 +388,7 @@ parameters from block runs at the same corner in that run. One LSB is
      - preamplifier .noise, estimate
      - 0.085
      - 0.108
-     - 0.131
+     - 0.130
      - LSB rms
      - block run, model parameter
    * - kT/C noise, input-referred
@@ -385,9 +400,9 @@ parameters from block runs at the same corner in that run. One LSB is
      - block run, model parameter
    * - Offset shift with VDD
      - trip point, ±25 mV on VDD
+     - 0
      - 0.11
-     - 0.11
-     - 0.22
+     - 0.34
      - LSB/V
      - block run, model parameter
    * - Code spread under VDD ripple
@@ -401,7 +416,7 @@ parameters from block runs at the same corner in that run. One LSB is
      - ss at −40 and 85 °C
      -
      - 4.46
-     - 4.70
+     - 4.71
      - ns
      - transistors, comparator bench
    * - First code after reset release
@@ -429,7 +444,7 @@ sample and decision in the model. The capacitor mismatch of the model is the
 kit's constant, not a simulation: the cap_cmim mismatch model draws each
 capacitor with a relative sigma of 1 % divided by the square root of its
 area in µm², which is 0.15 % for a 70 fF unit. The comparator's offset
-spread in the model (1.17 to 1.40 mV) is from eight mismatch runs of its
+spread in the model (1.55 to 1.57 mV) is from eight mismatch runs of its
 trip point at each corner.
 
 Power
@@ -445,8 +460,8 @@ Power
      - Source
    * - Analog, VDD with both references and vcm
      - 35.0 µW
-     - 27.7 µW
-     - 44.4 µW
+     - 27.8 µW
+     - 44.3 µW
      - transistors, dc bench (limit 250 µW at tt)
    * - Controller
      - 54.5 µW
@@ -475,7 +490,7 @@ propagated activity. Each register group has its own clock gate
 which took the controller from 217 µW to 41 µW before the modes. The mode
 synchronisers and the beat counter run on every clock, and the tracking
 counter and request logic added 313 cells, which brought it to 54.5 µW in
-continuous mode (sixth CI run), against our aim of 40 µW. With the ENOB of
+continuous mode (sixth and eighth CI runs), against our aim of 40 µW. With the ENOB of
 the model at typical (9.66 bit), the whole converter's figure of merit
 P/(2^ENOB fs) is 110 fJ a conversion step.
 
@@ -484,9 +499,7 @@ Area
 
 Area is reported and not bound. Every analog cell is drawn, and each figure
 below is the area that ``signoff run`` of the cell's own configuration
-reports for its layout (CI run of commit 950c10e, and for the comparator
-with its power-down switch the sixth CI run, on ``modes-int``), times the
-number of instances. The cells are not yet
+reports for its layout (eighth CI run), times the number of instances. The cells are not yet
 placed together, so the total leaves out the wiring between them.
 
 .. list-table::
@@ -558,26 +571,26 @@ Curves
 
    INL and DNL of the draw with the lowest SNDR at the corner with the lowest
    SNDR, from a noiseless ramp of 32 points a code (model).
-   CI run of commit 4b77787.
+   Eighth CI run, commit 15e1be2.
 
 .. figure:: model_spectrum.png
 
    Output spectrum of the same draw, 4096 samples of a −0.5 dBFS sine at
    497.8 kHz with comparator and kT/C noise and the supply ripple (model).
-   CI run of commit 4b77787.
+   Eighth CI run, commit 15e1be2.
 
 .. figure:: trim_transfer.png
 
    Comparator trip point against trim code at each corner, with cal_done low
    as during the search (trim bench, extracted comparator).
-   CI run of commit 4b77787.
+   Eighth CI run, commit 15e1be2.
 
 .. figure:: tracking_recovery.png
 
    Offset tracking after a 3 mV step of the comparator's offset: the trim
    code c and the trimmed offset against conversion number (model at
-   typical, parameters from block runs of the extracted cells, from a
-   ``signoff sim`` of the model bench at tt on the modes' work).
+   typical, parameters from block runs of the extracted cells, eighth CI
+   run).
 
 .. figure:: dac_energy.png
 
@@ -589,7 +602,7 @@ Curves
    same total capacitance and smallest plate, switched trial and reset with
    the two sides in complement. The model counts only the arrays' own
    charge, without the drivers' capacitance and crossover current.
-   CI run of commit 4b77787.
+   Eighth CI run, commit 15e1be2.
 
 Integration notes
 -----------------
@@ -597,9 +610,9 @@ Integration notes
 References
    Each bottom plate is driven to vref or vrefn by an inverter that runs
    from the reference, so the DAC's steps follow the references and not
-   VDD. A conversion draws 3.8 to 5.8 pJ from vref, the sampling gates'
-   charge included (dc bench at the three corners, CI run of commit
-   4b77787), in short pulses on
+   VDD. A conversion draws 3.9 to 5.9 pJ from vref, the sampling gates'
+   charge included (dc bench at the three corners, eighth CI run), in short
+   pulses on
    the falling clock edges, and the comparator's bias takes a steady few
    microamperes from vref as well. The sampling gate drivers also run from
    vref, so that supply ripple cannot reach the sampled charge, and they

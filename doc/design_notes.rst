@@ -89,6 +89,16 @@ Icarus stopped on a random value in a task's arguments
    list once the bench's convert task changed. The value now goes through a
    local variable.
 
+Stock routing tracks slowed the router
+   The flow draws routing tracks on the standard-cell grid (0.48 µm across,
+   0.42 µm up) on Metal1 to Metal5, where the kit's platform uses its own
+   pitch for each layer. With the controller of the two modes, the
+   detailed router spent 27 s on pin access with our tracks and 3 min 40 s
+   with the platform's, and ended its first pass with 511 violations
+   against 288, so the flow keeps its own tracks (one ``signoff sim`` of
+   the flow bench with each, started together; the run with the platform's
+   tracks was stopped there).
+
 Sampling switches and DAC
 -------------------------
 
@@ -701,3 +711,22 @@ Tracked frames in the dc bench
    energy from vref rose from 5.2 to 6.1 pJ at typical, because the bench
    reads each frame up to the next one's sampling and a vote frame drives the
    plates back to the starting pattern there.
+
+A third planted fault halved the cores of the DAC fault
+   signoff runs the planted faults of a configuration side by side and
+   shares the cores among them. With the tracking fault as the third in the
+   converter's configuration, the small-unit fault ran with two cores
+   instead of four (``-j 2`` on its command line), so its three model runs,
+   about 200 s each, went in two rounds: 377 s in the sixth CI run against
+   206 s in the seventh, with the machine's other cores idle. The fault now
+   fails a row of the array bench, whose run takes about 20 s at a corner
+   (the arrays' ac run on their extraction, then a slow ramp through the
+   model with an ideal comparator). The model's SNDR still falls with it.
+
+Decision times held to 20 ps steps
+   The comparator bench stepped at most 20 ps through its whole 150 ns, and
+   took 82 CPU s at ss, −40 °C. With steps of at most 50 ps it took 37 s,
+   and the decision time came out 4.456 against 4.458 ns (4.673 against
+   4.676 ns at 1.055 V). With 200 ps steps it took 16 s, but the decision
+   time fell to 4.397 ns, because the output crossing was interpolated over
+   too long a step, so the bench keeps 50 ps.

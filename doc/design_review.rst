@@ -213,8 +213,8 @@ not.
        comparator's assembly) and the dc bench's six tracked frames, and the
        request bench (three requests), at three corners; ``make
        track-recovery`` outside CI (at tt: three steps, settled 47 frames
-       after a 3 mV step). CI time is in
-       ``doc/simulation_time.rst``.
+       after a 3 mV step). CI with the modes took 27.2 minutes for ``make
+       test`` in the eighth CI run (``doc/simulation_time.rst``).
    * - R14
      - medium
      - A dither of 0 to 0.75 LSB spans one LSB, so a code 1.22 LSB wide
@@ -256,6 +256,6 @@ not.
      - The array's own row ``top_parasitic`` (15 fF a side on its
        extraction, ``signoff run`` of ``signoff/cdac_array.toml``), and the
        converter's row ``trim_step_budget``, the trim bench at every corner
-       on the extracted array and comparator (0.66, 0.41 and 0.91 LSB at
-       tt, ss and ff in the CI run of commit 4b77787).
+       on the extracted array and comparator (0.66, 0.39 and 0.91 LSB at
+       tt, ss and ff in the eighth CI run).
 

@@ -128,39 +128,114 @@ more frame of the specification's kind in the dc bench's own run (14.6 µs
 of the whole converter in place of 7.6 µs), the request bench (6.86 µs
 at each corner), the vote bench (two frames of the comparator's assembly)
 and the comparator's power-down bench in its own configuration. A sixth
-run, in a fresh clone of the branch ``modes-int`` at commit 0b3e82c,
-passed with ``SIGNOFF PASS`` on all six configurations, but ``make test``
-took 2439 s (40.7 minutes). The converter's rows took 2027 s and its three
-planted faults 383 s. ``make track-recovery`` ran beside it on one core,
-and the flow takes two, so every run was about a third slower than in the
-fifth run (offset runs 79 s on average against 55 s). The wall times of
-its runs add up to 15,864 s against 9,010 s in the fifth run: the dc runs
-3,736 s against 1,491 s, the request runs 1,081 s, the vote runs 250 s, and
-the rest in proportion to the slower machine. Scaled by the fifth run's
-ratio of rows time to run time, a clean run would take about 34 minutes,
-so the modes stay off the main line.
+run, in a fresh clone of the branch that brought the modes in (commit
+0b3e82c), passed with ``SIGNOFF PASS`` on all six configurations, but
+``make test`` took 2439 s (40.7 minutes). The converter's rows took 2027 s
+and its three planted faults 383 s. ``make track-recovery`` ran beside it
+on one core, and the flow takes two, so every run was about a third slower
+than in the fifth run (offset runs 79 s on average against 55 s). The wall
+times of its runs add up to 15,864 s against 9,010 s in the fifth run: the
+dc runs 3,736 s against 1,491 s, the request runs 1,081 s, the vote runs
+250 s, and the rest in proportion to the slower machine.
 
-The levers we see, each with its cost, are:
+Two things in that run cost wall time without work. signoff runs the
+planted faults of a configuration side by side and shares the cores among
+them, so with the tracking fault as the third the small-unit fault of the
+DAC ran with two cores, and its three model runs went in two rounds
+(377 s) while six cores stood idle. That fault now fails the array bench's
+DNL row (about 20 s a corner) instead of the model's SNDR, which falls with
+it as before. The comparator bench also stepped at most 20 ps through its
+150 ns. With 50 ps it takes 37 CPU s instead of 82 at ss, −40 °C, with the
+decision time 2 ps apart (design notes).
 
-* The trim bank's 62 unit capacitors are MOS devices of minimum width, each
-  a PSP evaluation in every run of the comparator, two fifths of the
-  transistors of the offset bench and a sixth of the whole converter's.
-  Fewer, wider devices would need the bits re-sized for the width effect
-  and the trim step (0.91 LSB at ff against our 1 LSB) checked again.
+An eighth run, in a fresh clone of commit 15e1be2 with both changes, passed
+with ``SIGNOFF PASS`` on all six configurations in 1666 s, of which ``make
+test`` took 1631 s (27.2 minutes), with nothing else running. The
+converter's rows took 1577 s and its three faults 33 s. The wall times of
+its runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - s a run
+     - s in all
+   * - dc (13 frames, then the model's block runs)
+     - 3
+     - 913 to 966
+     - 2793
+   * - offset
+     - 60
+     - 31 to 111
+     - 3423
+   * - trim
+     - 3
+     - 238 to 320
+     - 836
+   * - comparator
+     - 2
+     - 34 to 39
+     - 73
+   * - ripple, ripple_low, ripple_edge
+     - 6
+     - 417 to 494
+     - 2702
+   * - model (block runs, then 20 draws)
+     - 3
+     - 194 to 253
+     - 679
+   * - request
+     - 3
+     - 290 to 309
+     - 892
+   * - vote
+     - 3
+     - 81 to 85
+     - 248
+   * - offset_cm
+     - 3
+     - 71 to 73
+     - 216
+   * - array
+     - 3
+     - 5 to 18
+     - 35
+   * - logic
+     - 1
+     - 32
+     - 32
+   * - flow (two threads)
+     - 1
+     - 496
+     - 496
+
+They add up to about 12,400 s. The comparator's own configuration ran its
+two comparator runs (75 and 79 s) and its three power-down runs (142 to
+162 s) beside them.
+
+The converter's runs start in the order of its rows, with the locked rows
+first, so the four off-centre ripple runs (about 420 to 500 s each) and the
+request runs start after every locked run has started, about 1000 to 1170 s
+into the run, and set its end. The project cannot reorder the locked rows,
+and a row of its own listed in a file included before the limits still ran
+after them (``signoff sim`` with one core).
+
+The levers left, each with its cost, are:
+
+* The trim bank's 62 unit capacitors are MOS devices of minimum width,
+  each a PSP evaluation in every run of the comparator. With the unit
+  fingers of each bit merged into one device (52 fewer devices, a timing
+  trial on a copy of the extracted netlist, not a design) an offset run
+  spent 27 % less time a Newton iteration. The merged bits would need new
+  widths, because the kit's PMOS threshold shifts with width differently
+  at each corner, and the trim step at ff is 0.91 LSB against our 1 LSB.
 * A sampling switch drawn with one PMOS finger as well (two transistors)
   took 29 % off a converter run instead of 16 %, but the 36 µm finger needs
   a well tap at both ends and the cell grows from 8.2 × 22.7 to
   8.2 × 41.0 µm, 13 % more area for the converter.
-* The request bench could follow the tracked frames in the dc bench's run
-  and share its start-up search, at the cost of a run of about 20 µs.
-
-The converter's runs start in the order of its rows, with the locked rows
-first, so the four off-centre ripple runs (400 to 580 s each) start last,
-about 1050 s into the run, and set its end while most cores stand idle.
-Started with the dc runs they would end the run about 200 s earlier, but
-the project cannot reorder the locked rows, and a row of its own listed in
-a file included before the limits still ran after them (``signoff sim``
-with one core). This stays open.
+* The vote could be read from the dc bench's tracked frames, which would
+  save the vote bench's three runs (about 250 s).
 
 Time of each bench
 ------------------

@@ -41,38 +41,41 @@ DAC drivers, the sampling switches and their gate drivers, and the top-plate
 switches. The model rows come from the Python model with its parameters
 from block runs of the same extractions at the same corner, and the
 controller rows from Icarus and the OpenROAD flow. The figures are from the
-CI run of commit 4b77787 in a fresh clone (`bash .ci/run`, which runs
-`signoff run` on every configuration). Corners: tt is tt, 1.2 V, 27 °C; ss
+eighth CI run, of commit 15e1be2 in a fresh clone (`bash .ci/run`, which
+runs `signoff run` on every configuration), with the two modes built and
+their inputs held inactive in the specification's benches. Corners: tt is tt, 1.2 V, 27 °C; ss
 is ss, 1.08 V, −40 °C with worst-case passives; ff is ff, 1.32 V, 85 °C with
 best-case passives. One LSB is 1.953 mV at the input. Rows marked "ours"
 are the project's own rows, in its configurations, and not locked.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Largest code error, six DC inputs after calibration | ±2 LSB | 1 | 1 | 1 | dc bench |
+| Largest code error, six DC inputs after calibration | ±2 LSB | 1 | 0 | 1 | dc bench |
 | First valid code after reset release | 5 µs | 2.24 µs | 2.24 µs | 2.24 µs | dc bench |
 | Coarse decisions in a conversion, largest | 8 | 8 | 8 | 8 | dc bench |
 | Decisions in a conversion, largest | 15 | 15 | 15 | 15 | dc bench |
-| Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 35.0 µW | 27.7 µW | 44.4 µW | dc bench |
-| Trimmed offset, 20 mismatch runs a corner | ±1 LSB | −0.33 to +0.28 | −0.16 to +0.20 | −0.55 to +0.50 | offset bench |
-| Trimmed offset at vcm + 25 / − 25 mV, nominal sample | ±1 LSB (ours) | +0.30 / +0.27 | +0.17 / +0.18 | +0.40 / +0.40 | offset_cm bench, CI run of cddb113 |
-| Shift of the trimmed offset over vcm ± 25 mV, nominal sample | 0.25 LSB (ours) | 0.031 | 0.001 | 0.033 | offset_cm bench, CI run of cddb113 |
-| Untrimmed offset at the comparator, same runs | reported | −2.27 to +2.39 mV | −2.25 to +2.12 mV | −2.39 to +2.76 mV | offset bench |
-| Largest trim step (smallest) | 2 LSB; 1 LSB (ours) | 0.66 (0.59) LSB | 0.41 (0.36) LSB | 0.91 (0.83) LSB | trim bench |
+| Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 35.0 µW | 27.8 µW | 44.3 µW | dc bench |
+| Trimmed offset, 20 mismatch runs a corner | ±1 LSB | −0.36 to +0.29 | −0.21 to +0.21 | −0.50 to +0.50 | offset bench |
+| Trimmed offset at vcm + 25 / − 25 mV, nominal sample | ±1 LSB (ours) | +0.27 / +0.27 | +0.17 / +0.18 | +0.37 / +0.34 | offset_cm bench |
+| Shift of the trimmed offset over vcm ± 25 mV, nominal sample | 0.25 LSB (ours) | 0.001 | 0.001 | 0.031 | offset_cm bench |
+| Untrimmed offset at the comparator, same runs | reported | −1.93 to +3.05 mV | −1.65 to +2.59 mV | −2.30 to +3.55 mV | offset bench |
+| Largest trim step (smallest) | 2 LSB; 1 LSB (ours) | 0.66 (0.59) LSB | 0.39 (0.36) LSB | 0.91 (0.83) LSB | trim bench |
 | Trim range at the comparator | (±8 mV, plan) | −15.6 to +15.5 mV | −9.6 to +9.5 mV | −21.4 to +21.2 mV | trim bench |
-| Decision for ±1 mV, −40 / 85 °C | 10 ns (ss, 1.08 V) | | 4.46 / 4.70 ns | | comparator bench, both configurations |
+| Decision for ±1 mV, −40 / 85 °C | 10 ns (ss, 1.08 V) | | 4.46 / 4.71 ns | | comparator bench, both configurations |
 | Decision for ±1 mV at 1.055 V, −40 / 85 °C | (5 ns, plan) | | 4.67 / 4.86 ns | | comparator bench |
 | Code spread under 50 mVpp, 3 MHz supply ripple, near mid-scale, −40 / 85 °C | 2 LSB (stretch 1) | | 0 / 0 LSB | | ripple bench |
 | Same at −0.9 V, −40 / 85 °C | 2 LSB, aim 1 (ours) | | 0 / 0 LSB | | ripple_low bench |
 | Same 3 LSB above the coarse threshold at −0.375 V, −40 / 85 °C | 2 LSB, aim 1 (ours) | | 0 / 0 LSB | | ripple_edge bench |
 | Top-plate common-mode step at the first opening | (20 mV, plan) | 0.007 mV | 0.026 mV | 0.033 mV | dc bench |
 | Lag of the first fine step at the latch edge, top plates | (0.25 LSB, plan) | 0.004 LSB | 0.005 LSB | 0.003 LSB | dc bench |
-| Lag of the first fine step at the latch edge, preamplifier output | (0.25 LSB, plan) | 0.016 LSB | 0.022 LSB | 0.010 LSB | dc bench |
-| SNDR, 497.8 kHz at −0.5 dBFS, worst of 20 mismatch draws | 54 dB (stretch 57) | 60.0 dB | 59.8 dB | 59.5 dB | model bench |
-| ENOB, same | | 9.67 | 9.64 | 9.59 | model bench |
-| SFDR, lowest of the draws | | 71.7 dB | 71.6 dB | 71.6 dB | model bench |
-| INL / DNL, largest of the draws | | 0.55 / 0.28 LSB | 0.57 / 0.25 LSB | 0.59 / 0.31 LSB | model bench |
-| Model against transistors, six DC inputs | ±1 LSB | 0 | 1 | 1 | dc bench, model and transistors |
+| Lag of the first fine step at the latch edge, preamplifier output | (0.25 LSB, plan) | 0.016 LSB | 0.021 LSB | 0.011 LSB | dc bench |
+| SNDR, 497.8 kHz at −0.5 dBFS, worst of 20 mismatch draws | 54 dB (stretch 57) | 59.9 dB | 59.8 dB | 59.6 dB | model bench |
+| ENOB, same | | 9.66 | 9.64 | 9.60 | model bench |
+| SFDR, lowest of the draws | | 71.5 dB | 71.4 dB | 71.2 dB | model bench |
+| INL / DNL, largest of the draws | | 0.52 / 0.28 LSB | 0.57 / 0.25 LSB | 0.60 / 0.31 LSB | model bench |
+| INL / DNL of the extracted arrays alone, ideal comparator, noiseless ramp | 1 / 0.5 LSB (ours) | 0.21 / 0.09 LSB | 0.26 / 0.09 LSB | 0.23 / 0.13 LSB | array bench |
+| Missing codes, same ramp | 0 (ours) | 0 | 0 | 0 | array bench |
+| Model against transistors, six DC inputs | ±1 LSB | 0 | 0 | 1 | dc bench, model and transistors |
 | DAC array: largest unit error / fine span against 63/32 units | 0.25 LSB / ±0.1 % (ours) | 0.047 LSB / −0.007 % | 0.043 LSB / −0.052 % | 0.052 LSB / +0.047 % | array's ac bench, own configuration |
 | DAC array: top-plate parasitic beyond the plates, a side | 75 fF (ours) | 15.0 fF | 15.0 fF | 15.0 fF | array's ac bench, own configuration |
 | DAC drivers: a plate settled to 1/4 LSB of a 1 V step | 10 ns (ours) | 6.17 ns | 7.74 ns | 4.63 ns | drivers' settling bench, own configuration |
@@ -81,13 +84,11 @@ are the project's own rows, in its configurations, and not locked.
 | Failed checks of the controller against its reference model | 0 | 0 | | | logic bench, Icarus |
 | Output bits unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Router violations of the controller | 0 | 0 | | | flow bench, OpenROAD |
-| Worst setup / hold slack, slow and fast corners, 5 % derate | 0 ns | 3.69 / 0.097 ns | | | flow bench, OpenROAD |
-| Controller power at 1 MS/s, typical library | (40 µW, aim) | 54.5 µW | | | flow bench, OpenSTA with the logic bench's activity, run 6 |
+| Worst setup / hold slack, slow and fast corners, 5 % derate | 0 ns | 3.66 / 0.087 ns | | | flow bench, OpenROAD |
+| Controller power at 1 MS/s, typical library | (40 µW, aim) | 54.5 µW | | | flow bench, OpenSTA with the logic bench's activity |
 
-The rows of the two modes, all ours, come from the sixth CI run, on the
-branch `modes-int` at commit 0b3e82c (every analog cell extracted; the model
-rows from block runs of the same extractions). That branch also passed
-every row above, with the same figures within a few hundredths of an LSB.
+The rows of the two modes, all ours, come from the same run. The sixth CI
+run, on the branch that brought the modes in, gave the same figures.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -105,11 +106,6 @@ every row above, with the same figures within a few hundredths of an LSB.
 | Comparator current powered down / wake-up to a correct ±1 mV decision | 20 nA (tt) / 300 ns | 7.3 nA / 28 ns | 2.1 nA / 30 ns | 204 nA / 28 ns | comparator_pd bench, own configuration |
 | Controller power powered down, clock running | | 7.7 µW | | | flow bench, OpenSTA with an idle workload |
 
-With the modes' transistor runs `make test` took 40.7 minutes in that run
-(with a long record of ours on one core beside it), against 26.6 minutes
-without them, which is over the 30-minute aim, so this work is kept apart
-from the main line until CI fits again. `doc/simulation_time.rst` gives the
-split.
 At ff, 85 °C the powered-down current is leakage, mostly from vref, and
 only the typical corner is bound. The transistor record of `make
 track-recovery` at tt (100 frames of the comparator's assembly with tracking
@@ -118,20 +114,14 @@ side's top switch by 3 mV after two frames. The trim code then went from 16
 to 15, 14 and 13, 15, 31 and 47 frames after the step, and held 13 through
 the remaining 51 frames.
 
-The array's figures are from `signoff run signoff/cdac_array.toml` on
-commit 4b77787 plus the fix of its rows' reasons (in that CI run the array's
-configuration stopped on its rows, which lacked the reason that tells
-signoff the array has no supply); every other figure is from the CI run.
-The fifth CI run, on commit 950c10e with the sampling switch redrawn with
-fewer fingers, gave the same codes, trim figures and decision times, power
-within 0.1 µW, SNDR 59.995, 59.776 and 59.515 dB and INL 0.546, 0.567 and
-0.589 LSB.
+`make test` took 27.2 minutes in the eighth CI run, within the 30-minute
+aim, and `doc/simulation_time.rst` gives the split.
 
 The code error of 1 LSB comes from the inputs that lie within a third of
 an LSB of a code transition (−0.3753, −0.0006 and +0.2496 V, for example),
 where the trimmed offset of a few tenths of an LSB and the array's INL
 decide the code. The model's INL rose from about 0.42 LSB on the schematic
-array to 0.55 to 0.59 LSB on the extracted one. Most of it is the smallest
+array to 0.52 to 0.60 LSB on the extracted one. Most of it is the smallest
 fine plate, which at the kit's minimum MIM size extracts 0.16 fF above its
 weight, with the other fine plates sized to keep the span right.
 
@@ -160,7 +150,10 @@ Capacitor mismatch follows the kit's cap_cmim law, 1 % divided by the
 square root of the area in µm², which is a kit constant and not a
 simulation. The noise figures are estimates, because ngspice has no
 periodic noise analysis. Each draw is calibrated from reset with noisy
-votes before its sine and ramp records.
+votes before its sine and ramp records. The array bench takes the same ac
+run and passes a slow noiseless ramp through the model with an ideal
+comparator and no mismatch draw, so its INL and DNL are those of the
+extracted arrays alone.
 
 Every analog leaf cell is drawn by a short Magic script of its own in
 `layout/` and passes the kit's DRC deck and LVS in its own configuration:
@@ -171,7 +164,7 @@ configuration also holds one row on its cell alone, simulated on the
 extraction at the three corners: the array's unit and fine-span error from
 an ac run, the drivers' settling, the sampling network's tracking and the
 top switch's common-mode step at opening. The areas are signoff's figures
-in the CI run of commit 950c10e, and they and the layout pictures are in the
+in the eighth CI run, and they and the layout pictures are in the
 datasheet.
 
 ![drawn capacitor array](doc/cdac_array_layout.png)

@@ -213,8 +213,9 @@ not.
        comparator's assembly) and the dc bench's six tracked frames, and the
        request bench (three requests), at three corners; ``make
        track-recovery`` outside CI (at tt: three steps, settled 47 frames
-       after a 3 mV step). CI with the modes took 27.2 minutes for ``make
-       test`` in the eighth CI run (``doc/simulation_time.rst``).
+       after a 3 mV step). CI with the modes took 27.2 and 27.6 minutes for
+       ``make test`` in the eighth and ninth CI runs
+       (``doc/simulation_time.rst``).
    * - R14
      - medium
      - A dither of 0 to 0.75 LSB spans one LSB, so a code 1.22 LSB wide

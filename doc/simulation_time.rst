@@ -212,7 +212,11 @@ its runs:
 
 They add up to about 12,400 s. The comparator's own configuration ran its
 two comparator runs (75 and 79 s) and its three power-down runs (142 to
-162 s) beside them.
+162 s) beside them. A ninth run, in a fresh clone of commit 62637d8 on the
+main line (the same circuits, with a test of the vote bench's reading and
+documents added), passed with ``SIGNOFF PASS`` on all six configurations
+and the same figures in 1689 s, of which ``make test`` took 1654 s
+(27.6 minutes), with nothing else running.
 
 The converter's runs start in the order of its rows, with the locked rows
 first, so the four off-centre ripple runs (about 420 to 500 s each) and the

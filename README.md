@@ -114,8 +114,9 @@ side's top switch by 3 mV after two frames. The trim code then went from 16
 to 15, 14 and 13, 15, 31 and 47 frames after the step, and held 13 through
 the remaining 51 frames.
 
-`make test` took 27.2 minutes in the eighth CI run, within the 30-minute
-aim, and `doc/simulation_time.rst` gives the split.
+`make test` took 27.2 minutes in the eighth CI run and 27.6 minutes in the
+ninth, on the main line with the same figures, within the 30-minute aim.
+`doc/simulation_time.rst` gives the split.
 
 The code error of 1 LSB comes from the inputs that lie within a third of
 an LSB of a code transition (−0.3753, −0.0006 and +0.2496 V, for example),

@@ -133,6 +133,135 @@ CI does not run it.
 Crossing results
 ----------------
 
+Run: ``make crossings`` on commit 62637d8, with both modes built and their
+inputs inactive, all four corners, seed set 1, every analog cell simulated
+from its extraction, at the simulator settings of sign-off. Both halves
+exited 0 and every row is met.
+
+.. list-table:: Comparator, trim and switch benches, no mismatch
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_1p08V_m40C
+     - ff_1p08V_85C
+     - ss_bcs_1p08V_m40C
+     - ff_wcs_1p32V_85C
+   * - Decision for ±1 mV, −40 / 85 °C (ns)
+     - 10 max
+     - 4.46 / 4.71
+     - 2.79 / 2.97
+     - 4.44 / 4.67
+     - 2.41 / 2.69
+   * - Same at 1.055 V, −40 / 85 °C (ns)
+     -
+     - 4.67 / 4.86
+     - 2.87 / 3.03
+     - 4.66 / 4.83
+     - 2.88 / 3.05
+   * - Preamplifier gain, −40 / 85 °C
+     -
+     - 4.72 / 3.56
+     - 4.89 / 3.65
+     - 4.46 / 3.36
+     - 5.45 / 4.04
+   * - Largest trim step (LSB)
+     - 2 max, 1 max (our own)
+     - 0.39
+     - 0.89
+     - 0.43
+     - 0.84
+   * - Smallest trim step (LSB)
+     -
+     - 0.36
+     - 0.81
+     - 0.39
+     - 0.78
+   * - Trim range at the comparator (mV)
+     -
+     - −9.6 / +9.5
+     - −20.7 / +20.4
+     - −10.2 / +10.1
+     - −20.0 / +19.9
+   * - Sampling switch, largest R over 0 to 1 V (Ω)
+     -
+     - 1151
+     - 232
+     - 1151
+     - 232
+   * - Spread of R times Cu, cell (ns)
+     - (0.1, plan)
+     - 0.076
+     - 0.010
+     - 0.076
+     - 0.010
+   * - Top-plate switch R at 0.5 V (Ω)
+     -
+     - 4464
+     - 2215
+     - 4464
+     - 1143
+
+The sampling switch's resistance is that of the switch redrawn with one
+NMOS and two PMOS fingers.
+
+.. list-table:: Offset bench, two mismatch samples each
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Trim code
+     - Trimmed (LSB)
+     - Untrimmed (mV)
+   * - ss_1p08V_m40C
+     - 10001
+     - 18
+     - −0.010
+     - −1.21
+   * - ss_1p08V_m40C
+     - 10002
+     - 19
+     - +0.205
+     - −1.56
+   * - ff_1p08V_85C
+     - 10001
+     - 17
+     - +0.440
+     - −0.65
+   * - ff_1p08V_85C
+     - 10002
+     - 17
+     - −0.147
+     - −1.50
+   * - ss_bcs_1p08V_m40C
+     - 10001
+     - 18
+     - +0.023
+     - −1.21
+   * - ss_bcs_1p08V_m40C
+     - 10002
+     - 18
+     - −0.244
+     - −1.62
+   * - ff_wcs_1p32V_85C
+     - 10001
+     - 17
+     - +0.405
+     - −0.63
+   * - ff_wcs_1p32V_85C
+     - 10002
+     - 17
+     - −0.048
+     - −1.39
+
+Every sample meets the ±1 LSB limit with 0.44 LSB or less, and no search
+ended at code 0 or 31. The offset bench no longer runs the common-mode
+frames, which have a bench of their own at the sign-off corners. The
+samples' draws changed with the comparator's power-down switch.
+
+Crossings on commit e3112e6
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 Run: ``make crossings`` on commit e3112e6, all four corners, seed set 1,
 with every analog cell simulated from its extraction (comparator, capacitor
 arrays, DAC drivers, sampling switches and their drivers, top switches), at

@@ -571,6 +571,131 @@ steps do not stand for the drawn comparator.
 Mismatch results
 ----------------
 
+Run: ``make mismatch`` on commit 62637d8, with both modes built, ss and ff,
+seed set 1, every analog cell simulated from its extraction, at the
+simulator settings of sign-off. The dc bench's run now also converts the six
+inputs again with offset tracking on. ``signoff sim`` exited 0: the nominal
+runs meet every dc row (code error 0 and 1 LSB at ss and ff, decisions 15,
+first code 2.24 µs, model against transistors 0 and 1 LSB, 1 LSB with
+tracking at both corners), and the rows on the samples are met (code error
+0 to 1 LSB, decisions 15). The tracked frames' figures of the samples are
+read from each run's log, because no row judges them on samples.
+
+Every sample converts its six inputs within 1 LSB, with tracking on as
+without, and no trim search ended at code 0 or 31. No sample's trim code
+moved in its six tracked frames, which is expected, because a step needs
+16 equal votes. The model's codes differ from the transistors' by up to
+4 LSB on the samples, for the reason given below.
+
+.. list-table:: dc bench, eight mismatch samples a corner
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Largest error (LSB)
+     - Trim code
+     - Largest error, tracking on (LSB)
+     - Model against transistors (LSB)
+   * - ss_1p08V_m40C
+     - 10001
+     - 0
+     - 18
+     - 0
+     - 1
+   * - ss_1p08V_m40C
+     - 10002
+     - 0
+     - 15
+     - 0
+     - 2
+   * - ss_1p08V_m40C
+     - 10003
+     - 0
+     - 14
+     - 0
+     - 1
+   * - ss_1p08V_m40C
+     - 10004
+     - 0
+     - 16
+     - 0
+     - 1
+   * - ss_1p08V_m40C
+     - 10005
+     - 1
+     - 16
+     - 1
+     - 2
+   * - ss_1p08V_m40C
+     - 10006
+     - 0
+     - 13
+     - 0
+     - 0
+   * - ss_1p08V_m40C
+     - 10007
+     - 0
+     - 11
+     - 0
+     - 3
+   * - ss_1p08V_m40C
+     - 10008
+     - 0
+     - 14
+     - 0
+     - 0
+   * - ff_1p32V_85C
+     - 10001
+     - 1
+     - 17
+     - 1
+     - 2
+   * - ff_1p32V_85C
+     - 10002
+     - 1
+     - 16
+     - 1
+     - 2
+   * - ff_1p32V_85C
+     - 10003
+     - 1
+     - 15
+     - 1
+     - 1
+   * - ff_1p32V_85C
+     - 10004
+     - 1
+     - 17
+     - 1
+     - 1
+   * - ff_1p32V_85C
+     - 10005
+     - 1
+     - 16
+     - 1
+     - 2
+   * - ff_1p32V_85C
+     - 10006
+     - 1
+     - 14
+     - 1
+     - 1
+   * - ff_1p32V_85C
+     - 10007
+     - 1
+     - 14
+     - 1
+     - 4
+   * - ff_1p32V_85C
+     - 10008
+     - 1
+     - 14
+     - 1
+     - 1
+
+Mismatch on commit 888921b
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 Run: ``make mismatch`` on commit 888921b, ss and ff, seed set 1, with every
 analog cell simulated from its extraction, at the simulator settings of
 sign-off. ``signoff sim`` exited 0: the nominal runs meet every dc row (code

@@ -212,8 +212,8 @@ not.
        vote patterns; in transistors the vote bench (two frames of the
        comparator's assembly) and the dc bench's six tracked frames, and the
        request bench (three requests), at three corners; ``make
-       track-recovery`` outside CI (at tt: three steps, settled 47 frames
-       after a 3 mV step). CI with the modes took 27.2 and 27.6 minutes for
+       track-recovery`` outside CI (three steps at tt, five at ss and two at
+       ff after a 3 mV step, the last 47, 79 and 31 frames after it). CI with the modes took 27.2 and 27.6 minutes for
        ``make test`` in the eighth and ninth CI runs
        (``doc/simulation_time.rst``).
    * - R14

@@ -112,7 +112,12 @@ track-recovery` at tt (100 frames of the comparator's assembly with tracking
 on, run beside the sixth CI run on commit 0b3e82c) steps the vcm of the N
 side's top switch by 3 mV after two frames. The trim code then went from 16
 to 15, 14 and 13, 15, 31 and 47 frames after the step, and held 13 through
-the remaining 51 frames.
+the remaining 51 frames. The same target on commit 62637d8 at ss stepped
+five times, from 16 to 11 (15, 31, 47, 63 and 79 frames after the step, at
+0.62 mV a code), and held 11 for the last 19 frames. At ff it stepped twice,
+from 16 to 14 (15 and 31 frames after the step, at 1.37 mV a code), and
+held 14 for the last 67 frames. Each step comes after 16 equal votes, so no
+code can step sooner than 16 frames after the last.
 
 `make test` took 27.2 minutes in the eighth CI run and 27.6 minutes in the
 ninth, on the main line with the same figures, within the 30-minute aim.

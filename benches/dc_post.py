@@ -39,10 +39,7 @@ def report(run, vdd):
     errors = [abs(c["code"] - c["ideal"]) for c in conversions]
 
     # the trim code as the sixth conversion sampled, before tracking could move it
-    def trim_at(instant):
-        return sum(int(np.interp(instant, t, sig[f"t{b}"]) > vdd / 2) << b for b in range(5))
-
-    trim = trim_at(conversions[-1]["sample_time"])
+    trim = frames.trim_code(t, sig, conversions[-1]["sample_time"], vdd)
 
     print(f"error_lsb = {max(errors)}")
     print(f"first_code_us = {result['first_code_us']:.4f}")
@@ -58,7 +55,7 @@ def report(run, vdd):
         print(f"track_error_lsb = {max(abs(c['code'] - c['ideal']) for c in tracked)}")
         print(f"track_code_change = {max(abs(a['code'] - b['code']) for a, b in zip(conversions, tracked))}")
         print(f"track_decisions = {max(c['decisions'] for c in tracked)}")
-        print(f"track_trim_code = {trim_at(tracked[-1]['sample_time'])}")
+        print(f"track_trim_code = {frames.trim_code(t, sig, tracked[-1]['sample_time'], vdd)}")
     else:
         print("track_error_lsb = 1000")
     return conversions, trim

@@ -4,11 +4,10 @@ import os
 import sys
 from collections import Counter
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from hazel.records import RecordError, crossings, load_wrdata  # noqa: E402
+from hazel import frames  # noqa: E402
+from hazel.records import RecordError, load_wrdata  # noqa: E402
 
 PROBES = ["clk", "rst_n", "en", "cmp", "smpt", "cal_done", "t4", "t3", "t2", "t1", "t0", "topp", "topn"]
 FRAME = 1e-6
@@ -20,20 +19,13 @@ HOLD = 16
 
 def frame_codes(t, sig, vdd):
     """The trim code of each frame's decisions: the code most of its decisions use."""
-    half = vdd / 2
-    done = crossings(t, sig["cal_done"], half, rising=True)
-    if len(done) == 0:
-        raise RecordError("the start-up search never ends")
-    rises = crossings(t, sig["clk"], half, rising=True)
-    rises = rises[(rises > done[0]) & (np.interp(rises, t, sig["en"]) > half)]
+    start, rises = frames.decisions_after_search(t, sig, vdd)
     codes = []
-    start = done[0]
     while start + FRAME <= t[-1]:
         inside = rises[(rises >= start) & (rises < start + FRAME)]
         if len(inside) == 0:
             raise RecordError(f"no decision in the frame from {start:.4g} s")
-        seen = [sum(int(np.interp(x - CODE_BEFORE, t, sig[f"t{b}"]) > half) << b for b in range(5))
-                for x in inside]
+        seen = [frames.trim_code(t, sig, x - CODE_BEFORE, vdd) for x in inside]
         codes.append(Counter(seen).most_common(1)[0][0])
         start += FRAME
     return codes

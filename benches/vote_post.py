@@ -8,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from hazel.records import RecordError, crossings, load_wrdata  # noqa: E402
+from hazel import frames  # noqa: E402
+from hazel.records import RecordError, load_wrdata  # noqa: E402
 
 PROBES = ["clk", "rst_n", "en", "cmp", "smpt", "cal_done", "t4", "t3", "t2", "t1", "t0", "topp", "topn"]
 
@@ -24,19 +25,12 @@ def votes(t, sig, vdd):
     code other than the one most decisions use.
     """
     half = vdd / 2
-    done = crossings(t, sig["cal_done"], half, rising=True)
-    if len(done) == 0:
-        raise RecordError("the start-up search never ends")
-    rises = crossings(t, sig["clk"], half, rising=True)
-    rises = rises[(rises > done[0]) & (rises + READ_AFTER < t[-1])]
-    rises = rises[np.interp(rises, t, sig["en"]) > half]
+    _, rises = frames.decisions_after_search(t, sig, vdd)
+    rises = rises[rises + READ_AFTER < t[-1]]
     if len(rises) == 0:
         raise RecordError("no decision after the start-up search")
 
-    def code(at):
-        return sum(int(np.interp(at, t, sig[f"t{b}"]) > half) << b for b in range(5))
-
-    codes = [code(x - CODE_BEFORE) for x in rises]
+    codes = [frames.trim_code(t, sig, x - CODE_BEFORE, vdd) for x in rises]
     trim = Counter(codes).most_common(1)[0][0]
     found = []
     for x, probe in zip(rises, codes):

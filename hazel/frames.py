@@ -16,6 +16,21 @@ def ideal_code(vin):
     return int(np.clip(np.floor(vin / LSB) + 512, 0, 1023))
 
 
+def trim_code(t, sig, instant, vdd):
+    """The code on the trim lines t4 to t0 at an instant."""
+    return sum(int(np.interp(instant, t, sig[f"t{bit}"]) > vdd / 2) << bit for bit in range(5))
+
+
+def decisions_after_search(t, sig, vdd):
+    """End of the start-up search, and the rising clock edges after it with the comparator enabled."""
+    half = vdd / 2
+    done = crossings(t, sig["cal_done"], half, rising=True)
+    if len(done) == 0:
+        raise RecordError("the start-up search never ends")
+    rises = crossings(t, sig["clk"], half, rising=True)
+    return done[0], rises[(rises > done[0]) & (np.interp(rises, t, sig["en"]) > half)]
+
+
 def frame_figures(t, sig, strobes, vdd, expected):
     """Pairs each sampling instant with its code and measures the frame.
 

@@ -148,3 +148,28 @@ def test_garbled_probe_record_fails(tmp_path):
     record.write_text("time v(clk) v(xdut.en)\n0 0 0\n1e-9 1.2 0\n2e-9 1.2")
     with pytest.raises(RecordError):
         load_wrdata(record, ["clk", "en"])
+
+
+@pytest.mark.parametrize("code", [0, 1, 6, 16, 19, 31])
+def test_trim_code_reads_the_lines_from_t0_up(code):
+    t = np.linspace(0, 10e-9, 101)
+    sig = {f"t{bit}": np.full_like(t, VDD * (code >> bit & 1)) for bit in range(5)}
+    assert frames.trim_code(t, sig, 5e-9, VDD) == code
+
+
+def test_decisions_after_search_keep_enabled_edges_only():
+    t = np.arange(0, 600e-9, STEP)
+    sig = {"clk": clock(t, PERIOD, 25e-9),
+           "cal_done": np.where(t >= 200e-9, VDD, 0.0),
+           "en": np.where((t >= 300e-9) & (t < 400e-9), 0.0, VDD)}
+    done, rises = frames.decisions_after_search(t, sig, VDD)
+    assert done == pytest.approx(200e-9, abs=STEP)
+    # rising edges at 225, 275, ... ns; those from 325 to 375 ns find the comparator off
+    assert np.allclose(rises, [225e-9, 275e-9, 425e-9, 475e-9, 525e-9, 575e-9], atol=0.2e-9)
+
+
+def test_decisions_after_search_need_the_search_to_end():
+    t = np.arange(0, 300e-9, STEP)
+    sig = {"clk": clock(t, PERIOD, 25e-9), "cal_done": np.zeros_like(t), "en": np.full_like(t, VDD)}
+    with pytest.raises(RecordError):
+        frames.decisions_after_search(t, sig, VDD)

@@ -730,3 +730,12 @@ Decision times held to 20 ps steps
    4.676 ns at 1.055 V). With 200 ps steps it took 16 s, but the decision
    time fell to 4.397 ns, because the output crossing was interpolated over
    too long a step, so the bench keeps 50 ps.
+
+Larger steps moved the trim and power-down figures
+   With at most 1 ns steps instead of 100 ps in each decision of the trim
+   bench, a tt run took 237 against 262 CPU s, but trip points moved by one
+   step of the bisection and the largest trim step came out 0.635 against
+   0.656 LSB. With at most 5 ns steps instead of 1 ns in the comparator's
+   power-down bench, the run took 75 against 103 CPU s, but the powered-down
+   current at tt came out 7.85 against 7.31 nA, because the clock's charge
+   spikes are averaged over too few points. Both benches keep their steps.

@@ -37,7 +37,7 @@ rlo los lo 200
 * estimated comparator input
 Xdac top bot0 bot1 bot2 bot3 bot4 bot5 bot6 bot7 bot8 bot9 bot10 bot11 bot12 bot13 bot14 bot15
 + lo lo lo lo lo lo lo lo ub8 hi hi hi hi hi hi hi
-+ drv_en lo lo lo lo lo fb5 vref vrefn vdd 0 cdac
++ drv_en lo lo lo lo lo fb5 vref vrefn 0 cdac
 Xtop top vcm smpt vdd 0 top_switch
 Xsd smp ngate pgate vref 0 sample_driver
 cw_ngate ngate 0 16f

@@ -65,7 +65,7 @@ rfb5 bs fb5 200
 xdrv bot0 bot1 bot2 bot3 bot4 bot5 bot6 bot7 bot8 bot9 bot10 bot11 bot12 bot13 bot14 bot15
 + ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15
 + drv_en fp0 fp1 fp2 fp3 fp4 fp5 fb0 fb1 fb2 fb3 fb4 fb5
-+ vref vrefn vdd 0 dac_driver
++ vref vrefn 0 dac_driver
 
 * one unit capacitor on every plate, its top plate at vcm
 xc0 top bot0 cap_cmim w=6.78e-6 l=6.78e-6

@@ -44,10 +44,10 @@ cnb nb 0 32f
 vdrv drv 0 {vdd}
 xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15
 + pa pa pa pa pa pa pa pa pb pb pb pb pb pb pb pb
-+ drv 0 0 0 0 0 0 vref vrefnp vdd 0 cdac
++ drv 0 0 0 0 0 0 vref vrefnp 0 cdac
 xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15
 + na na na na na na na na nb nb nb nb nb nb nb nb
-+ drv 0 0 0 0 0 0 vref vrefnn vdd 0 cdac
++ drv 0 0 0 0 0 0 vref vrefnn 0 cdac
 xtp topp vcm smpt vdd 0 top_switch
 xtn topn vcm smpt vdd 0 top_switch
 

@@ -51,8 +51,11 @@ Crossings
      - fast transistors, worst-case passives
 
 The references stay at 1.0 V and 0 V and the common mode at 0.5 V, as at the
-sign-off corners. The benches are the comparator, trim, switch sweep and
-offset benches. The first three run without mismatch. The offset bench needs
+sign-off corners. The benches are the comparator, trim, switch sweep, ends
+and offset benches. The ends bench is the whole converter on inputs near
+either end of full scale, each moving to the other end during its
+decisions, which is where the sampling switches' leakage into the held
+plates is largest. The first four run without mismatch. The offset bench needs
 mismatch to have an offset to trim, and it runs on two fixed samples (seeds
 10001 and 10002), because ``signoff sim`` takes no fewer than two.
 
@@ -105,7 +108,7 @@ first fails.
      - all four
      - corners of ``make crossings``, with commas
    * - ``CROSSING_BENCHES``
-     - comparator, trim, switch_sweep
+     - comparator, trim, switch_sweep, ends
      - benches run without mismatch
    * - ``CROSSING_OFFSET``
      - offset

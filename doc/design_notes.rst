@@ -151,12 +151,38 @@ Settling measure caught the next edge
 Shared driver enable
    The first DAC had a tri-state inverter of four devices per unit. The whole
    converter then cost about 58 CPU seconds per simulated microsecond at
-   typical, most of it in devices that sit still. The enable devices of the
-   sixteen units of a side are now one PMOS (4 µm) and one NMOS (2 µm)
-   shared by all pull-ups and pull-downs, which saves 60 devices and brought
-   the same dc run to 48 s/µs with the same six codes. During sampling the
-   shared node ties together the bottom plates whose data device is on, but
-   they are all at the input then.
+   typical, most of it in devices that sit still. The sixteen units of a
+   side now share one enable PMOS and one enable NMOS for all pull-ups and
+   pull-downs, which took 60 devices out and brought the same dc run to
+   48 s/µs with the same six codes. During sampling the shared node ties
+   together the bottom plates whose data device is on, but they are all at
+   the input then. The enable devices' size is set by the held plates'
+   leakage (next entry).
+
+Held plates leaked at the range ends
+   At ff, 85 °C a conversion whose input crossed to the other end of full
+   scale during its decisions came out up to 4 LSB off (ends bench, every
+   analog cell extracted). The off NMOS of a
+   sampling switch has its gate at 0 V, and near either end one of its
+   terminals sits within millivolts of 0 V as well: the input, or a plate
+   held at vrefn. Each switch then leaks about 0.6 µA into its held plate.
+   The drivers held the plates through 1 µm unit PMOS and 0.5 µm unit
+   NMOS, and the sum of sixteen plates ran through one 4 µm enable PMOS and
+   one 2 µm enable NMOS, so the held plates moved by up to 5 mV once the
+   input had crossed. A shorter NMOS leaks less, because its threshold is
+   higher (30 instead of 210 nA per 10 µm at L = 0.13 and 0.4 µm, ff,
+   85 °C), but at ss, −40 °C it hardly conducts at mid-rail, and at L =
+   0.15 µm it raised the switch's R·Cu spread from 0.076 to 0.33 ns, so the
+   switch was kept. The unit devices are now 4 and 2 µm and the enable
+   devices 48 and 24 µm, drawn as six columns of 8 and 4 µm. The
+   driver_hold bench loads all sixteen plates with their own off switches at
+   the worst input and gives 0.79 mV at vref and 0.60 mV at vrefn at ff,
+   against 7.19 and 3.93 mV before. With the drains three to four times
+   larger, a supply edge 9 ns before the top plates opened moved one code
+   of the ripple_edge bench at ss, −40 °C (spread 1 LSB), through the
+   drains' junctions to the VDD well. Every PMOS of the drivers now sits on
+   vref, wells included, and the enable inverters run from vref, so the
+   drivers no longer touch VDD, and the spread is 0 again.
 
 One gate driver a side
    Each sampling switch carried its own pair of inverters, 128 devices in

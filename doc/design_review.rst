@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only
 the requirements and the plan. Each finding below was worked as a concrete
 failing case. The table keeps the case, how bad it is, what we changed, and
 which bench or test now exercises it. Where the covering run is not built yet,
-the entry says so and the item is listed in ``signoff/pending``.
+the entry says so and the item is listed in ``signoff/pending``. Rows
+marked E are failing cases found later on the built converter.
 
 .. list-table::
    :header-rows: 1
@@ -259,4 +260,9 @@ not.
        converter's row ``trim_step_budget``, the trim bench at every corner
        on the extracted array and comparator (0.66, 0.39 and 0.91 LSB at
        tt, ss and ff in the eighth CI run).
-
+   * - E1
+     - high
+     - At ff, 85 °C a conversion whose input crossed to the other end of
+       full scale was 4 LSB off.
+     - Stronger plate drive, drivers wholly on vref.
+     - ``ends`` bench, three corners; the drivers' ``plate_hold`` row.

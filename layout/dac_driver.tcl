@@ -8,19 +8,20 @@ lappend ports drv_en
 foreach prefix {fp fb} {
     for {set i 0} {$i < 6} {incr i} { lappend ports $prefix$i }
 }
-lappend ports vref vrefn vdd vss
+lappend ports vref vrefn vss
 
 # one column a plate, at the array's unit pitch, the unit drivers first
 set pitch 8.2
-set first 12.0
+set first 27.0
 
 # gate contacts of both rows face each other across the middle of the cell (y = 0)
 set gate_y 0.95
 
-# column x of the enable inverters and of the shared enable devices
+# column x of the enable inverters and of the shared enable devices, which are
+# split into six columns so that their fingers are as tall as the unit drivers
 set inverter1 1.5
 set inverter2 4.5
-set enable 7.5
+set enables {7.5 10.5 13.5 16.5 19.5 22.5}
 
 proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
 
@@ -80,7 +81,7 @@ proc pin {name kind} { return [dict get $::pins($name) $kind] }
 
 # unit and fine drivers: name of the column, PMOS and NMOS width
 set drivers {}
-for {set i 0} {$i < 16} {incr i} { lappend drivers [list u$i 1.0 0.5] }
+for {set i 0} {$i < 16} {incr i} { lappend drivers [list u$i 4.0 2.0] }
 for {set i 0} {$i < 5} {incr i} { lappend drivers [list f$i 0.3 0.15] }
 lappend drivers {f5 0.5 0.25}
 
@@ -94,12 +95,16 @@ foreach driver $drivers {
     dict set columns $name $x
     incr column
 }
-place Pinv1 sg13_lv_pmos 0.6 1 $inverter1
-place Ninv1 sg13_lv_nmos 0.3 1 $inverter1
-place Pinv2 sg13_lv_pmos 0.6 1 $inverter2
-place Ninv2 sg13_lv_nmos 0.3 1 $inverter2
-place Penable sg13_lv_pmos 4 2 $enable
-place Nenable sg13_lv_nmos 2 2 $enable
+place Pinv1 sg13_lv_pmos 4.0 1 $inverter1
+place Ninv1 sg13_lv_nmos 2.0 1 $inverter1
+place Pinv2 sg13_lv_pmos 2.0 1 $inverter2
+place Ninv2 sg13_lv_nmos 1.0 1 $inverter2
+set k 0
+foreach x $enables {
+    place Penable$k sg13_lv_pmos 8 2 $x
+    place Nenable$k sg13_lv_nmos 4 2 $x
+    incr k
+}
 set xmin [expr {$inverter1 - 1.5}]
 set xmax [expr {$first + ($column - 1) * $pitch + 1.5}]
 
@@ -143,17 +148,19 @@ foreach {name edge} $extent {
     set low [expr {min($low, $edge)}]
     set high [expr {max($high, $edge)}]
 }
-set rail(pd) [snap [expr {$low - 0.8}]]
-set rail(vrefn) [expr {$rail(pd) - 0.8}]
+# pu and pd carry the held plates' current along the row, so they are three times
+# as wide as the references. The well is tapped under the vref rail, because every
+# PMOS of the cell sits on vref.
+set rail(pd) [snap [expr {$low - 1.2}]]
+set rail(vrefn) [expr {$rail(pd) - 1.2}]
 set rail(vss) [expr {$rail(vrefn) - 0.8}]
-set rail(pu) [snap [expr {$high + 0.8}]]
-set rail(vref) [expr {$rail(pu) + 0.8}]
-set rail(vdd) [expr {$rail(vref) + 0.8}]
+set rail(pu) [snap [expr {$high + 1.2}]]
+set rail(vref) [expr {$rail(pu) + 1.2}]
 set ybottom [expr {$rail(vss) - 0.6}]
-set ytop [expr {$rail(vdd) + 0.6}]
+set ytop [expr {$rail(vref) + 0.6}]
 
-foreach net {pd vrefn pu vref} {
-    rect metal2 $xmin [expr {$rail($net) - 0.2}] $xmax [expr {$rail($net) + 0.2}]
+foreach {net half} {pd 0.6 vrefn 0.2 pu 0.6 vref 0.2} {
+    rect metal2 $xmin [expr {$rail($net) - $half}] $xmax [expr {$rail($net) + $half}]
 }
 
 # substrate and well taps along the row, the well over the PMOS row
@@ -163,8 +170,11 @@ proc tap {diff cont x1 x2 y} {
     rect metal1 [expr {$x1 + 0.05}] [expr {$y - 0.13}] [expr {$x2 - 0.05}] [expr {$y + 0.13}]
 }
 tap psubdiff psubdiffcont [expr {$xmin + 0.3}] [expr {$xmax - 0.3}] $rail(vss)
-tap nsubdiff nsubdiffcont [expr {$xmin + 0.3}] [expr {$xmax - 0.3}] $rail(vdd)
-rect nwell $xmin [expr {$gate_y + 0.1}] $xmax [expr {$rail(vdd) + 0.5}]
+tap nsubdiff nsubdiffcont [expr {$xmin + 0.3}] [expr {$xmax - 0.3}] $rail(vref)
+rect nwell $xmin [expr {$gate_y + 0.1}] $xmax [expr {$rail(vref) + 0.5}]
+for {set x [expr {$first + $pitch / 2}]} {$x < $xmax} {set x [expr {$x + $pitch}]} {
+    via via1 $x $rail(vref)
+}
 
 # Every driver column is the same: drain line with the output via at y = 1 and Metal3
 # up to the top edge, gate input on Metal3 down to the bottom edge. So every plate
@@ -194,7 +204,7 @@ foreach driver $drivers {
 
 # enable inverters, their sources on the taps
 foreach name {inv1 inv2} {
-    to_rail P$name S [expr {$rail(vdd) - 0.13}] metal1
+    to_rail P$name S [expr {$rail(vref) - 0.13}] metal1
     to_rail N$name S [expr {$rail(vss) + 0.13}] metal1
 }
 set enb [drain_line $inverter1 Ninv1 Pinv1]
@@ -206,31 +216,37 @@ set in [gate_strip $inverter2]
 rect metal3 [expr {$in - 0.1}] -0.15 [expr {$in + 0.1}] 0.6
 
 # shared enable devices: drains to pu and pd, sources to the references
-foreach kind {D E} {
-    to_rail Penable $kind $rail(pu)
-    to_rail Nenable $kind $rail(pd)
+for {set k 0} {$k < [llength $enables]} {incr k} {
+    foreach kind {D E} {
+        to_rail Penable$k $kind $rail(pu)
+        to_rail Nenable$k $kind $rail(pd)
+    }
+    to_rail Penable$k S $rail(vref)
+    to_rail Nenable$k S $rail(vrefn)
 }
-to_rail Penable S $rail(vref)
-to_rail Nenable S $rail(vrefn)
 
 # enable lines on Metal3 across the middle, enb above and en below, each dropping
-# to its gate bar through a Metal2 stub
+# to the gate bar of every column through a Metal2 stub
+set last [lindex $enables end]
 foreach {from y gate} [list $enb 0.5 Penable $en -0.5 Nenable] {
     via via2 $from $y
-    rect metal3 [expr {$from - 0.15}] [expr {$y - 0.1}] [expr {$enable + 0.15}] [expr {$y + 0.1}]
-    via via2 $enable $y
-    lassign [pin $gate G] gx gy
-    rect metal2 [expr {$enable - 0.1}] [expr {$y - 0.15 * ($gy > $y ? 1 : -1)}] \
-        [expr {$enable + 0.1}] [expr {$gy + 0.15 * ($gy > $y ? 1 : -1)}]
-    rect metal1 [expr {$enable - 0.2}] [expr {$gy - 0.15}] [expr {$enable + 0.2}] [expr {$gy + 0.15}]
-    via via1 $enable $gy
+    rect metal3 [expr {$from - 0.15}] [expr {$y - 0.1}] [expr {$last + 0.15}] [expr {$y + 0.1}]
+    set k 0
+    foreach x $enables {
+        via via2 $x $y
+        lassign [pin $gate$k G] gx gy
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15 * ($gy > $y ? 1 : -1)}] \
+            [expr {$x + 0.1}] [expr {$gy + 0.15 * ($gy > $y ? 1 : -1)}]
+        rect metal1 [expr {$x - 0.2}] [expr {$gy - 0.15}] [expr {$x + 0.2}] [expr {$gy + 0.15}]
+        via via1 $x $gy
+        incr k
+    }
 }
 
 # ports in the schematic's order: plates on the top edge, inputs on the bottom edge,
 # references on their rails, supplies on the taps
 dict set labels vref [list [expr {$xmin + 0.2}] $rail(vref) metal2]
 dict set labels vrefn [list [expr {$xmin + 0.2}] $rail(vrefn) metal2]
-dict set labels vdd [list [expr {$xmin + 0.5}] $rail(vdd) metal1]
 dict set labels vss [list [expr {$xmin + 0.5}] $rail(vss) metal1]
 set index 0
 foreach net $ports {

@@ -8,7 +8,7 @@ SWEEP_SEED ?= 1
 
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS ?= ss_1p08V_m40C,ff_1p08V_85C,ss_bcs_1p08V_m40C,ff_wcs_1p32V_85C
-CROSSING_BENCHES ?= comparator trim switch_sweep
+CROSSING_BENCHES ?= comparator trim switch_sweep ends
 # The offset bench needs mismatch, and signoff takes no fewer than two samples.
 # Given --samples, signoff also samples every other bench, so it runs alone.
 CROSSING_SAMPLES := 2

@@ -56,12 +56,12 @@ xdacp topp botp0 botp1 botp2 botp3 botp4 botp5 botp6 botp7
 + botp8 botp9 botp10 botp11 botp12 botp13 botp14 botp15
 + ubp0 ubp1 ubp2 ubp3 ubp4 ubp5 ubp6 ubp7
 + ubp8 ubp9 ubp10 ubp11 ubp12 ubp13 ubp14 ubp15
-+ drv_en fbp0 fbp1 fbp2 fbp3 fbp4 fbp5 vref vrefn vdd vss cdac
++ drv_en fbp0 fbp1 fbp2 fbp3 fbp4 fbp5 vref vrefn vss cdac
 xdacn topn botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7
 + botn8 botn9 botn10 botn11 botn12 botn13 botn14 botn15
 + ubn0 ubn1 ubn2 ubn3 ubn4 ubn5 ubn6 ubn7
 + ubn8 ubn9 ubn10 ubn11 ubn12 ubn13 ubn14 ubn15
-+ drv_en fbn0 fbn1 fbn2 fbn3 fbn4 fbn5 vref vrefn vdd vss cdac
++ drv_en fbn0 fbn1 fbn2 fbn3 fbn4 fbn5 vref vrefn vss cdac
 
 * comparator with its trim bank
 xcmp topp topn clk en pd t4 t3 t2 t1 t0 cal_done cmp vref vdd vss comparator

@@ -136,10 +136,13 @@ CI does not run it.
 Crossing results
 ----------------
 
-Run: ``make crossings`` on commit 62637d8, with both modes built and their
-inputs inactive, all four corners, seed set 1, every analog cell simulated
-from its extraction, at the simulator settings of sign-off. Both halves
-exited 0 and every row is met.
+Run: ``make crossings`` on the circuits of commit 361bb69, with the DAC
+drivers that hold their plates against the sampling switches' leakage, both
+modes built and their inputs inactive, all four corners, seed set 1, every
+analog cell simulated from its extraction, at the simulator settings of
+sign-off. Both halves exited 0 and every row is met. The comparator, trim,
+switch and offset figures are the same as in the run on commit 62637d8,
+because none of those benches holds a DAC driver.
 
 .. list-table:: Comparator, trim and switch benches, no mismatch
    :header-rows: 1
@@ -207,6 +210,30 @@ exited 0 and every row is met.
 
 The sampling switch's resistance is that of the switch redrawn with one
 NMOS and two PMOS fingers.
+
+.. list-table:: Ends bench, whole converter, no mismatch
+   :header-rows: 1
+
+   * - Corner
+     - Code errors of the eight conversions (LSB)
+     - Largest (limit 2)
+   * - ss_1p08V_m40C
+     - 0, 0, 0, 0, 0, 0, 0, 0
+     - 0
+   * - ff_1p08V_85C
+     - 0, 0, +1, 0, +1, 0, +1, 0
+     - 1
+   * - ss_bcs_1p08V_m40C
+     - 0, 0, 0, 0, 0, 0, 0, 0
+     - 0
+   * - ff_wcs_1p32V_85C
+     - +1, 0, +1, 0, 0, 0, +1, 0
+     - 1
+
+The inputs are +0.98926, −0.98926, +0.99512, −0.99512, +0.97168, −0.97168,
++0.98340 and −0.98340 V, each in the middle of its code. The fast corners
+are where the switches leak, and at ff, 1.08 V, 85 °C the drivers' NMOS
+also have the least gate drive. No conversion is more than 1 LSB off.
 
 .. list-table:: Offset bench, two mismatch samples each
    :header-rows: 1

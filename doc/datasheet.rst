@@ -28,7 +28,7 @@ Features
 
 - 10 bits, 2 Vpp differential full scale, 1 MS/s from a 20 MHz clock
 - bottom-plate sampling on cap_cmim arrays, no ideal or behavioural part in the analog path, and every analog cell drawn and simulated from its extraction
-- sampling gates and switch wells on vref, so that supply ripple does not reach the sampled charge at any input level
+- sampling gates, switch wells and the DAC drivers on vref, so that supply ripple does not reach the sampled charge or the held plates at any input level
 - coarse search on sixteen equal units that stops as soon as two neighbouring decisions disagree, then seven binary fine decisions that overlap the coarse step by half a unit
 - comparator of a resistively loaded preamplifier and a StrongARM latch, with a five-bit capacitive trim bank on the latch nodes
 - offset trim by a majority-voted binary search at every reset release, first code 2.24 µs after release
@@ -124,7 +124,7 @@ synchroniser and eight clocks for the top plates to settle at vcm. It then
 searches the five trim bits from the top, with three comparisons for each
 bit and the majority kept, and starts converting. The first ``valid`` pulse
 comes 2.24 µs after the release at every corner (dc bench, transistors,
-eighth CI run).
+CI run of commit 361bb69).
 
 Modes
 -----
@@ -186,9 +186,8 @@ Conversion on request
    powers down again. A ``start`` while ``busy`` is high is ignored, and the
    trim code is kept, so no new search runs.
 
-The figures of the modes come from the eighth CI run, with every analog
-cell extracted. The sixth CI run, on the branch that brought the modes in,
-gave the same figures.
+The figures of the modes come from the CI run of commit 361bb69, with every
+analog cell extracted.
 
 .. list-table::
    :header-rows: 1
@@ -204,14 +203,14 @@ gave the same figures.
      - 1.44 µs
      - transistors, request bench (limit 2 µs)
    * - Current from VDD, vref and vcm, powered down, clock running
-     - 43 nA
+     - 45 nA
      - 10 nA
-     - 1.63 µA
+     - 1.68 µA
      - transistors, request bench (limit 100 nA at tt)
    * - Energy of one request, from ``start`` to 1.55 µs later
-     - 45.3 pJ
-     - 36.1 pJ
-     - 57.9 pJ
+     - 46.8 pJ
+     - 37.5 pJ
+     - 59.6 pJ
      - transistors, request bench, analog part only
    * - Controller, powered down with the clock running
      - 7.7 µW
@@ -239,14 +238,14 @@ gave the same figures.
      - 0 and 0
      - model, worst of 20 draws (limit 1)
 
-The powered-down current at tt is 14 nA from VDD, 27 nA from vref and
-2 nA into vcm. At ff, 85 °C it is leakage, 1.41 µA of it from vref, where
+The powered-down current at tt is 14 nA from VDD, 30 nA from vref and
+2 nA into vcm. At ff, 85 °C it is leakage, 1.47 µA of it from vref, where
 the DAC drivers and the sampling switches' wells sit. The comparator's own
 share is its tail's leakage, 7.3 nA at tt and 204 nA at ff (comparator_pd
 bench). With the clock running at 20 MHz the controller's 7.7 µW is most
 of the idle power: at 1 kS/s of requests the analog part averages about
-45 nW, so a system that stops the clock between requests saves most of
-it.
+90 nW (46 nW powered down and 47 pJ a request), so a system that stops the
+clock between requests saves most of it.
 
 Electrical characteristics
 --------------------------
@@ -256,7 +255,7 @@ ss (1.08 V, −40 °C, worst-case passives) and ff (1.32 V, 85 °C, best-case
 passives), with references of 0 and 1.0 V, vcm at 0.5 V and a 20 MHz clock.
 Min and max are the extremes over those corners, and typical is tt, except
 where a row names fewer corners. Every figure comes from the ``signoff run``
-of the eighth CI run, of commit 15e1be2. "Transistors" means ngspice with every
+of the CI run of commit 361bb69. "Transistors" means ngspice with every
 analog cell extracted from its drawn layout. "Model" means the Python model of ``hazel/model.py`` with its
 parameters from block runs at the same corner in that run. One LSB is
 1.953 mV at the input.
@@ -295,11 +294,18 @@ parameters from block runs at the same corner in that run. One LSB is
      -
    * - Code error, six DC inputs
      - after calibration
-     - 0
+     - 1
      - 1
      - 1
      - LSB
      - transistors, dc bench
+   * - Code error near full scale
+     - eight inputs within 1.5 % of either end, each moving to the other end during its decisions
+     - 0
+     - 0
+     - 1
+     - LSB
+     - transistors, ends bench
    * - Model against transistors
      - same six inputs and trim code
      - 0
@@ -459,9 +465,9 @@ Power
      - ff
      - Source
    * - Analog, VDD with both references and vcm
-     - 35.0 µW
-     - 27.8 µW
-     - 44.3 µW
+     - 36.2 µW
+     - 28.7 µW
+     - 45.6 µW
      - transistors, dc bench (limit 250 µW at tt)
    * - Controller
      - 54.5 µW
@@ -469,18 +475,19 @@ Power
      -
      - OpenROAD flow, typical library (1.2 V, 25 °C), routed parasitics
    * - Whole converter
-     - 89.5 µW
+     - 90.7 µW
      -
      -
      -
 
-The sampling gate drivers run from vref, so vref carries the DAC's
-switching, the sampling gates' charge and the comparator's bias. Without
-the bias, a conversion draws 4.0 to 5.2 pJ from vref at typical (the dc
-bench's energy figures), of which the model puts 0.7 to 1.0 pJ in the DAC's
-own switching. The rest is the gate charge of the 32 sampling switches and
-their lines (about 2.3 pF swung through 1 V) and the drivers' crossover
-current. The controller's figure is OpenSTA's on the routed design, with the
+The sampling gate drivers and the DAC drivers' enable inverters run from
+vref, so vref carries the DAC's switching, the sampling gates' charge, the
+enable lines and the comparator's bias. Without the bias, a conversion
+draws 4.8 to 6.8 pJ from vref at typical (the dc bench's energy figures),
+of which the model puts 0.7 to 1.0 pJ in the DAC's own switching. The rest
+is the gate charge of the 32 sampling switches and their lines (about
+2.3 pF swung through 1 V), the enable lines of the DAC drivers and the
+drivers' crossover current. The controller's figure is OpenSTA's on the routed design, with the
 activity of 200 conversions of the logic bench's power workload at 1 MS/s.
 The VCD is an RTL dump, so it annotates the ports and, through the drivers
 of nets of the same name, 194 pins in all, including the register outputs,
@@ -492,14 +499,14 @@ synchronisers and the beat counter run on every clock, and the tracking
 counter and request logic added 313 cells, which brought it to 54.5 µW in
 continuous mode (sixth and eighth CI runs), against our aim of 40 µW. With the ENOB of
 the model at typical (9.66 bit), the whole converter's figure of merit
-P/(2^ENOB fs) is 110 fJ a conversion step.
+P/(2^ENOB fs) is 112 fJ a conversion step.
 
 Area
 ----
 
 Area is reported and not bound. Every analog cell is drawn, and each figure
 below is the area that ``signoff run`` of the cell's own configuration
-reports for its layout (eighth CI run), times the number of instances. The cells are not yet
+reports for its layout (CI run of commit 361bb69), times the number of instances. The cells are not yet
 placed together, so the total leaves out the wiring between them.
 
 .. list-table::
@@ -518,9 +525,9 @@ placed together, so the total leaves out the wiring between them.
      - 2
      - 6,784 µm²
    * - DAC drivers, one side (``dac_driver``)
-     - 185.7 × 12.1 µm
+     - 200.7 × 15.9 µm
      - 2
-     - 4,505 µm²
+     - 6,394 µm²
    * - Sampling switch (``sample_switch``)
      - 8.2 × 22.7 µm
      - 32
@@ -542,8 +549,8 @@ placed together, so the total leaves out the wiring between them.
    * - Whole converter
      -
      -
-     - about 39,600 µm² of cells before the wiring between them (about
-       70,100 µm² with the flow's die)
+     - about 41,500 µm² of cells before the wiring between them (about
+       72,300 µm² with the flow's die)
 
 The sampling switch is drawn with few, wide fingers (one in the NMOS, two
 in the PMOS, side by side), which makes it taller than a compact layout of
@@ -562,7 +569,9 @@ its own and 32 switches sit in every converter simulation.
 
 .. figure:: dac_driver_layout.png
 
-   DAC drivers of one side, one column a plate in the array's plate order.
+   DAC drivers of one side, one column a plate in the array's plate order,
+   with the enable inverters and the six columns of the shared enable
+   devices on the left.
 
 Curves
 ------
@@ -597,12 +606,13 @@ Curves
    Energy drawn from vref in one conversion. The dots are the six
    conversions of the dc bench at typical, with the comparator bias current
    that also runs from vref taken off (transistors). They include the
-   sampling gate drivers, which run from vref. The lines are the model
+   sampling gate drivers and the DAC drivers' enable inverters, which run
+   from vref. The lines are the model
    of this DAC's nominal array, and the same model for a binary array of the
    same total capacitance and smallest plate, switched trial and reset with
    the two sides in complement. The model counts only the arrays' own
    charge, without the drivers' capacitance and crossover current.
-   Eighth CI run, commit 15e1be2.
+   CI run of commit 361bb69.
 
 Integration notes
 -----------------
@@ -610,8 +620,9 @@ Integration notes
 References
    Each bottom plate is driven to vref or vrefn by an inverter that runs
    from the reference, so the DAC's steps follow the references and not
-   VDD. A conversion draws 3.9 to 5.9 pJ from vref, the sampling gates'
-   charge included (dc bench at the three corners, eighth CI run), in short
+   VDD. A conversion draws 4.4 to 7.7 pJ from vref, the sampling gates'
+   charge included (dc bench at the three corners, CI run of commit
+   361bb69), in short
    pulses on
    the falling clock edges, and the comparator's bias takes a steady few
    microamperes from vref as well. The sampling gate drivers also run from
@@ -632,6 +643,11 @@ Input driver
    switch adds 62 to 1043 Ω depending on the input level at ss, −40 °C,
    the slowest corner (switch sweep, extracted switch). A driver that
    settles to a quarter LSB within 250 ns on 1.12 pF is enough. The input must stay between 0 and 1.0 V on each side.
+   It may move anywhere in that range once the sample is taken, a step to
+   the other end of full scale included. Near either end the off sampling
+   switches then leak into the held plates at fast, hot corners (about
+   0.6 µA a plate at ff, 85 °C), and the drivers are sized to hold the
+   plates against it.
 
 Reset
    Hold rst_n low across at least two falling clock edges. The trim search

@@ -162,10 +162,9 @@ Shared driver enable
 Held plates leaked at the range ends
    At ff, 85 °C a conversion whose input crossed to the other end of full
    scale during its decisions came out up to 4 LSB off (ends bench, every
-   analog cell extracted). The off NMOS of a
-   sampling switch has its gate at 0 V, and near either end one of its
-   terminals sits within millivolts of 0 V as well: the input, or a plate
-   held at vrefn. Each switch then leaks about 0.6 µA into its held plate.
+   analog cell extracted). The off NMOS of a sampling switch has its gate
+   at 0 V, and near either end one of its terminals sits within millivolts
+   of 0 V as well: the input, or a plate held at vrefn. Each switch then leaks about 0.6 µA into its held plate.
    The drivers held the plates through 1 µm unit PMOS and 0.5 µm unit
    NMOS, and the sum of sixteen plates ran through one 4 µm enable PMOS and
    one 2 µm enable NMOS, so the held plates moved by up to 5 mV once the
@@ -177,12 +176,15 @@ Held plates leaked at the range ends
    devices 48 and 24 µm, drawn as six columns of 8 and 4 µm. The
    driver_hold bench loads all sixteen plates with their own off switches at
    the worst input and gives 0.79 mV at vref and 0.60 mV at vrefn at ff,
-   against 7.19 and 3.93 mV before. With the drains three to four times
+   against 7.19 and 3.93 mV before (``signoff sim`` of the drivers'
+   configuration, extracted). With the drains three to four times
    larger, a supply edge 9 ns before the top plates opened moved one code
-   of the ripple_edge bench at ss, −40 °C (spread 1 LSB), through the
-   drains' junctions to the VDD well. Every PMOS of the drivers now sits on
-   vref, wells included, and the enable inverters run from vref, so the
-   drivers no longer touch VDD, and the spread is 0 again.
+   of the ripple_edge bench at ss, −40 °C (spread 1 LSB, ``signoff sim``,
+   every analog cell extracted), through the drains' junctions to the VDD
+   well. Every PMOS of the drivers now sits on vref, wells included, and the
+   enable inverters run from vref, so the drivers no longer touch VDD. The
+   spread is 0 again, and the ends bench gives 0, 0 and 1 LSB at tt, ss and
+   ff (CI run of commit 361bb69).
 
 One gate driver a side
    Each sampling switch carried its own pair of inverters, 128 devices in

@@ -218,6 +218,65 @@ documents added), passed with ``SIGNOFF PASS`` on all six configurations
 and the same figures in 1689 s, of which ``make test`` took 1654 s
 (27.6 minutes), with nothing else running.
 
+The ends bench then added three runs of the whole converter (8 frames,
+9.6 µs each), and the DAC drivers' configuration a hold bench (two
+operating points a corner) and a planted fault. The CI run of commit
+361bb69, in a fresh clone with ../shared beside it, HOME unset and nothing
+else running, passed with ``SIGNOFF PASS`` on all six configurations in
+800 s, of which ``make test`` took 782 s (13.0 minutes). The converter's
+rows took 759 s and its three faults 14 s. That machine ran every bench
+about twice as fast as the one of the earlier runs (offset runs 13 to 39 s
+against 31 to 111 s, dc runs 360 to 390 s against 913 to 966 s), so its
+minutes do not compare with theirs. The wall times of its runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - s a run
+     - s in all
+   * - dc (13 frames, then the model's block runs)
+     - 3
+     - 360 to 390
+     - 1129
+   * - ends
+     - 3
+     - 253 to 289
+     - 814
+   * - offset
+     - 60
+     - 13 to 39
+     - 1291
+   * - ripple, ripple_low, ripple_edge
+     - 6
+     - 147 to 225
+     - 1102
+   * - request
+     - 3
+     - 140 to 161
+     - 447
+   * - trim
+     - 3
+     - 87 to 109
+     - 296
+   * - model (block runs, then 20 draws)
+     - 3
+     - 67 to 82
+     - 226
+   * - vote, offset_cm, comparator, array, logic
+     - 12
+     - 2 to 34
+     - 222
+   * - flow (two threads)
+     - 1
+     - 180
+     - 180
+
+They add up to about 5,600 s. The ends runs start about 430 s into the
+converter's run, after the off-centre ripple runs, and end with the request
+runs near its end (759 s).
+
 The converter's runs start in the order of its rows, with the locked rows
 first, so the four off-centre ripple runs (about 420 to 500 s each) and the
 request runs start after every locked run has started, about 1000 to 1170 s

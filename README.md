@@ -41,7 +41,7 @@ DAC drivers, the sampling switches and their gate drivers, and the top-plate
 switches. The model rows come from the Python model with its parameters
 from block runs of the same extractions at the same corner, and the
 controller rows from Icarus and the OpenROAD flow. The figures are from the
-eighth CI run, of commit 15e1be2 in a fresh clone (`bash .ci/run`, which
+CI run of commit 361bb69 in a fresh clone (`bash .ci/run`, which
 runs `signoff run` on every configuration), with the two modes built and
 their inputs held inactive in the specification's benches. Corners: tt is tt, 1.2 V, 27 °C; ss
 is ss, 1.08 V, −40 °C with worst-case passives; ff is ff, 1.32 V, 85 °C with
@@ -50,11 +50,12 @@ are the project's own rows, in its configurations, and not locked.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Largest code error, six DC inputs after calibration | ±2 LSB | 1 | 0 | 1 | dc bench |
+| Largest code error, six DC inputs after calibration | ±2 LSB | 1 | 1 | 1 | dc bench |
+| Largest code error, eight inputs within 1.5 % of either end, each moving to the other end during its decisions | ±2 LSB (ours) | 0 | 0 | 1 | ends bench |
 | First valid code after reset release | 5 µs | 2.24 µs | 2.24 µs | 2.24 µs | dc bench |
 | Coarse decisions in a conversion, largest | 8 | 8 | 8 | 8 | dc bench |
 | Decisions in a conversion, largest | 15 | 15 | 15 | 15 | dc bench |
-| Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 35.0 µW | 27.8 µW | 44.3 µW | dc bench |
+| Power from VDD, vref and vcm at 1 MS/s | 250 µW (tt) | 36.2 µW | 28.7 µW | 45.6 µW | dc bench |
 | Trimmed offset, 20 mismatch runs a corner | ±1 LSB | −0.36 to +0.29 | −0.21 to +0.21 | −0.50 to +0.50 | offset bench |
 | Trimmed offset at vcm + 25 / − 25 mV, nominal sample | ±1 LSB (ours) | +0.27 / +0.27 | +0.17 / +0.18 | +0.37 / +0.34 | offset_cm bench |
 | Shift of the trimmed offset over vcm ± 25 mV, nominal sample | 0.25 LSB (ours) | 0.001 | 0.001 | 0.031 | offset_cm bench |
@@ -66,19 +67,20 @@ are the project's own rows, in its configurations, and not locked.
 | Code spread under 50 mVpp, 3 MHz supply ripple, near mid-scale, −40 / 85 °C | 2 LSB (stretch 1) | | 0 / 0 LSB | | ripple bench |
 | Same at −0.9 V, −40 / 85 °C | 2 LSB, aim 1 (ours) | | 0 / 0 LSB | | ripple_low bench |
 | Same 3 LSB above the coarse threshold at −0.375 V, −40 / 85 °C | 2 LSB, aim 1 (ours) | | 0 / 0 LSB | | ripple_edge bench |
-| Top-plate common-mode step at the first opening | (20 mV, plan) | 0.007 mV | 0.026 mV | 0.033 mV | dc bench |
-| Lag of the first fine step at the latch edge, top plates | (0.25 LSB, plan) | 0.004 LSB | 0.005 LSB | 0.003 LSB | dc bench |
-| Lag of the first fine step at the latch edge, preamplifier output | (0.25 LSB, plan) | 0.016 LSB | 0.021 LSB | 0.011 LSB | dc bench |
+| Top-plate common-mode step at the first opening | (20 mV, plan) | 0.006 mV | 0.026 mV | 0.034 mV | dc bench |
+| Lag of the first fine step at the latch edge, top plates | (0.25 LSB, plan) | 0.002 LSB | 0.002 LSB | 0.002 LSB | dc bench |
+| Lag of the first fine step at the latch edge, preamplifier output | (0.25 LSB, plan) | 0.014 LSB | 0.022 LSB | 0.008 LSB | dc bench |
 | SNDR, 497.8 kHz at −0.5 dBFS, worst of 20 mismatch draws | 54 dB (stretch 57) | 59.9 dB | 59.8 dB | 59.6 dB | model bench |
 | ENOB, same | | 9.66 | 9.64 | 9.60 | model bench |
 | SFDR, lowest of the draws | | 71.5 dB | 71.4 dB | 71.2 dB | model bench |
 | INL / DNL, largest of the draws | | 0.52 / 0.28 LSB | 0.57 / 0.25 LSB | 0.60 / 0.31 LSB | model bench |
 | INL / DNL of the extracted arrays alone, ideal comparator, noiseless ramp | 1 / 0.5 LSB (ours) | 0.21 / 0.09 LSB | 0.26 / 0.09 LSB | 0.23 / 0.13 LSB | array bench |
 | Missing codes, same ramp | 0 (ours) | 0 | 0 | 0 | array bench |
-| Model against transistors, six DC inputs | ±1 LSB | 0 | 0 | 1 | dc bench, model and transistors |
+| Model against transistors, six DC inputs | ±1 LSB | 0 | 1 | 0 | dc bench, model and transistors |
 | DAC array: largest unit error / fine span against 63/32 units | 0.25 LSB / ±0.1 % (ours) | 0.047 LSB / −0.007 % | 0.043 LSB / −0.052 % | 0.052 LSB / +0.047 % | array's ac bench, own configuration |
 | DAC array: top-plate parasitic beyond the plates, a side | 75 fF (ours) | 15.0 fF | 15.0 fF | 15.0 fF | array's ac bench, own configuration |
-| DAC drivers: a plate settled to 1/4 LSB of a 1 V step | 10 ns (ours) | 6.17 ns | 7.74 ns | 4.63 ns | drivers' settling bench, own configuration |
+| DAC drivers: a plate settled to 1/4 LSB of a 1 V step | 10 ns (ours) | 5.43 ns | 7.31 ns | 3.83 ns | drivers' settling bench, own configuration |
+| DAC drivers: error of the sixteen held plates against their off switches' leakage, at vref plus at vrefn | 1.95 mV, 1 LSB (ours) | 0.042 mV | 0.0001 mV | 1.39 mV | driver_hold bench, own configuration |
 | Sampling network: tracking error at the end of sampling, 1 V step through 1 kΩ | 0.49 mV (ours) | 0.006 mV | 0.001 mV | 0.025 mV | sample_track bench, own configuration |
 | Top switch: common-mode step at opening | 20 mV (ours) | 0.012 mV | 0.026 mV | 0.026 mV | top_open bench, own configuration |
 | Failed checks of the controller against its reference model | 0 | 0 | | | logic bench, Icarus |
@@ -87,22 +89,21 @@ are the project's own rows, in its configurations, and not locked.
 | Worst setup / hold slack, slow and fast corners, 5 % derate | 0 ns | 3.66 / 0.087 ns | | | flow bench, OpenROAD |
 | Controller power at 1 MS/s, typical library | (40 µW, aim) | 54.5 µW | | | flow bench, OpenSTA with the logic bench's activity |
 
-The rows of the two modes, all ours, come from the same run. The sixth CI
-run, on the branch that brought the modes in, gave the same figures.
+The rows of the two modes, all ours, come from the same run.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Largest code error, the six DC inputs with offset tracking on | 2 LSB | 1 | 1 | 1 | dc bench, tracked frames |
-| Largest code change against the same inputs without tracking | | 0 | 1 | 1 | dc bench |
+| Largest code change against the same inputs without tracking | | 0 | 0 | 0 | dc bench |
 | First votes at c+1 and c−1 answer towards the search's code | 1 | 1 | 1 | 1 | vote bench |
 | Conversions to recover within 1 LSB after a 3 mV offset step, worst of 20 draws | 200 | 31 | 47 | 57 | model bench |
 | Trimmed offset after recovery, last 500 of 1,000 conversions | 1 LSB | 0.61 | 0.40 | 0.85 | model bench |
 | Steps of c over 1,000 conversions of a sine near fs/3 / at DC | 1 / 1 | 0 / 0 | 0 / 0 | 0 / 0 | model bench |
 | Sampling network, 1 V step settled 125 ns after it | 0.49 mV | 0.006 mV | 0.001 mV | 0.025 mV | sample_track bench, own configuration |
-| Current from VDD, vref and vcm, powered down | 100 nA (tt) | 43 nA | 10 nA | 1.63 µA | request bench |
+| Current from VDD, vref and vcm, powered down | 100 nA (tt) | 45 nA | 10 nA | 1.68 µA | request bench |
 | First code after start, largest of three requests | 2 µs | 1.44 µs | 1.44 µs | 1.44 µs | request bench |
 | Largest code error, three inputs one request at a time | 2 LSB | 1 | 0 | 1 | request bench |
-| Energy of one request, start to the next start 1.55 µs later | | 45.3 pJ | 36.1 pJ | 57.9 pJ | request bench |
+| Energy of one request, start to the next start 1.55 µs later | | 46.8 pJ | 37.5 pJ | 59.6 pJ | request bench |
 | Comparator current powered down / wake-up to a correct ±1 mV decision | 20 nA (tt) / 300 ns | 7.3 nA / 28 ns | 2.1 nA / 30 ns | 204 nA / 28 ns | comparator_pd bench, own configuration |
 | Controller power powered down, clock running | | 7.7 µW | | | flow bench, OpenSTA with an idle workload |
 
@@ -119,8 +120,9 @@ from 16 to 14 (15 and 31 frames after the step, at 1.37 mV a code), and
 held 14 for the last 67 frames. Each step comes after 16 equal votes, so no
 code can step sooner than 16 frames after the last.
 
-`make test` took 27.2 minutes in the eighth CI run and 27.6 minutes in the
-ninth, on the main line with the same figures, within the 30-minute aim.
+`make test` took 13.0 minutes in the CI run of commit 361bb69, within the
+30-minute aim, on a machine that ran every bench about twice as fast as
+the one of the earlier CI runs (27.2 and 27.6 minutes).
 `doc/simulation_time.rst` gives the split.
 
 The code error of 1 LSB comes from the inputs that lie within a third of
@@ -164,13 +166,14 @@ extracted arrays alone.
 Every analog leaf cell is drawn by a short Magic script of its own in
 `layout/` and passes the kit's DRC deck and LVS in its own configuration:
 the comparator with its trim bank (8,873 µm² with its power-down switch), one side's capacitor array
-(3,392 µm²), one side's DAC drivers (2,253 µm²), the sampling switch
+(3,392 µm²), one side's DAC drivers (3,197 µm²), the sampling switch
 (188 µm², 32 of them), its gate driver and the top-plate switch. Each
 configuration also holds one row on its cell alone, simulated on the
 extraction at the three corners: the array's unit and fine-span error from
-an ac run, the drivers' settling, the sampling network's tracking and the
-top switch's common-mode step at opening. The areas are signoff's figures
-in the eighth CI run, and they and the layout pictures are in the
+an ac run, the drivers' settling and their hold against the off sampling
+switches' leakage, the sampling network's tracking and the top switch's
+common-mode step at opening. The areas are signoff's figures
+in the CI run of commit 361bb69, and they and the layout pictures are in the
 datasheet.
 
 ![drawn capacitor array](doc/cdac_array_layout.png)
@@ -198,7 +201,7 @@ spectrum and the calibration from 50 starts of each draw. `make flow` takes
 the controller through the stock OpenROAD flow into `build/flow/`, and
 `make plots` redraws the datasheet's curves from the last `signoff run`.
 Four longer runs stay outside CI. `make crossings` runs the block benches
-at the corner crossings and `make mismatch` runs the whole converter over
+and the ends bench at the corner crossings and `make mismatch` runs the whole converter over
 eight mismatch samples at ss and at ff; both print the table that `signoff
 sim` leaves, with signoff's own status for every row. `make recovery`
 checks the preamplifier's recovery after a full-scale run of coarse

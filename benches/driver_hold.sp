@@ -5,8 +5,7 @@ dac_driver hold: every unit plate held at a reference against its own off sampli
 * plates, and the whole sum runs through the shared enable devices, as in a
 * conversion whose input crosses to the other end of full scale.
 
-* supplies and references, each through its own small return
-vdd vdd 0 {vdd}
+* references, each through its own small return; the drivers take nothing from VDD
 vrefs vrefs 0 {vref}
 rref vrefs vref 2
 vrefns vrefns 0 0

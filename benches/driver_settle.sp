@@ -1,7 +1,6 @@
 dac_driver settling: every plate a full 1 V step into one 70 fF unit
 
-* supplies and references, each through its own small return
-vdd vdd 0 {vdd}
+* references, each through its own small return; the drivers take nothing from VDD
 vrefs vrefs 0 {vref}
 rref vrefs vref 2
 vrefns vrefns 0 0

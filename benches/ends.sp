@@ -72,9 +72,9 @@ cload_d1 d1 0 5f
 cload_d0 d0 0 5f
 
 .save v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-.save v(xdut.en) v(xdut.smpt) v(xdut.topp) v(xdut.topn) v(cal_done)
+.save v(xdut.en) v(xdut.smpt) v(xdut.topp) v(xdut.topn)
 .save v(xdut.fbp5) v(xdut.fbn5) v(clk) v(rst_n) v(inp_src) v(inn_src)
-.save v(t4) v(t3) v(t2) v(t1) v(t0) v(trim_limit)
+.save v(t4) v(t3) v(t2) v(t1) v(t0)
 
 .csparam tstop={tframe0 + 8*tconv + 150n}
 
@@ -85,6 +85,6 @@ set wr_singlescale
 set wr_vecnames
 set wr_precision=6
 wrdata ends_record.txt v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-wrdata ends_probe.txt v(clk) v(rst_n) v(xdut.en) v(xdut.smpt) v(xdut.topp) v(xdut.topn) v(xdut.fbp5) v(xdut.fbn5) v(inp_src) v(inn_src) v(t4) v(t3) v(t2) v(t1) v(t0) v(trim_limit) v(cal_done)
+wrdata ends_probe.txt v(clk) v(rst_n) v(xdut.en) v(xdut.smpt) v(xdut.topp) v(xdut.topn) v(xdut.fbp5) v(xdut.fbn5) v(inp_src) v(inn_src) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

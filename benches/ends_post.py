@@ -9,7 +9,7 @@ from hazel import frames  # noqa: E402
 from hazel.records import RecordError  # noqa: E402
 
 PROBES = ["clk", "rst_n", "en", "smpt", "topp", "topn", "fbp5", "fbn5",
-          "inp_src", "inn_src", "t4", "t3", "t2", "t1", "t0", "trim_limit", "cal_done"]
+          "inp_src", "inn_src", "t4", "t3", "t2", "t1", "t0"]
 CONVERSIONS = 8
 
 

@@ -647,7 +647,7 @@ Input driver
    the other end of full scale included. Near either end the off sampling
    switches then leak into the held plates at fast, hot corners (about
    0.6 µA a plate at ff, 85 °C), and the drivers are sized to hold the
-   plates against it.
+   plates against it (driver_hold bench, CI run of commit 361bb69).
 
 Reset
    Hold rst_n low across at least two falling clock edges. The trim search

@@ -172,7 +172,8 @@ Held plates leaked at the range ends
    higher (30 instead of 210 nA per 10 µm at L = 0.13 and 0.4 µm, ff,
    85 °C), but at ss, −40 °C it hardly conducts at mid-rail, and at L =
    0.15 µm it raised the switch's R·Cu spread from 0.076 to 0.33 ns, so the
-   switch was kept. The unit devices are now 4 and 2 µm and the enable
+   switch was kept (operating-point and dc sweeps of the kit's devices, not
+   of the drawn cell). The unit devices are now 4 and 2 µm and the enable
    devices 48 and 24 µm, drawn as six columns of 8 and 4 µm. The
    driver_hold bench loads all sixteen plates with their own off switches at
    the worst input and gives 0.79 mV at vref and 0.60 mV at vrefn at ff,

@@ -95,7 +95,9 @@ Ports
    * - start
      - in
      - CMOS, synchronised inside
-     - a rising edge requests one conversion while cont is low
+     - a rising edge requests one conversion while cont is low. start
+       must stay high for longer than one clock period (50 ns at 20 MHz). A
+       shorter pulse can be lost.
    * - track
      - in
      - CMOS, synchronised inside
@@ -152,10 +154,12 @@ offset while the die warms up during reception.
      - one conversion on each rising ``start``, powered down in between,
        with a vote in each requested frame when ``track`` is high
 
-``cont``, ``track`` and ``start`` pass through two-flip-flop synchronisers,
-so they can change at any time, and a change of ``cont`` or ``track`` takes
-effect at the next frame. The trim search runs at every reset release in
-every mode, and ``busy`` is high through it.
+``cont`` and ``track`` pass through two-flip-flop synchronisers, so they can
+change at any time, and a change takes effect at the next frame. ``start``
+passes through a synchroniser too, which samples it once each clock, on the
+falling edge: ``start`` must stay high for longer than one clock period (50 ns
+at 20 MHz). A shorter pulse can be lost. The trim search runs at every reset
+release in every mode, and ``busy`` is high through it.
 
 Offset tracking
    With ``track`` high each frame starts with two vote clocks. The top

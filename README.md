@@ -239,7 +239,7 @@ source and runs `make test`.
 | valid | out | high for one clock when the code is new |
 | t4 … t0, cal_done, trim_limit | out | trim code in use, calibration finished, trim code at 0 or 31 |
 | cont | in | high: continuous conversion; low: one conversion on each rising start, powered down in between |
-| start | in | rising edge requests a conversion while cont is low; ignored while busy |
+| start | in | rising edge requests a conversion while cont is low; ignored while busy. start must stay high for longer than one clock period (50 ns at 20 MHz). A shorter pulse can be lost. |
 | track | in | high: background offset tracking, a vote at the start of every frame |
 | busy | out | high through the start-up search and from an accepted start until its code is out |
 

@@ -559,7 +559,9 @@ placed together, so the total leaves out the wiring between them.
 The sampling switch is drawn with few, wide fingers (one in the NMOS, two
 in the PMOS, side by side), which makes it taller than a compact layout of
 the same devices, because Magic's extraction turns every finger into a transistor of
-its own and 32 switches sit in every converter simulation.
+its own and 32 switches sit in every converter simulation. A substrate tie
+runs up the NMOS's free side, so every part of its 20 µm diffusion lies
+within the 20 µm of a tie that the kit's latch-up rule allows.
 
 .. figure:: cdac_array_layout.png
 

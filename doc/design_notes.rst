@@ -497,6 +497,15 @@ Lone gate pad under the Metal1 area rule
    Metal1 around its single contact, 0.076 µm² against the 0.09 µm² of rule
    M1.d. A lone pad now gets 0.5 µm of Metal1.
 
+Switch's NMOS beyond the reach of its substrate tap
+   The switch's single 20 µm NMOS finger stands on the substrate tap at
+   the cell's foot, and its top 1 µm lay more than the 20 µm from a
+   substrate tie that the latch-up rule LU.b allows. The kit's deck flags
+   only an N+ diffusion with no part within that reach, so sign-off's DRC
+   passed the cell. A second tie now runs up the NMOS's free side from the
+   tap to the top of the diffusion, with Metal1 over it joined to the vss
+   rail, and the cell keeps its 8.2 × 22.7 µm outline.
+
 Model
 -----
 

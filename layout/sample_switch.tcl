@@ -98,6 +98,16 @@ tap nsubdiff nsubdiffcont $well_y [expr {$well_x + 0.3}] [expr {$pitch - 0.3}]
 set top [expr {$well_y + 0.66}]
 rect nwell $well_x [expr {$pmos_y - 0.5}] $pitch $top
 
+# The NMOS's diffusion reaches 21 um above the substrate tap, past the 20 um from a
+# substrate tie that the latch-up rule allows. A second tie runs up the NMOS's free
+# side from the tap to the diffusion's top, its Metal1 joined to the vss rail: 0.28 um
+# from the cell's edge for the neighbour's well (0.24 um), 0.22 um from the diffusion (0.21 um).
+set tie_x 0.28
+set tie_top [snap [expr {$ny + $nmos_w / 2}]]
+rect psubdiff $tie_x 0 [expr {$tie_x + 0.36}] $tie_top
+rect psubdiffcont [expr {$tie_x + 0.1}] 0.1 [expr {$tie_x + 0.26}] [expr {$tie_top - 0.1}]
+rect metal1 [expr {$tie_x + 0.05}] 0.05 [expr {$tie_x + 0.31}] [expr {$tie_top - 0.05}]
+
 gate_line $ngate $ngates $ngate_y
 gate_line $pgate $pgates $pgate_y
 

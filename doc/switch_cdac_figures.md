@@ -65,11 +65,11 @@ The three cells are drawn by `layout/sample_switch.tcl`, `layout/sample_driver.t
 
 | Cell | Size (µm) | Devices extracted | Wiring (fF) | Own row | tt | ss, −40 °C, 1.08 V | ff, 85 °C, 1.32 V |
 |---|---|---|---|---|---|---|---|
-| sample_switch with sample_driver | 8.2 × 23.4 and 5.9 × 15.0 | 6 and 8 | 14.7 and 10.7 | tracking error at the end of sampling, at most 0.49 mV | 0.0059 mV | 0.0013 mV | 0.0248 mV |
+| sample_switch with sample_driver | 8.2 × 22.7 and 5.9 × 15.0 | 3 and 8 | 16.0 and 10.7 | tracking error at the end of sampling, at most 0.49 mV | 0.0059 mV | 0.0013 mV | 0.0248 mV |
 | top_switch | 5.2 × 7.4 | 9 | 5.1 | common-mode step at opening, at most 20 mV | 0.012 mV | 0.026 mV | 0.026 mV |
 
 The switch cell is one DAC unit wide. The rails, the two vin lines and the ngate and pgate lines run straight across it on fixed tracks, so sixteen cells placed side by side join them and every switch sees the same gate wiring, and `bot` leaves upwards on Metal3 towards its unit. The top switch puts 0.6 fF of wiring on its top plate. In the `switch_sweep` bench at ss, −40 °C, 1.08 V (crossings configuration) the extracted switch's resistance is 62 to 1043 Ω over 0 to 1.0 V of input, an R·Cu variation of 0.069 ns against the 0.1 ns budget, and one side's driver and cells draw 2.31 pF of gate charge for the 32 switches (2.43 pF with the schematic cells), inside the 3 pF budget.
 
-The units settle to within 1/4 LSB of a 1 V step 23 to 25 ns into the 250 ns window (`sample_track` bench). The top switch's step 20 ns after opening is a few tens of microvolts, because the dummies take back the switch's charge, and the common mode moves by at most 0.7 to 1.8 mV during the gate delay before they turn on (`top_open` bench).
+The units settle to within 1/4 LSB of a 1 V step 24 to 25 ns into the 250 ns window (`sample_track` bench). The top switch's step 20 ns after opening is a few tens of microvolts, because the dummies take back the switch's charge, and the common mode moves by at most 0.7 to 1.8 mV during the gate delay before they turn on (`top_open` bench).
 
-The row figures are from `signoff run` of each cell's configuration on the commits that drew them; the sweep is `signoff sim` of `benches/crossings.toml`.
+The sampling row and the settling times are from the sample_switch configuration in the CI run of commit b4db116, the top switch's row from `signoff run` of its configuration on the commit that drew it; the sweep is `signoff sim` of `benches/crossings.toml`.
